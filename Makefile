@@ -1,0 +1,34 @@
+CELLS := amrel_core amrel_lo_buffer amrel_if_buffer amrel_bias
+NETLISTS := $(CELLS:%=build/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+.PHONY: all netlists conv test signoff check clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on some failures, so a netlist without its .ends is removed and fails the build
+build/%.spice: design/%.sch design/%.sym
+	@mkdir -p build "$$HOME/.xschem"
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set top_is_subckt 1' -o build $<
+	@grep -q '^\.ends' $@ || { rm -f $@; echo "xschem gave no complete netlist for $*"; exit 1; }
+
+conv: netlists
+	signoff sim signoff/amrel.toml conv --corner typical
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration but the locked limits that they include
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

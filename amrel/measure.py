@@ -1,0 +1,452 @@
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+MIN_SAMPLES_PER_PERIOD = 8
+PERIOD_TOLERANCE = 1e-3
+CONVERSION_COLUMNS = ["time", "vif", "vrf"]
+
+BOLTZMANN = 1.380649e-23
+NOISE_REFERENCE_KELVIN = 290.0
+SOURCE_OHMS = 50.0
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# RECORDS
+
+def read_record(path):
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise MeasureError(f"{path}: the file is empty")
+
+    # vector names
+    header_line, names = numbered[0]
+    if any(NUMBER.fullmatch(name) for name in names):
+        raise MeasureError(
+            f"{path}: line {header_line} holds numbers, not vector names; "
+            "write the record after 'set wr_vecnames'"
+        )
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: line {header_line} repeats the column {', '.join(repeated)}")
+
+    # samples
+    rows = []
+    for number, fields in numbered[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}: line {number} has {len(fields)} fields, expected {len(names)}"
+            )
+        rows.append([parse_number(field, path, number) for field in fields])
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: the record holds {len(rows)} samples, fewer than two")
+
+    table = np.array(rows, dtype=float)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def parse_number(text, path, line):
+    if not NUMBER.fullmatch(text):
+        if text.lower().lstrip("+-") in ("nan", "inf", "infinity"):
+            raise MeasureError(f"{path}: line {line} holds {text}, not a finite number")
+        raise MeasureError(f"{path}: line {line}: cannot read {text!r} as a number")
+
+    value = float(text)
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: line {line} holds {text}, which overflows a float")
+    return value
+
+
+def load(directory, name, columns):
+    path = os.path.join(directory, name)
+    record = read_record(path)
+    missing = [column for column in columns if column not in record]
+    if missing:
+        raise MeasureError(
+            f"{path}: no column {', '.join(missing)}; the columns are {', '.join(record)}"
+        )
+    return path, record
+
+
+# TONE EXTRACTION
+
+def tone(time, value, frequency, start, stop):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    check_record(time, value)
+    check_window(time, frequency, start, stop)
+
+    # exact window, end points interpolated
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, value)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([edges[0]], value[inside], [edges[1]]))
+    check_sampling(t, frequency)
+
+    # trapezoidal rule, uneven steps
+    span = stop - start
+    integrand = v * np.exp(-2j * np.pi * frequency * t)
+    integral = np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(t))
+
+    if frequency == 0:
+        return complex(integral / span)
+    return complex(2 / span * integral)
+
+
+def check_record(time, value):
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError(
+            f"time and value must be vectors of one length, not {time.shape} and {value.shape}"
+        )
+    if time.size < 2:
+        raise MeasureError(f"the record holds {time.size} samples, fewer than two")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the record holds NaN or inf")
+
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        index = int(np.argmax(steps <= 0))
+        raise MeasureError(
+            f"time is not strictly increasing: sample {index + 1} at {time[index + 1]:g} s "
+            f"follows {time[index]:g} s"
+        )
+
+
+def check_window(time, frequency, start, stop):
+    if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
+        raise MeasureError(f"the window [{start:g}, {stop:g}] s is empty or not finite")
+    if not math.isfinite(frequency) or frequency < 0:
+        raise MeasureError(f"the frequency {frequency:g} Hz is negative or not finite")
+
+    if time[0] > start:
+        raise MeasureError(
+            f"the record starts at {time[0]:g} s, after the window begins at {start:g} s"
+        )
+    if time[-1] < stop:
+        raise MeasureError(
+            f"the record ends at {time[-1]:g} s, before the window ends at {stop:g} s "
+            "(truncated run)"
+        )
+
+    if frequency > 0:
+        periods = (stop - start) * frequency
+        whole = round(periods)
+        if whole < 1 or abs(periods - whole) > PERIOD_TOLERANCE:
+            raise MeasureError(
+                f"the window of {stop - start:g} s holds {periods:.6f} periods of "
+                f"{frequency:g} Hz, not a whole number"
+            )
+
+
+def check_sampling(time, frequency):
+    if frequency == 0:
+        return
+
+    # Judge the largest step rather than the mean count, because one coarse gap
+    # spoils the trapezoidal sum however dense the rest of the window is.
+    largest_step = np.max(np.diff(time))
+    samples_per_period = 1 / (frequency * largest_step)
+    if samples_per_period < MIN_SAMPLES_PER_PERIOD:
+        raise MeasureError(
+            f"a step of {largest_step:g} s in the window gives {samples_per_period:.2f} "
+            f"samples per period of {frequency:g} Hz, fewer than {MIN_SAMPLES_PER_PERIOD}"
+        )
+
+
+def decibels(numerator, denominator, what):
+    if numerator == 0 or denominator == 0:
+        raise MeasureError(f"{what}: a tone amplitude is zero, so the ratio has no dB value")
+    return 20 * math.log10(numerator / denominator)
+
+
+# FIGURES
+
+def conversion(path, record, rf_frequency, if_frequency, start, stop):
+    time = record["time"]
+    vrf_peak = abs(tone(time, record["vrf"], rf_frequency, start, stop))
+    vif_peak = abs(tone(time, record["vif"], if_frequency, start, stop))
+    gain = decibels(vif_peak, vrf_peak, f"{path}: conversion gain")
+    return gain, vrf_peak, vif_peak
+
+
+def conv(arguments, directory):
+    path, record = load(directory, arguments.file, CONVERSION_COLUMNS)
+    gain, vrf_peak, vif_peak = conversion(
+        path, record, arguments.rf, arguments.if_frequency, arguments.start, arguments.stop
+    )
+    return [("gain_db", gain), ("vrf_peak_v", vrf_peak), ("vif_peak_v", vif_peak)]
+
+
+def compress(arguments, directory):
+    window = (arguments.rf, arguments.if_frequency, arguments.start, arguments.stop)
+    small_path, small = load(directory, arguments.small, CONVERSION_COLUMNS)
+    large_path, large = load(directory, arguments.large, CONVERSION_COLUMNS)
+    gain_small, _, _ = conversion(small_path, small, *window)
+    gain_large, _, _ = conversion(large_path, large, *window)
+
+    # device extremes, whole record
+    vce = prefixed(large, "vce_", large_path)
+    vbe = prefixed(large, "vbe_", large_path)
+    quad = prefixed(large, "iq_", large_path)
+
+    vce_column = max(vce, key=lambda name: np.max(vce[name]))
+    vbe_column = max(vbe, key=lambda name: -np.min(vbe[name]))
+    quad_column = min(quad, key=lambda name: np.min(quad[name]))
+
+    return [
+        ("gain_small_db", gain_small),
+        ("gain_large_db", gain_large),
+        ("gain_change_db", abs(gain_large - gain_small)),
+        ("vce_max_v", np.max(vce[vce_column])),
+        ("vce_max_at", vce_column),
+        ("vbe_reverse_max_v", -np.min(vbe[vbe_column])),
+        ("vbe_reverse_max_at", vbe_column),
+        ("quad_current_min_ma", 1e3 * np.min(quad[quad_column])),
+        ("quad_current_min_at", quad_column),
+    ]
+
+
+def prefixed(record, prefix, path):
+    columns = {name: values for name, values in record.items() if name.startswith(prefix)}
+    if not columns:
+        raise MeasureError(f"{path}: no column starts with {prefix}")
+    return columns
+
+
+def spread(arguments, directory):
+    cases = [parse_case(text) for text in arguments.case]
+    if len(cases) < 2:
+        raise MeasureError(f"spread needs at least two --case, got {len(cases)}")
+
+    figures = []
+    for rf_frequency, name in cases:
+        label = f"gain_{round(rf_frequency / 1e9)}ghz_db"
+        if any(label == existing for existing, _ in figures):
+            raise MeasureError(f"two cases round to the same figure {label}")
+        path, record = load(directory, name, CONVERSION_COLUMNS)
+        gain, _, _ = conversion(
+            path, record, rf_frequency, arguments.if_frequency, arguments.start, arguments.stop
+        )
+        figures.append((label, gain))
+
+    gains = [gain for _, gain in figures]
+    return figures + [("spread_db", max(gains) - min(gains))]
+
+
+def parse_case(text):
+    frequency, separator, name = text.partition(":")
+    if not separator or not name:
+        raise MeasureError(f"case {text!r} is not RF_HZ:FILE")
+    try:
+        rf_frequency = float(frequency)
+    except ValueError:
+        raise MeasureError(f"case {text!r}: cannot read {frequency!r} as a frequency") from None
+    if not (math.isfinite(rf_frequency) and rf_frequency > 0):
+        raise MeasureError(f"case {text!r}: the frequency must be positive")
+    return rf_frequency, name
+
+
+def iso(arguments, directory):
+    path, record = load(directory, arguments.file, ["time", "vlo", "vif"])
+    time = record["time"]
+    lo_peak = abs(tone(time, record["vlo"], arguments.lo, arguments.start, arguments.stop))
+    leak_peak = abs(tone(time, record["vif"], arguments.lo, arguments.start, arguments.stop))
+    isolation = decibels(lo_peak, leak_peak, f"{path}: isolation")
+    return [("isolation_db", isolation), ("lo_peak_v", lo_peak)]
+
+
+def bias(arguments, directory):
+    path, record = load(directory, arguments.file, ["time", "vtail", "vbleed_p", "vbleed_n"])
+    time = record["time"]
+
+    def mean(name):
+        return tone(time, record[name], 0, arguments.start, arguments.stop).real
+
+    tail = mean("vtail")
+    if tail <= 0:
+        raise MeasureError(f"{path}: the mean of vtail is {tail:g} V, not positive")
+
+    # f_side = (vbleed / (S R_u)) / (vtail P / R_u)
+    target = arguments.fraction / 2
+    fractions = {}
+    for side in ("p", "n"):
+        fractions[side] = mean(f"vbleed_{side}") / (
+            arguments.bleed_series * arguments.tail_parallel * tail
+        )
+    error = 100 * max(abs(fraction / target - 1) for fraction in fractions.values())
+
+    return [
+        ("bleed_fraction_p", fractions["p"]),
+        ("bleed_fraction_n", fractions["n"]),
+        ("bleed_error_pct", error),
+    ]
+
+
+def noise(arguments, directory):
+    path, record = load(directory, arguments.conv_file, CONVERSION_COLUMNS)
+    gain_db, vrf_peak, _ = conversion(
+        path, record, arguments.rf, arguments.if_frequency, arguments.start, arguments.stop
+    )
+    phases_path, phases = load(directory, arguments.file, ["phase", "psd"])
+    psd = phases["psd"]
+    if psd.size != arguments.phases:
+        raise MeasureError(f"{phases_path}: {psd.size} phases, expected {arguments.phases}")
+    if np.any(psd <= 0):
+        raise MeasureError(f"{phases_path}: a noise density is not positive")
+
+    # source noise at the output, both sidebands
+    available = 1e-3 * 10 ** (arguments.power / 10)
+    open_circuit_peak = math.sqrt(8 * SOURCE_OHMS * available)
+    port_ratio = vrf_peak / open_circuit_peak
+    gain = 10 ** (gain_db / 20)
+    source = 2 * 4 * BOLTZMANN * NOISE_REFERENCE_KELVIN * SOURCE_OHMS * port_ratio**2 * gain**2
+
+    # white sources see the mean of the squared frozen transfers
+    circuit = float(np.mean(psd))
+    figure = 10 * math.log10(1 + circuit / source)
+    return [
+        ("nf_dsb_db", figure),
+        ("noise_circuit_nv_rthz", 1e9 * math.sqrt(circuit)),
+        ("noise_source_nv_rthz", 1e9 * math.sqrt(source)),
+    ]
+
+
+# COMMAND LINE
+
+def positive_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text} must be positive")
+    return value
+
+
+def finite_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text} is not finite")
+    return value
+
+
+def positive_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} must be at least 1")
+    return value
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="python3 -m amrel.measure")
+    parser.add_argument("--dir", help="data folder, overrides SIGNOFF_DIR")
+
+    # Accept --dir after the subcommand too, with its default suppressed there, so that
+    # a subcommand without it does not blank a --dir given before the subcommand.
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", default=argparse.SUPPRESS,
+                        help="data folder, overrides SIGNOFF_DIR")
+    common.add_argument("--start", type=finite_number, required=True, metavar="S",
+                        help="window start")
+    common.add_argument("--stop", type=finite_number, required=True, metavar="S",
+                        help="window stop")
+
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("conv", parents=[common], help="conversion gain")
+    command.add_argument("--rf", type=positive_number, required=True, metavar="HZ",
+                         help="RF frequency")
+    command.add_argument("--if", dest="if_frequency", type=positive_number, required=True,
+                         metavar="HZ", help="IF frequency")
+    command.add_argument("--file", default="conv.dat")
+    command.set_defaults(measure=conv)
+
+    command = commands.add_parser("compress", parents=[common], help="gain compression")
+    command.add_argument("--rf", type=positive_number, required=True, metavar="HZ",
+                         help="RF frequency")
+    command.add_argument("--if", dest="if_frequency", type=positive_number, required=True,
+                         metavar="HZ", help="IF frequency")
+    command.add_argument("--small", default="small.dat")
+    command.add_argument("--large", default="large.dat")
+    command.set_defaults(measure=compress)
+
+    command = commands.add_parser("spread", parents=[common], help="gain over RF frequency")
+    command.add_argument("--if", dest="if_frequency", type=positive_number, required=True,
+                         metavar="HZ", help="IF frequency")
+    command.add_argument("--case", action="append", default=[], metavar="RF_HZ:FILE")
+    command.set_defaults(measure=spread)
+
+    command = commands.add_parser("iso", parents=[common], help="LO-to-IF isolation")
+    command.add_argument("--lo", type=positive_number, required=True, metavar="HZ",
+                         help="LO frequency")
+    command.add_argument("--file", default="iso.dat")
+    command.set_defaults(measure=iso)
+
+    command = commands.add_parser("bias", parents=[common], help="bleed against tail current")
+    command.add_argument("--fraction", type=positive_number, required=True,
+                         help="set bleed over tail current, both sides together")
+    command.add_argument("--tail-parallel", type=positive_count, required=True,
+                         help="unit segments in parallel in the tail sense")
+    command.add_argument("--bleed-series", type=positive_count, required=True,
+                         help="unit segments in series in each bleed sense")
+    command.add_argument("--file", default="bias.dat")
+    command.set_defaults(measure=bias)
+
+    command = commands.add_parser("noise", parents=[common], help="DSB noise figure estimate")
+    command.add_argument("--rf", type=positive_number, required=True, metavar="HZ",
+                         help="RF frequency")
+    command.add_argument("--if", dest="if_frequency", type=positive_number, required=True,
+                         metavar="HZ", help="IF frequency")
+    command.add_argument("--power", type=finite_number, required=True, metavar="DBM",
+                         help="available RF power of the gain run")
+    command.add_argument("--phases", type=positive_count, default=16)
+    command.add_argument("--conv-file", default="noise_conv.dat")
+    command.add_argument("--file", default="noise_phases.dat")
+    command.set_defaults(measure=noise)
+
+    return parser
+
+
+def main(argv=None):
+    arguments = build_parser().parse_args(argv)
+    try:
+        directory = arguments.dir or os.environ.get("SIGNOFF_DIR")
+        if not directory:
+            raise MeasureError("no data folder: set SIGNOFF_DIR or pass --dir")
+        figures = arguments.measure(arguments, directory)
+    except MeasureError as error:
+        print(f"amrel.measure {arguments.command}: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print nothing until every figure is known, so that a failure leaves no partial result.
+    for name, value in figures:
+        if isinstance(value, str):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {float(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,42 @@
+* AMREL bench fixtures
+
+* RF SOURCE
+* 50 ohm differential, L match to the core's port near 40 - j24 ohm at 60 GHz.
+* power is the available power in dBm. The series resistors give the inductors a Q of 15 at 60 GHz.
+.subckt amrel_rf_source out_p out_n power=-40 freq=60e9
+.param vleg={sqrt(400*1e-3*10**(power/10))/2}
+.param lmatch=57.4p
+vp sp 0 dc 0 sin(0 {vleg} {freq} 0 0 0)
+vn sn 0 dc 0 sin(0 {vleg} {freq} 0 0 180)
+rsp sp ap 25
+rsn sn an 25
+xcp ap 0 cap_cmim w=5.8u l=5.8u m=1
+xcn an 0 cap_cmim w=5.8u l=5.8u m=1
+lp ap bp {lmatch}
+ln an bn {lmatch}
+rlp bp out_p {2*3.14159265*60e9*lmatch/15}
+rln bn out_n {2*3.14159265*60e9*lmatch/15}
+.ends
+
+* LO SOURCE
+* 50 ohm differential, L match up to the LO buffer's port near 111 - j22 ohm at 59.9 GHz
+.subckt amrel_lo_source out_p out_n power=7 freq=59.9e9
+.param vleg={sqrt(400*1e-3*10**(power/10))/2}
+.param lmatch=75.7p
+vp sp 0 dc 0 sin(0 {vleg} {freq} 0 0 0)
+vn sn 0 dc 0 sin(0 {vleg} {freq} 0 0 180)
+rsp sp ap 25
+rsn sn an 25
+lp ap bp {lmatch}
+ln an bn {lmatch}
+rlp bp out_p {2*3.14159265*60e9*lmatch/15}
+rln bn out_n {2*3.14159265*60e9*lmatch/15}
+xcp out_p 0 cap_cmim w=5.35u l=5.35u m=1
+xcn out_n 0 cap_cmim w=5.35u l=5.35u m=1
+.ends
+
+* NEXT STAGE
+.subckt amrel_if_load in_p in_n
+rload in_p in_n 2k
+cload in_p in_n 0.5p
+.ends

@@ -1,0 +1,62 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -100 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -60 0 0 {name=p2 lab=vss}
+C {ipin.sym} -280 -20 0 0 {name=p3 lab=mix_p}
+C {ipin.sym} -280 20 0 0 {name=p4 lab=mix_n}
+C {ipin.sym} -280 260 0 0 {name=p5 lab=vb_sink}
+C {opin.sym} 560 -20 0 0 {name=p6 lab=if_p}
+C {opin.sym} 560 20 0 0 {name=p7 lab=if_n}
+T {IF FOLLOWERS} -120 -150 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=mix_p}
+N 20 -30 20 -60 {lab=vdd}
+C {lab_pin.sym} 20 -60 0 1 {name=l2 sig_type=std_logic lab=vdd}
+N 20 30 20 60 {lab=if_p}
+C {lab_pin.sym} 20 60 0 1 {name=l3 sig_type=std_logic lab=if_p}
+N 20 0 90 0 {lab=vss}
+C {lab_pin.sym} 90 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {0.6 mA follower, low rb} -60 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 240 0 0 0 {name=l5 sig_type=std_logic lab=mix_n}
+N 280 -30 280 -60 {lab=vdd}
+C {lab_pin.sym} 280 -60 0 1 {name=l6 sig_type=std_logic lab=vdd}
+N 280 30 280 60 {lab=if_n}
+C {lab_pin.sym} 280 60 0 1 {name=l7 sig_type=std_logic lab=if_n}
+N 280 0 350 0 {lab=vss}
+C {lab_pin.sym} 350 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {0.6 mA follower, low rb} 200 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 260 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -20 260 0 0 {name=l9 sig_type=std_logic lab=vb_sink}
+N 20 230 20 200 {lab=if_p}
+C {lab_pin.sym} 20 200 0 1 {name=l10 sig_type=std_logic lab=if_p}
+N 20 290 20 320 {lab=se1}
+C {lab_pin.sym} 20 320 0 1 {name=l11 sig_type=std_logic lab=se1}
+N 20 260 90 260 {lab=vss}
+C {lab_pin.sym} 90 260 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {0.6 mA sink} -60 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 260 260 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 240 260 0 0 {name=l13 sig_type=std_logic lab=vb_sink}
+N 280 230 280 200 {lab=if_n}
+C {lab_pin.sym} 280 200 0 1 {name=l14 sig_type=std_logic lab=if_n}
+N 280 290 280 320 {lab=se2}
+C {lab_pin.sym} 280 320 0 1 {name=l15 sig_type=std_logic lab=se2}
+N 280 260 350 260 {lab=vss}
+C {lab_pin.sym} 350 260 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {0.6 mA sink} 200 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 500 0 0 {name=RSE1 w=2u l=5.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 470 0 0 {name=l17 sig_type=std_logic lab=se1}
+N 20 530 20 560 {lab=vss}
+C {lab_pin.sym} 20 560 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {710 ohm, about 0.4 V drop keeps
+the sink VCE low at 2.8 V} -40 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 280 500 0 0 {name=RSE2 w=2u l=5.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 470 0 0 {name=l19 sig_type=std_logic lab=se2}
+N 280 530 280 560 {lab=vss}
+C {lab_pin.sym} 280 560 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {710 ohm, about 0.4 V drop keeps
+the sink VCE low at 2.8 V} 220 580 0 0 0.2 0.2 {}

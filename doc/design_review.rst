@@ -1,0 +1,115 @@
+AMREL design review
+===================
+
+The plan was reviewed before any circuit existed, and a second reading of the plan and the
+specification added two cases. Each case below was worked through the first circuit. The
+result column names the run that gave it. Every figure is from the schematic netlists with
+the kit's models, through ``signoff sim signoff/amrel.toml BENCH``; none is from an
+extracted layout, because the core is not drawn yet.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - The Gm bases alone look like 120 - j370 ohm at 60 GHz. A lossless match puts 11 dB
+       more voltage on the port, IIP3 near -9 dBm, and 4 to 6 dB of compression at -12 dBm.
+     - serious
+     - A 46 ohm differential rppd termination in the core after the coupling capacitors.
+       The port measures 40 - j24 ohm at 60 GHz, and the bench's L match is designed to it.
+     - compress at the three corners, -40 and 125 C: the largest gain change at -12 dBm is
+       0.58 dB (fast, -40 C). IIP3 waits for the model.
+   * - R2
+     - 7 dBm into the LO pair's high impedance gives 1.3 to 1.7 V a side, reverse VBE of up
+       to 2.5 V and a tail near 1.7 V VCE.
+     - serious
+     - A 100 ohm termination in the LO buffer. The pair bases tap its middle and see half
+       of the 0.5 V a side, and a 45 ohm common drop feeds the loads.
+     - compress at fast, -40 C: vce_max_v 1.42 V. No base-emitter junction is reversed at
+       any corner (vbe_reverse_max_v is -0.38 to -0.54 V, the smallest forward VBE).
+   * - R3
+     - The gain budget left out re, rb and high injection, and one IF capacitor across the
+       outputs acts twice. Typical gain came to 4.9 to 5.9 dB.
+     - serious
+     - Two Nx = 4 Gm devices a side, 16 ohm of rsil a side, 280 ohm loads, one IF
+       capacitor a side. The LO buffer was also strengthened (see the design notes).
+     - conv at typical: 10.2 dB against 6 dB, 29.0 mW against 32 mW.
+   * - R4
+     - rsil, V_T and tf rise when hot, and the slow corner at 125 C came to 2.2 to 3.6 dB.
+     - serious
+     - Less degeneration, a bleed of a quarter of the tail, and a stronger LO drive.
+     - conv at slow, 125 C: 4.87 dB against 3 dB.
+   * - R5
+     - One npn bias line cannot serve both the tail and the follower sinks; the sinks reach
+       1.63 to 1.80 V VCE at fast, 2.7 V and 125 C.
+     - serious
+     - Two lines, vb_tail (0.15 V emitter drop) and vb_sink (0.46 V), and collector
+       resistors in the bias mirrors that load nodes near vdd.
+     - compress at fast, 125 C: vce_max_v 1.35 V. Over all corners and both temperature
+       ends the largest VCE is 1.49 V (slow, -40 C).
+   * - R6
+     - The core's supply current equals the tail current whatever the bleed, so the bleed
+       row could not be measured on the extracted core.
+     - serious
+     - Sense rppd of one unit segment in each bleed drain and ten in parallel in the tail
+       emitter, on labelled nets, read as a voltage ratio.
+     - bias at the three corners and -40, 27 and 125 C: largest error 4.5% at slow, 125 C.
+       The bleed_mirror fault is caught (see below).
+   * - R7
+     - The HBT self-heating network stalls at zero current when cold, so cold transients
+       could fail to run.
+     - serious
+     - Kept as a run at every corner; no option was needed so far.
+     - conv at -40 C at the three corners completes with the kit's default self-heating:
+       12.3 dB (typical), 11.0 dB (slow), 13.1 dB (fast).
+   * - R8
+     - The model had no input admittance and no LO buffer, so its IIP3 was referred to
+       another port.
+     - serious
+     - Stays with the model, which is not built yet.
+     - Pending: iip3, model_agreement.
+   * - R9
+     - .noise linearises at DC, where the LO coupling capacitors are open, so every frozen
+       phase gave the same balanced quad.
+     - moderate
+     - The noise bench drives the quad bases with the levels that its own transient shows
+       at 16 phases, through a 15 ohm source.
+     - noise at typical: the quad pair currents of each frozen phase follow the transient
+       (one device from 1.5 mA to near zero and back); the estimate is 15.4 dB against the
+       13 dB stretch row.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - S1
+     - gain_change_db, gain_error_db and bleed_error_pct have only an upper limit. Read as
+       signed differences, a 3 dB loss, a model 4 dB low or a bleed 30% low would pass.
+     - serious
+     - gain_change_db is the magnitude of the gain change, and bleed_error_pct the larger
+       magnitude of the two sides. gain_error_db must be a magnitude too when the model
+       bench is built.
+     - tests/test_measure.py runs both signs and both orders (a bleed 30% low reads 30).
+       gain_error_db is pending with the model.
+   * - S2
+     - The supply window reaches 2.8 V, but VCE was designed and checked only to 2.7 V.
+     - serious
+     - Bias and sink drops set for 2.8 V, and a project row vce_2v8 that runs the vce
+       figure at 2.8 V at both temperature ends of every corner.
+     - compress at 2.8 V: largest VCE 1.50 V (fast, -40 C).

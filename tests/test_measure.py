@@ -1,0 +1,466 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from amrel.measure import MeasureError, read_record, tone
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+RF = 60e9
+IF = 100e6
+LO = RF - IF
+START = 2e-9
+STOP = 12e-9
+END = 13e-9
+WINDOW = ["--start", START, "--stop", STOP]
+SAMPLES_PER_PERIOD = 40
+
+
+# RECORD BUILDING
+
+def uneven_time(end, step, rng, jitter=0.4):
+    count = int(end / (step * (1 - jitter))) + 2
+    steps = step * (1 + jitter * rng.uniform(-1, 1, count))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[: np.searchsorted(time, end) + 1]
+
+
+def write_record(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    header = " " + "".join(f"{name:<16}" for name in names).rstrip()
+    np.savetxt(path, table, fmt="% .8e", header=header, comments="")
+    return path
+
+
+def cosine(peak, frequency, time, phase=0.0):
+    return peak * np.cos(2 * np.pi * frequency * time + phase)
+
+
+def mixer_columns(rng, gain_db, rf=RF, vrf_peak=0.01):
+    time = uneven_time(END, 1 / rf / SAMPLES_PER_PERIOD, rng)
+    vif_peak = vrf_peak * 10 ** (gain_db / 20)
+
+    # tone, DC and neighbour bins
+    vrf = (
+        cosine(vrf_peak, rf, time, 0.7)
+        + cosine(2 * vrf_peak, rf - IF, time)
+        + cosine(2 * vrf_peak, rf + IF, time, 1.9)
+        + 0.05
+    )
+    vif = (
+        cosine(vif_peak, IF, time, -1.1)
+        + cosine(2 * vif_peak, 2 * IF, time, 0.4)
+        + cosine(0.01, rf - IF, time)
+        + 0.5
+    )
+    return {"time": time, "vif": vif, "vrf": vrf}
+
+
+# COMMAND LINE
+
+def run(*arguments, directory=None, environment_directory=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+
+    # Hold each run to one thread; otherwise the numpy thread pool spins on every core.
+    environment["OMP_NUM_THREADS"] = "1"
+    environment["OPENBLAS_NUM_THREADS"] = "1"
+    if environment_directory is not None:
+        environment["SIGNOFF_DIR"] = str(environment_directory)
+
+    command = [sys.executable, "-m", "amrel.measure", *map(str, arguments)]
+    if directory is not None:
+        command += ["--dir", str(directory)]
+    return subprocess.run(
+        command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60
+    )
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = value
+    return values
+
+
+def assert_fails(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+# TONE
+
+@pytest.mark.parametrize("phase", np.linspace(0, 2 * np.pi, 7, endpoint=False))
+@pytest.mark.parametrize("jitter", [0.0, 0.4, 0.9])
+def test_tone_amplitude_ignores_phase_and_steps(phase, jitter):
+    rng = np.random.default_rng(11)
+    time = uneven_time(END, 1 / RF / SAMPLES_PER_PERIOD, rng, jitter)
+    value = cosine(0.01, RF, time, phase) + cosine(0.03, RF + IF, time)
+
+    amplitude = tone(time, value, RF, START, STOP)
+
+    assert abs(amplitude) == pytest.approx(0.01, rel=5e-4)
+    assert np.angle(amplitude * np.exp(-1j * phase)) == pytest.approx(0, abs=5e-4)
+
+
+def test_tone_at_zero_frequency_is_window_mean():
+    rng = np.random.default_rng(12)
+    time = uneven_time(END, 50e-12, rng)
+    value = 0.3 + cosine(0.2, IF, time) + np.where(time < START - 0.1e-9, 5.0, 0.0)
+
+    assert tone(time, value, 0, START, STOP) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_tone_interpolates_window_edges_between_samples():
+    time = np.array([0.0, 0.3, 0.55, 1.2, 1.7])
+    value = 2 * time
+
+    assert tone(time, value, 0, 0.1, 1.5).real == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize(
+    ("start", "stop", "frequency", "message"),
+    [
+        (START, 14e-9, IF, "truncated"),
+        (-1e-9, 9e-9, IF, "starts at"),
+        (START, 11.9e-9, IF, "not a whole number"),
+        (START, STOP + 5e-12, RF, "not a whole number"),
+        (START, STOP, 20 * RF, "samples per period"),
+    ],
+)
+def test_tone_refuses_bad_window(start, stop, frequency, message):
+    rng = np.random.default_rng(13)
+    time = uneven_time(END, 1 / RF / SAMPLES_PER_PERIOD, rng)
+    value = cosine(0.01, RF, time)
+
+    with pytest.raises(MeasureError, match=message):
+        tone(time, value, frequency, start, stop)
+
+
+def test_tone_refuses_bad_samples():
+    time = np.linspace(0, 1, 65)
+    value = cosine(1.0, 1.0, time)
+
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        tone(np.concatenate((time[:30], time[29:])), np.concatenate((value[:30], value[29:])),
+             1.0, 0, 1)
+    value[40] = np.inf
+    with pytest.raises(MeasureError, match="NaN or inf"):
+        tone(time, value, 1.0, 0, 1)
+
+
+# RECORDS
+
+def test_read_record_returns_named_columns():
+    record = read_record(CASES / "good.dat")
+
+    assert list(record) == ["time", "vif", "vrf"]
+    assert len(record["time"]) == 33
+    assert record["time"][-1] == 1.0
+    assert record["vrf"][1] == pytest.approx(0.1 * math.cos(2 * math.pi * 2 / 32))
+
+
+# CONVERSION GAIN
+
+def test_conv_known_gain(tmp_path):
+    rng = np.random.default_rng(21)
+    columns = mixer_columns(rng, 20 * math.log10(2.5))
+    write_record(tmp_path / "conv.dat", columns)
+
+    record = read_record(tmp_path / "conv.dat")
+    vrf = tone(record["time"], record["vrf"], RF, START, STOP)
+    vif = tone(record["time"], record["vif"], IF, START, STOP)
+    assert abs(vrf) == pytest.approx(0.01, rel=1e-3)
+    assert abs(vif) == pytest.approx(0.025, rel=1e-3)
+
+    result = run("conv", "--rf", RF, "--if", IF, *WINDOW, directory=tmp_path)
+    values = figures(result)
+    assert float(values["gain_db"]) == pytest.approx(7.9588, abs=0.01)
+    assert float(values["vrf_peak_v"]) == pytest.approx(0.01, rel=1e-3)
+    assert float(values["vif_peak_v"]) == pytest.approx(0.025, rel=1e-3)
+
+
+def test_dir_option_wins_over_environment(tmp_path):
+    data = tmp_path / "data"
+    empty = tmp_path / "empty"
+    data.mkdir()
+    empty.mkdir()
+    write_record(data / "bench.dat", mixer_columns(np.random.default_rng(22), 4.0))
+    arguments = ["conv", "--rf", RF, "--if", IF, *WINDOW, "--file", "bench.dat"]
+
+    from_environment = figures(run(*arguments, environment_directory=data))
+    from_option = figures(run(*arguments, directory=data, environment_directory=empty))
+
+    assert float(from_environment["gain_db"]) == pytest.approx(4.0, abs=0.01)
+    assert from_option == from_environment
+    assert_fails(run(*arguments, environment_directory=empty), "cannot read")
+    assert_fails(run(*arguments), "SIGNOFF_DIR")
+
+
+# COMPRESSION AND DEVICE LIMITS
+
+def device_columns(time, vce_worst, vbe_worst, quad_worst):
+    columns = {}
+    for index, device in enumerate(["q1", "q2", "q3"]):
+        columns[f"vce_{device}"] = 1.0 + 0.1 * index + cosine(0.2, RF, time)
+        columns[f"vbe_{device}"] = np.full_like(time, 0.82 + 0.02 * index)
+        columns[f"iq_{device}"] = 2e-3 + cosine(0.5e-3, IF, time)
+
+    # Place each extreme outside the window, so that a search held to the window misses it.
+    if vce_worst:
+        columns[f"vce_{vce_worst}"][np.abs(time - 1e-9) < 0.1e-9] = 1.55
+    if vbe_worst:
+        columns[f"vbe_{vbe_worst}"][np.abs(time - 12.5e-9) < 0.1e-9] = -0.45
+    if quad_worst:
+        columns[f"iq_{quad_worst}"][np.abs(time - 0.6e-9) < 0.1e-9] = 0.4e-3
+    return columns
+
+
+@pytest.mark.parametrize(
+    ("change", "worst", "expected"),
+    [
+        (-0.6, ("q2", "q3", "q1"), (1.55, "vce_q2", 0.45, "vbe_q3", 0.4, "iq_q1")),
+        (0.6, ("q3", "q1", "q2"), (1.55, "vce_q3", 0.45, "vbe_q1", 0.4, "iq_q2")),
+        (-0.6, ("q1", None, "q3"), (1.55, "vce_q1", -0.82, "vbe_q1", 0.4, "iq_q3")),
+    ],
+)
+def test_compress_change_and_device_extremes(tmp_path, change, worst, expected):
+    rng = np.random.default_rng(31)
+    write_record(tmp_path / "small.dat", mixer_columns(rng, 8.0))
+    large = mixer_columns(rng, 8.0 + change, vrf_peak=0.25)
+    large.update(device_columns(large["time"], *worst))
+    write_record(tmp_path / "large.dat", large)
+
+    values = figures(run("compress", "--rf", RF, "--if", IF, *WINDOW, directory=tmp_path))
+
+    assert float(values["gain_small_db"]) == pytest.approx(8.0, abs=0.01)
+    assert float(values["gain_large_db"]) == pytest.approx(8.0 + change, abs=0.01)
+    assert float(values["gain_change_db"]) == pytest.approx(0.6, abs=0.01)
+    vce, vce_at, vbe, vbe_at, quad, quad_at = expected
+    assert float(values["vce_max_v"]) == pytest.approx(vce)
+    assert values["vce_max_at"] == vce_at
+    assert float(values["vbe_reverse_max_v"]) == pytest.approx(vbe)
+    assert values["vbe_reverse_max_at"] == vbe_at
+    assert float(values["quad_current_min_ma"]) == pytest.approx(quad)
+    assert values["quad_current_min_at"] == quad_at
+
+
+@pytest.mark.parametrize("prefix", ["vce_", "vbe_", "iq_"])
+def test_compress_needs_device_columns(tmp_path, prefix):
+    rng = np.random.default_rng(32)
+    columns = mixer_columns(rng, 8.0)
+    write_record(tmp_path / "small.dat", columns)
+    columns.update(device_columns(columns["time"], "q1", "q2", "q3"))
+    kept = {name: values for name, values in columns.items() if not name.startswith(prefix)}
+    write_record(tmp_path / "large.dat", kept)
+
+    result = run("compress", "--rf", RF, "--if", IF, *WINDOW, directory=tmp_path)
+
+    assert_fails(result, f"no column starts with {prefix}")
+
+
+# SPREAD
+
+def test_spread_in_either_order(tmp_path):
+    rng = np.random.default_rng(41)
+    write_record(tmp_path / "low.dat", mixer_columns(rng, 8.2, rf=57e9))
+    write_record(tmp_path / "high.dat", mixer_columns(rng, 6.9, rf=64e9))
+    low = "57e9:low.dat"
+    high = "64e9:high.dat"
+
+    for first, second in [(low, high), (high, low)]:
+        result = run("spread", "--if", IF, *WINDOW, "--case", first, "--case", second,
+                     directory=tmp_path)
+        values = figures(result)
+        assert float(values["gain_57ghz_db"]) == pytest.approx(8.2, abs=0.01)
+        assert float(values["gain_64ghz_db"]) == pytest.approx(6.9, abs=0.01)
+        assert float(values["spread_db"]) == pytest.approx(1.3, abs=0.01)
+
+
+def test_spread_needs_two_cases(tmp_path):
+    write_record(tmp_path / "low.dat", mixer_columns(np.random.default_rng(42), 8.2, rf=57e9))
+
+    result = run("spread", "--if", IF, *WINDOW, "--case", "57e9:low.dat", directory=tmp_path)
+
+    assert_fails(result, "at least two")
+
+
+# ISOLATION
+
+def test_iso_known_ratio(tmp_path):
+    rng = np.random.default_rng(51)
+    time = uneven_time(END, 1 / LO / SAMPLES_PER_PERIOD, rng)
+    vlo = cosine(0.6, LO, time, 0.3) + 0.05
+    vif = cosine(0.6 * 10 ** (-35 / 20), LO, time, 1.0) + cosine(0.025, IF, time) + 0.05
+    write_record(tmp_path / "iso.dat", {"time": time, "vlo": vlo, "vif": vif})
+
+    values = figures(run("iso", "--lo", LO, *WINDOW, directory=tmp_path))
+
+    assert float(values["isolation_db"]) == pytest.approx(35.0, abs=0.01)
+    assert float(values["lo_peak_v"]) == pytest.approx(0.6, rel=1e-3)
+
+
+# BIAS
+
+def write_bias(path, side_p, side_n, fraction=0.2, parallel=4, series=2, tail=0.2):
+    rng = np.random.default_rng(61)
+    time = uneven_time(END, 5e-12, rng)
+    vtail = tail + cosine(0.01, IF, time)
+    vbleed_p = side_p * fraction / 2 * series * parallel * vtail
+    vbleed_n = side_n * fraction / 2 * series * parallel * vtail
+    write_record(path, {"time": time, "vtail": vtail, "vbleed_p": vbleed_p, "vbleed_n": vbleed_n})
+
+
+BIAS = ["bias", "--fraction", 0.2, "--tail-parallel", 4, "--bleed-series", 2, *WINDOW]
+
+
+@pytest.mark.parametrize(
+    ("side_p", "side_n", "error"),
+    [(1.05, 0.92, 8.0), (0.92, 1.05, 8.0), (0.7, 0.7, 30.0), (1.03, 1.03, 3.0)],
+)
+def test_bias_error_takes_worse_side(tmp_path, side_p, side_n, error):
+    write_bias(tmp_path / "bias.dat", side_p, side_n)
+
+    values = figures(run(*BIAS, directory=tmp_path))
+
+    assert float(values["bleed_fraction_p"]) == pytest.approx(0.1 * side_p, rel=1e-6)
+    assert float(values["bleed_fraction_n"]) == pytest.approx(0.1 * side_n, rel=1e-6)
+    assert float(values["bleed_error_pct"]) == pytest.approx(error, abs=1e-4)
+
+
+def test_bias_refuses_negative_tail(tmp_path):
+    write_bias(tmp_path / "bias.dat", 1.0, 1.0, tail=-0.2)
+
+    assert_fails(run(*BIAS, directory=tmp_path), "not positive")
+
+
+# NOISE
+
+def write_noise(path, rng, gain_db, vrf_peak, psd):
+    write_record(path / "noise_conv.dat", mixer_columns(rng, gain_db, vrf_peak=vrf_peak))
+    phases = np.arange(len(psd), dtype=float)
+    write_record(path / "noise_phases.dat", {"phase": phases, "psd": np.asarray(psd, dtype=float)})
+
+
+def source_density(power_dbm, vrf_peak, gain_db):
+    open_circuit = math.sqrt(8 * 50 * 1e-3 * 10 ** (power_dbm / 10))
+    ratio = vrf_peak / open_circuit * 10 ** (gain_db / 20)
+    return 2 * 4 * 1.380649e-23 * 290 * 50 * ratio**2
+
+
+NOISE = ["noise", "--rf", RF, "--if", IF, "--power", -40, *WINDOW]
+
+
+@pytest.mark.parametrize(("share", "expected"), [(1.0, 3.0103), (3.0, 6.0206)])
+def test_noise_figure_known_densities(tmp_path, share, expected):
+    rng = np.random.default_rng(71)
+    source = source_density(-40, 0.003, 10.0)
+
+    # unequal phases with the given mean, so a median or a single phase would read wrong
+    psd = share * source * np.linspace(0.5, 1.5, 16)
+    write_noise(tmp_path, rng, 10.0, 0.003, psd)
+
+    values = figures(run(*NOISE, directory=tmp_path))
+
+    assert float(values["nf_dsb_db"]) == pytest.approx(expected, abs=0.01)
+    assert float(values["noise_source_nv_rthz"]) == pytest.approx(1e9 * math.sqrt(source), rel=1e-3)
+
+
+def test_noise_figure_falls_with_gain(tmp_path):
+    rng = np.random.default_rng(72)
+    psd = np.full(16, 1e-16)
+    results = []
+    for gain_db in (6.0, 12.0):
+        write_noise(tmp_path, rng, gain_db, 0.003, psd)
+        results.append(float(figures(run(*NOISE, directory=tmp_path))["nf_dsb_db"]))
+    assert results[0] > results[1] + 4
+
+
+@pytest.mark.parametrize(
+    ("count", "value", "message"),
+    [(15, 1e-16, "15 phases"), (16, -1e-16, "not positive"), (16, 0.0, "not positive")],
+)
+def test_noise_refuses_bad_phases(tmp_path, count, value, message):
+    rng = np.random.default_rng(73)
+    write_noise(tmp_path, rng, 10.0, 0.003, np.full(count, value))
+
+    assert_fails(run(*NOISE, directory=tmp_path), message)
+
+
+def test_noise_refuses_missing_phase_file(tmp_path):
+    rng = np.random.default_rng(74)
+    write_record(tmp_path / "noise_conv.dat", mixer_columns(rng, 10.0, vrf_peak=0.003))
+
+    assert_fails(run(*NOISE, directory=tmp_path), "cannot read")
+
+
+# FAILURES
+
+CASE_TONES = ["conv", "--rf", 2, "--if", 1, "--file"]
+CASE_WINDOW = ["--start", 0, "--stop", 1]
+
+
+def test_good_case_passes():
+    values = figures(run(*CASE_TONES, "good.dat", *CASE_WINDOW, directory=CASES))
+
+    assert float(values["gain_db"]) == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert float(values["vrf_peak_v"]) == pytest.approx(0.1, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    ("name", "message"),
+    [
+        ("absent.dat", "cannot read"),
+        ("no_vrf.dat", "no column vrf"),
+        ("garbled.dat", "line 12: cannot read '3.12500000e-O1'"),
+        ("short_line.dat", "line 16 has 2 fields, expected 3"),
+        ("nan.dat", "line 22 holds nan"),
+        ("repeated_time.dat", "not strictly increasing"),
+    ],
+)
+def test_bad_case_fails(name, message):
+    assert_fails(run(*CASE_TONES, name, *CASE_WINDOW, directory=CASES), message)
+
+
+@pytest.mark.parametrize(
+    ("arguments", "message"),
+    [
+        (["--rf", 2, "--if", 1, "--start", 0, "--stop", 0.99], "not a whole number"),
+        (["--rf", 2, "--if", 1, "--start", -1, "--stop", 1], "starts at"),
+        (["--rf", 6, "--if", 1, "--start", 0, "--stop", 1], "samples per period"),
+    ],
+)
+def test_bad_window_on_good_case_fails(arguments, message):
+    result = run("conv", "--file", "good.dat", *arguments, directory=CASES)
+
+    assert_fails(result, message)
+
+
+@pytest.mark.parametrize(
+    ("cut", "stop", "message"),
+    [
+        (10e-9, STOP, "truncated"),
+        (None, STOP + 5e-12, "not a whole number"),
+    ],
+)
+def test_bad_synthetic_record_fails(tmp_path, cut, stop, message):
+    columns = mixer_columns(np.random.default_rng(71), 8.0)
+    if cut is not None:
+        kept = columns["time"] <= cut
+        columns = {name: values[kept] for name, values in columns.items()}
+    write_record(tmp_path / "conv.dat", columns)
+
+    result = run("conv", "--rf", RF, "--if", IF, "--start", START, "--stop", stop,
+                 directory=tmp_path)
+
+    assert_fails(result, message)

@@ -1,0 +1,59 @@
+# AMREL design notes
+
+Each entry is a design failure met while sizing the first circuit, with its cause and the fix that went in. Figures are from the schematic with the kit's models, run by hand in ngspice or with `signoff sim`, at the corner named.
+
+## Weak LO drive at the quad bases
+
+The first LO buffer had 1 mA Nx = 2 followers, Nx = 5 sinks and an Nx = 2 quad. Only 0.12 V peak differential reached the quad bases at typical, against 0.33 V at the pair collectors, and the gain was 5.2 dB.
+
+Cause: at 60 GHz the follower's output impedance is its load resistance divided by a current gain of about 3, and it drove about 50 fF of quad base, sink collector and wiring. The follower was also short of current to slew that load.
+
+Fix: an Nx = 1 quad, Nx = 1 followers at 2 mA and Nx = 2 sinks. The quad bases now see 0.26 V at typical and 0.20 V at slow and 125 C.
+
+## Gain at slow and 125 C
+
+With 22 ohm of rsil a side the slow corner at 125 C gave 2.7 dB, against 3 dB.
+
+Cause: rsil rises by 31% and V_T by 33% from 27 to 125 C, and the quad switches more slowly when hot. The quad alone lost 3 dB against typical.
+
+Fix: 16 ohm of rsil a side, 280 ohm loads, a bleed of a quarter of the tail current and the stronger LO followers above. Power was kept near 29 mW by a 100 uA reference and 0.6 mA IF followers. Compression at -12 dBm stays below 0.6 dB at every corner.
+
+## VCE of the LO pair and its tail
+
+With 0.5 V a side at the pair bases, the pair saw 1.65 V VCE at the LO zero crossings already at 2.5 V, and any bias window that fixed it put the tail over 1.6 V at the LO peaks.
+
+Cause: the full port swing rides on the common emitter, so the off device and the tail share vdd minus the tail's emitter drop.
+
+Fix: the 100 ohm termination is made of two 25 ohm segments a side and the pair bases tap the middle, so the pair sees half the swing. A 45 ohm common drop feeds the loads and followers, and vb_lo sits 0.8 V below vdd. The largest VCE in the buffer is now 1.54 V at slow and -40 C.
+
+## VCE of the bias mirrors
+
+Mirror outputs that load a node near vdd (the quad and LO base lines, the PMOS reference) and beta helpers with their collectors on vdd reached 1.9 to 2.4 V at 2.8 V.
+
+Fix: series rppd in those collectors, and an sg13_hv_nmos base-current helper on vb_tail, since a MOS has no 1.6 V limit.
+
+## Sink line headroom when cold
+
+A beta helper on vb_sink needs two base-emitter drops plus the 0.46 V emitter drop under its PMOS feed, 2.35 V at -40 C, more than the 2.3 V supply.
+
+Fix: vb_sink is a plain diode-connected Nx = 3 device at 0.3 mA. The sinks' base current is then 2 to 3% of its current, which the bleed reference (a copy of that diode) inherits.
+
+## Tail current at the slow corner
+
+Without a helper on vb_tail, the base current of 6.4 mA of tails took a quarter of the 100 uA reference at slow and 125 C, where beta is lowest. The gain there fell by 1.5 dB.
+
+Fix: the hv NMOS helper above. The reference pin then sits one MOS gate voltage above vb_tail, 1.94 V at 2.3 V and -40 C.
+
+## Quad current figure
+
+The first compress post step took the smallest current of any one quad device. A switching device reaches near zero every half period, so the figure said nothing about cut-off.
+
+Fix: the figure is the smallest current of each quad pair, which is the Gm collector current less the bleed.
+
+## Bleed fraction over temperature
+
+With the bleed reference a plain copy of the sink line diode, the bleed read 2 to 8% below its set fraction, lowest at slow and 125 C.
+
+Cause: the base current of the 5.2 mA of follower sinks comes out of the sink line diode, whose copy sets the bleed, and beta is lowest at the slow corner.
+
+Fix: the bleed reference's emitter segment is 4% shorter than the diode's, which centres the error. The bias bench now reads at most 4.5% at slow and 125 C.
