@@ -140,6 +140,16 @@ C {lab_pin.sym} 2380 330 0 0 {name=l45 sig_type=std_logic lab=lob_n}
 N 2380 390 2380 420 {lab=vss}
 C {lab_pin.sym} 2380 420 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {quad base wiring} 2320 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2640 360 0 0 {name=WGP model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 2640 330 0 0 {name=lw1 sig_type=std_logic lab=gp}
+N 2640 390 2640 420 {lab=vss}
+C {lab_pin.sym} 2640 420 0 0 {name=lw2 sig_type=std_logic lab=vss}
+T {gm base wiring} 2590 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 360 0 0 {name=WGN model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 2900 330 0 0 {name=lw3 sig_type=std_logic lab=gn}
+N 2900 390 2900 420 {lab=vss}
+C {lab_pin.sym} 2900 420 0 0 {name=lw4 sig_type=std_logic lab=vss}
+T {gm base wiring} 2850 440 0 0 0.2 0.2 {}
 T {RF COUPLING AND TERMINATION} -120 570 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=CRP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 690 0 0 {name=l47 sig_type=std_logic lab=rf_p}

@@ -250,3 +250,15 @@ C {lab_pin.sym} 2310 830 0 1 {name=l79 sig_type=std_logic lab=fo_n}
 N 2310 920 2310 950 {lab=vss}
 C {lab_pin.sym} 2310 950 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {follower output wiring} 2290 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2480 890 0 0 {name=WBP model=cparasitic C=5f spiceprefix=X}
+N 2480 860 2480 830 {lab=lb_p}
+C {lab_pin.sym} 2480 830 0 1 {name=lw1 sig_type=std_logic lab=lb_p}
+N 2480 920 2480 950 {lab=vss}
+C {lab_pin.sym} 2480 950 0 1 {name=lw2 sig_type=std_logic lab=vss}
+T {pair base wiring} 2460 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2650 890 0 0 {name=WBN model=cparasitic C=5f spiceprefix=X}
+N 2650 860 2650 830 {lab=lb_n}
+C {lab_pin.sym} 2650 830 0 1 {name=lw3 sig_type=std_logic lab=lb_n}
+N 2650 920 2650 950 {lab=vss}
+C {lab_pin.sym} 2650 950 0 1 {name=lw4 sig_type=std_logic lab=vss}
+T {pair base wiring} 2630 970 0 0 0.2 0.2 {}

@@ -41,12 +41,12 @@ Findings of the first review
      - serious
      - Two Nx = 4 Gm devices a side, 16 ohm of rsil a side, 280 ohm loads, one IF
        capacitor a side. The LO buffer was also strengthened (see the design notes).
-     - conv at typical: 10.2 dB against 6 dB, 29.0 mW against 32 mW.
+     - conv at typical: 10.1 dB against 6 dB, 29.0 mW against 32 mW.
    * - R4
      - rsil, V_T and tf rise when hot, and the slow corner at 125 C came to 2.2 to 3.6 dB.
      - serious
      - Less degeneration, a bleed of a quarter of the tail, and a stronger LO drive.
-     - conv at slow, 125 C: 4.87 dB against 3 dB.
+     - conv at slow, 125 C: 4.76 dB against 3 dB.
    * - R5
      - One npn bias line cannot serve both the tail and the follower sinks; the sinks reach
        1.63 to 1.80 V VCE at fast, 2.7 V and 125 C.
@@ -69,7 +69,7 @@ Findings of the first review
      - serious
      - Kept as a run at every corner; no option was needed so far.
      - conv at -40 C at the three corners completes with the kit's default self-heating:
-       12.3 dB (typical), 11.0 dB (slow), 13.1 dB (fast).
+       12.2 dB (typical), 10.9 dB (slow), 13.0 dB (fast).
    * - R8
      - The model had no input admittance and no LO buffer, so its IIP3 was referred to
        another port.

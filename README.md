@@ -35,8 +35,8 @@ Sign-off is `signoff run signoff/amrel.toml`. Its verdict is SIGNOFF OPEN: every
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| gain_typical | at least 6 dB | 10.2 dB | typical | schematic | `signoff run`, bench conv |
-| gain | at least 3 dB | 4.87 dB | slow, 125 C | schematic (the row asks for the extracted core) | `signoff run`, bench conv |
+| gain_typical | at least 6 dB | 10.1 dB | typical | schematic | `signoff run`, bench conv |
+| gain | at least 3 dB | 4.76 dB | slow, 125 C | schematic (the row asks for the extracted core) | `signoff run`, bench conv |
 | gain_spread | at most 3 dB | 0.42 dB | typical | schematic | `signoff run`, bench spread |
 | compression | at most 1 dB | 0.58 dB | fast, -40 C | schematic (the row asks for the extracted core) | `signoff run`, bench compress |
 | isolation | at least 30 dB | 95.5 dB | typical, sample 8 of 8 | schematic with mismatch | `signoff run`, bench iso |

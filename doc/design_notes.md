@@ -2,6 +2,20 @@
 
 Each entry is a design failure met while sizing the first circuit, with its cause and the fix that went in. Figures are from the schematic with the kit's models, run by hand in ngspice or with `signoff sim`, at the corner named.
 
+## Departures from the plan
+
+The first circuit keeps the plan's blocks, ports, bias lines and sense scheme. It departs in these points, each for a reason given in the entries below it:
+
+- The bleed is a quarter of the tail current (b = 0.25), the top of the planned range, since it helps the slow corner at 125 C. b is set by sizes (the bleed sources are five times the bias diode); a top-level parameter that also reaches zero comes with the bleed sweep.
+- 16 ohm of rsil a side and 280 ohm loads, against 22 and 220 ohm.
+- An Nx = 1 quad, an LO pair with a 2 mA tail, and 2 mA LO followers; the IF followers run at 0.6 mA. The total stays near 29 mW.
+- The LO termination is tapped, so the LO pair sees half of the 0.5 V a side, and a common drop feeds the LO loads and followers.
+- The follower sinks keep 0.36 to 0.39 V on their emitter rppd, not 0.45 V. The larger emitter drop of the sink line diode is shared with the bleed reference, and the sinks run at a higher emitter current density. The vce rows at 2.7 V and at 2.8 V hold with this.
+- The reference current is 100 uA, and the reference diode's base current comes from an sg13_hv_nmos helper rather than an npn.
+- The noise bench leaves out the LO buffer's own noise. With the two quad pairs carrying equal DC currents it cancels to first order at the IF, and at 100 MHz the coupling capacitors keep it off the quad bases.
+
+The hv MOS devices are simulated with the junction areas that the kit's subcircuit estimates from w and ng (as and ad left at zero, read in the kit's model file). The only MOS drains near a 60 GHz node are the bleed sources', and they sit behind their sense segments.
+
 ## Weak LO drive at the quad bases
 
 The first LO buffer had 1 mA Nx = 2 followers, Nx = 5 sinks and an Nx = 2 quad. Only 0.12 V peak differential reached the quad bases at typical, against 0.33 V at the pair collectors, and the gain was 5.2 dB.
