@@ -328,16 +328,6 @@ def noise(arguments, directory):
 
 # COMMAND LINE
 
-def positive_number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
-    if not (math.isfinite(value) and value > 0):
-        raise argparse.ArgumentTypeError(f"{text} must be positive")
-    return value
-
-
 def finite_number(text):
     try:
         value = float(text)
@@ -345,6 +335,13 @@ def finite_number(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
     if not math.isfinite(value):
         raise argparse.ArgumentTypeError(f"{text} is not finite")
+    return value
+
+
+def positive_number(text):
+    value = finite_number(text)
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"{text} must be positive")
     return value
 
 
@@ -372,28 +369,25 @@ def build_parser():
     common.add_argument("--stop", type=finite_number, required=True, metavar="S",
                         help="window stop")
 
+    intermediate = argparse.ArgumentParser(add_help=False)
+    intermediate.add_argument("--if", dest="if_frequency", type=positive_number, required=True,
+                              metavar="HZ", help="IF frequency")
+    tones = argparse.ArgumentParser(add_help=False, parents=[intermediate])
+    tones.add_argument("--rf", type=positive_number, required=True, metavar="HZ",
+                       help="RF frequency")
+
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("conv", parents=[common], help="conversion gain")
-    command.add_argument("--rf", type=positive_number, required=True, metavar="HZ",
-                         help="RF frequency")
-    command.add_argument("--if", dest="if_frequency", type=positive_number, required=True,
-                         metavar="HZ", help="IF frequency")
+    command = commands.add_parser("conv", parents=[common, tones], help="conversion gain")
     command.add_argument("--file", default="conv.dat")
     command.set_defaults(measure=conv)
 
-    command = commands.add_parser("compress", parents=[common], help="gain compression")
-    command.add_argument("--rf", type=positive_number, required=True, metavar="HZ",
-                         help="RF frequency")
-    command.add_argument("--if", dest="if_frequency", type=positive_number, required=True,
-                         metavar="HZ", help="IF frequency")
+    command = commands.add_parser("compress", parents=[common, tones], help="gain compression")
     command.add_argument("--small", default="small.dat")
     command.add_argument("--large", default="large.dat")
     command.set_defaults(measure=compress)
 
-    command = commands.add_parser("spread", parents=[common], help="gain over RF frequency")
-    command.add_argument("--if", dest="if_frequency", type=positive_number, required=True,
-                         metavar="HZ", help="IF frequency")
+    command = commands.add_parser("spread", parents=[common, intermediate], help="gain over RF frequency")
     command.add_argument("--case", action="append", default=[], metavar="RF_HZ:FILE")
     command.set_defaults(measure=spread)
 
@@ -413,11 +407,7 @@ def build_parser():
     command.add_argument("--file", default="bias.dat")
     command.set_defaults(measure=bias)
 
-    command = commands.add_parser("noise", parents=[common], help="DSB noise figure estimate")
-    command.add_argument("--rf", type=positive_number, required=True, metavar="HZ",
-                         help="RF frequency")
-    command.add_argument("--if", dest="if_frequency", type=positive_number, required=True,
-                         metavar="HZ", help="IF frequency")
+    command = commands.add_parser("noise", parents=[common, tones], help="DSB noise figure estimate")
     command.add_argument("--power", type=finite_number, required=True, metavar="DBM",
                          help="available RF power of the gain run")
     command.add_argument("--phases", type=positive_count, default=16)
