@@ -431,8 +431,9 @@ def main(argv=None):
 
     # Print nothing until every figure is known, so that a failure leaves no partial result.
     for name, value in figures:
+        # A column name is no figure, so it goes without '=' and the sign-off does not judge it.
         if isinstance(value, str):
-            print(f"{name} = {value}")
+            print(f"{name}: {value}")
         else:
             print(f"{name} = {float(value)}")
     return 0

@@ -87,7 +87,7 @@ def figures(result):
     assert result.returncode == 0, result.stderr
     values = {}
     for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
+        name, value = line.split(" = ") if " = " in line else line.split(": ")
         values[name] = value
     return values
 
