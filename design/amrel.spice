@@ -2,7 +2,7 @@
 
 .subckt amrel vdd vss rf_p rf_n lo_p lo_n if_p if_n iref
 xcore vdd vss rf_p rf_n lob_p lob_n mix_p mix_n vb_tail vb_rf vb_quad vb_bleed amrel_core
-xlo vdd vss lo_p lo_n lob_p lob_n vb_tail vb_sink vb_lo amrel_lo_buffer
-xif vdd vss mix_p mix_n if_p if_n vb_sink amrel_if_buffer
-xbias vdd vss iref vb_tail vb_sink vb_rf vb_quad vb_lo vb_bleed amrel_bias
+xlo vdd vss lo_p lo_n lob_p lob_n vb_tail vb_lo amrel_lo_buffer
+xif vdd vss mix_p mix_n if_p if_n amrel_if_buffer
+xbias vdd vss iref vb_tail vb_rf vb_quad vb_lo vb_bleed amrel_bias
 .ends

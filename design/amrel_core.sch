@@ -334,3 +334,11 @@ C {lab_pin.sym} 3150 1050 0 0 {name=l115 sig_type=std_logic lab=sense_tail}
 N 3150 1110 3150 1140 {lab=vss}
 C {lab_pin.sym} 3150 1140 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {sense unit} 3090 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 1500 0 0 {name=RTB w=0.5u l=37u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 2000 1470 2000 1440 {lab=tail}
+C {lab_pin.sym} 2000 1440 0 1 {name=l117 sig_type=std_logic lab=tail}
+N 2000 1530 2000 1560 {lab=vss}
+C {lab_pin.sym} 2000 1560 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {20 kohm drains the quad emitters
+through the Gm pair when the tail
+is off, so they never float to vdd} 1980 1580 0 0 0.2 0.2 {}

@@ -8,7 +8,6 @@ C {iopin.sym} -400 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p2 lab=vss}
 C {ipin.sym} -280 -20 0 0 {name=p3 lab=mix_p}
 C {ipin.sym} -280 20 0 0 {name=p4 lab=mix_n}
-C {ipin.sym} -280 260 0 0 {name=p5 lab=vb_sink}
 C {opin.sym} 560 -20 0 0 {name=p6 lab=if_p}
 C {opin.sym} 560 20 0 0 {name=p7 lab=if_n}
 T {IF FOLLOWERS} -120 -150 0 0 0.4 0.4 {}
@@ -30,33 +29,17 @@ C {lab_pin.sym} 280 60 0 1 {name=l7 sig_type=std_logic lab=if_n}
 N 280 0 350 0 {lab=vss}
 C {lab_pin.sym} 350 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {0.6 mA follower, low rb} 200 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 260 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -20 260 0 0 {name=l9 sig_type=std_logic lab=vb_sink}
-N 20 230 20 200 {lab=if_p}
-C {lab_pin.sym} 20 200 0 1 {name=l10 sig_type=std_logic lab=if_p}
-N 20 290 20 320 {lab=se1}
-C {lab_pin.sym} 20 320 0 1 {name=l11 sig_type=std_logic lab=se1}
-N 20 260 90 260 {lab=vss}
-C {lab_pin.sym} 90 260 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {0.6 mA sink} -60 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 260 260 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 240 260 0 0 {name=l13 sig_type=std_logic lab=vb_sink}
-N 280 230 280 200 {lab=if_n}
-C {lab_pin.sym} 280 200 0 1 {name=l14 sig_type=std_logic lab=if_n}
-N 280 290 280 320 {lab=se2}
-C {lab_pin.sym} 280 320 0 1 {name=l15 sig_type=std_logic lab=se2}
-N 280 260 350 260 {lab=vss}
-C {lab_pin.sym} 350 260 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {0.6 mA sink} 200 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 500 0 0 {name=RSE1 w=2u l=5.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 470 0 0 {name=l17 sig_type=std_logic lab=se1}
-N 20 530 20 560 {lab=vss}
-C {lab_pin.sym} 20 560 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {710 ohm, about 0.4 V drop keeps
-the sink VCE low at 2.8 V} -40 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 280 500 0 0 {name=RSE2 w=2u l=5.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 280 470 0 0 {name=l19 sig_type=std_logic lab=se2}
-N 280 530 280 560 {lab=vss}
-C {lab_pin.sym} 280 560 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {710 ohm, about 0.4 V drop keeps
-the sink VCE low at 2.8 V} 220 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RSF1 w=1u l=7.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 0 230 0 200 {lab=if_p}
+C {lab_pin.sym} 0 200 0 1 {name=l9 sig_type=std_logic lab=if_p}
+N 0 290 0 320 {lab=vss}
+C {lab_pin.sym} 0 320 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {2.1 kohm, 0.6 mA; a resistor load
+has no VCE limit} -20 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=RSF2 w=1u l=7.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 260 230 260 200 {lab=if_n}
+C {lab_pin.sym} 260 200 0 1 {name=l11 sig_type=std_logic lab=if_n}
+N 260 290 260 320 {lab=vss}
+C {lab_pin.sym} 260 320 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {2.1 kohm, 0.6 mA; a resistor load
+has no VCE limit} 240 340 0 0 0.2 0.2 {}

@@ -11,7 +11,6 @@ C {ipin.sym} -150 180 0 0 {name=p4 lab=lo_n}
 C {opin.sym} 2860 60 0 0 {name=p5 lab=lob_p}
 C {opin.sym} 2860 100 0 0 {name=p6 lab=lob_n}
 C {ipin.sym} -150 220 0 0 {name=p7 lab=vb_tail}
-C {ipin.sym} -150 260 0 0 {name=p8 lab=vb_sink}
 C {ipin.sym} -150 300 0 0 {name=p9 lab=vb_lo}
 T {INPUT COUPLING AND TAPPED TERMINATION} 0 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 60 110 0 0 {name=CIP model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
@@ -193,62 +192,30 @@ C {lab_pin.sym} 2620 50 0 1 {name=l59 sig_type=std_logic lab=fo_n}
 N 2620 140 2620 170 {lab=lob_n}
 C {lab_pin.sym} 2620 170 0 1 {name=l60 sig_type=std_logic lab=lob_n}
 T {about 300 fF, 9 ohm at 60 GHz} 2600 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1890 340 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=2}
-N 1910 310 1910 280 {lab=fo_p}
-C {lab_pin.sym} 1910 280 0 1 {name=l61 sig_type=std_logic lab=fo_p}
-C {lab_pin.sym} 1870 340 0 0 {name=l62 sig_type=std_logic lab=vb_sink}
-N 1910 370 1910 400 {lab=se1}
-C {lab_pin.sym} 1910 400 0 1 {name=l63 sig_type=std_logic lab=se1}
-N 1910 340 1980 340 {lab=vss}
-C {lab_pin.sym} 1980 340 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {2 mA sink, small collector
-load} 1870 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2160 340 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=2}
-N 2180 310 2180 280 {lab=fo_n}
-C {lab_pin.sym} 2180 280 0 1 {name=l65 sig_type=std_logic lab=fo_n}
-C {lab_pin.sym} 2140 340 0 0 {name=l66 sig_type=std_logic lab=vb_sink}
-N 2180 370 2180 400 {lab=se2}
-C {lab_pin.sym} 2180 400 0 1 {name=l67 sig_type=std_logic lab=se2}
-N 2180 340 2250 340 {lab=vss}
-C {lab_pin.sym} 2250 340 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {2 mA sink, small collector
-load} 2140 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1820 570 0 0 {name=RSE1 w=2u l=1.25u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 1820 540 1820 510 {lab=se1}
-C {lab_pin.sym} 1820 510 0 1 {name=l69 sig_type=std_logic lab=se1}
-N 1820 600 1820 630 {lab=vss}
-C {lab_pin.sym} 1820 630 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {200 ohm, 0.4 V drop} 1800 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 570 0 0 {name=RSE2 w=2u l=1.25u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 2000 540 2000 510 {lab=se2}
-C {lab_pin.sym} 2000 510 0 1 {name=l71 sig_type=std_logic lab=se2}
-N 2000 600 2000 630 {lab=vss}
-C {lab_pin.sym} 2000 630 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {200 ohm, 0.4 V drop} 1980 650 0 0 0.2 0.2 {}
 T {ESTIMATED WIRE LOADS} 1790 780 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 1820 890 0 0 {name=WCP model=cparasitic C=8f spiceprefix=X}
 N 1820 860 1820 830 {lab=lc_p}
-C {lab_pin.sym} 1820 830 0 1 {name=l73 sig_type=std_logic lab=lc_p}
+C {lab_pin.sym} 1820 830 0 1 {name=l61 sig_type=std_logic lab=lc_p}
 N 1820 920 1820 950 {lab=vss}
-C {lab_pin.sym} 1820 950 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 950 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {pair collector wiring} 1800 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1980 890 0 0 {name=WCN model=cparasitic C=8f spiceprefix=X}
 N 1980 860 1980 830 {lab=lc_n}
-C {lab_pin.sym} 1980 830 0 1 {name=l75 sig_type=std_logic lab=lc_n}
+C {lab_pin.sym} 1980 830 0 1 {name=l63 sig_type=std_logic lab=lc_n}
 N 1980 920 1980 950 {lab=vss}
-C {lab_pin.sym} 1980 950 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 950 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {pair collector wiring} 1960 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2140 890 0 0 {name=WFP model=cparasitic C=8f spiceprefix=X}
 N 2140 860 2140 830 {lab=fo_p}
-C {lab_pin.sym} 2140 830 0 1 {name=l77 sig_type=std_logic lab=fo_p}
+C {lab_pin.sym} 2140 830 0 1 {name=l65 sig_type=std_logic lab=fo_p}
 N 2140 920 2140 950 {lab=vss}
-C {lab_pin.sym} 2140 950 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2140 950 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {follower output wiring} 2120 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2310 890 0 0 {name=WFN model=cparasitic C=8f spiceprefix=X}
 N 2310 860 2310 830 {lab=fo_n}
-C {lab_pin.sym} 2310 830 0 1 {name=l79 sig_type=std_logic lab=fo_n}
+C {lab_pin.sym} 2310 830 0 1 {name=l67 sig_type=std_logic lab=fo_n}
 N 2310 920 2310 950 {lab=vss}
-C {lab_pin.sym} 2310 950 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2310 950 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {follower output wiring} 2290 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2480 890 0 0 {name=WBP model=cparasitic C=5f spiceprefix=X}
 N 2480 860 2480 830 {lab=lb_p}
@@ -262,3 +229,27 @@ C {lab_pin.sym} 2650 830 0 1 {name=lw3 sig_type=std_logic lab=lb_n}
 N 2650 920 2650 950 {lab=vss}
 C {lab_pin.sym} 2650 950 0 1 {name=lw4 sig_type=std_logic lab=vss}
 T {pair base wiring} 2630 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1890 340 0 0 {name=RSF1 w=2u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1890 310 1890 280 {lab=fo_p}
+C {lab_pin.sym} 1890 280 0 1 {name=l69 sig_type=std_logic lab=fo_p}
+N 1890 370 1890 400 {lab=vss}
+C {lab_pin.sym} 1890 400 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {600 ohm follower load, 2 mA; no
+sink device to stand off vdd without
+the reference} 1870 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 340 0 0 {name=RSF2 w=2u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 2120 310 2120 280 {lab=fo_n}
+C {lab_pin.sym} 2120 280 0 1 {name=l71 sig_type=std_logic lab=fo_n}
+N 2120 370 2120 400 {lab=vss}
+C {lab_pin.sym} 2120 400 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {600 ohm follower load, 2 mA; no
+sink device to stand off vdd without
+the reference} 2100 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1520 570 0 0 {name=RLE w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1520 540 1520 510 {lab=le}
+C {lab_pin.sym} 1520 510 0 1 {name=l73 sig_type=std_logic lab=le}
+N 1520 600 1520 630 {lab=vss}
+C {lab_pin.sym} 1520 630 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {5 kohm keeps the pair conducting
+and the tail VCE low when vb_tail
+is down} 1500 650 0 0 0.2 0.2 {}
