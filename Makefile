@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists conv test signoff check clean
+.PHONY: all netlists conv test signoff check crossings clean
 
 all: netlists
 
@@ -29,6 +29,10 @@ signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
+
+# once by hand, not in CI: writes doc/crossings.md
+crossings: netlists
+	$(PYTHON) -m amrel.crossings
 
 clean:
 	rm -rf build
