@@ -161,30 +161,31 @@ C {lab_pin.sym} 320 1200 0 1 {name=l49 sig_type=std_logic lab=vss}
 T {tracks the Gm base-emitter
 voltage} 210 1280 0 0 0.2 0.2 {}
 T {QUAD AND LO PAIR BASE BIAS} 810 860 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 840 970 0 0 {name=RD1 w=0.5u l=5.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 970 0 0 {name=RD1 w=0.5u l=2.75u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 840 940 840 910 {lab=vdd}
 C {lab_pin.sym} 840 910 0 1 {name=l50 sig_type=std_logic lab=vdd}
 N 840 1000 840 1030 {lab=vb_quad}
 C {lab_pin.sym} 840 1030 0 1 {name=l51 sig_type=std_logic lab=vb_quad}
-T {3 kohm, quad bases at 0.87 vdd} 820 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 970 0 0 {name=CQ model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {1.5 kohm, quad bases at 0.87 vdd;
+the line settles in under 1 ns} 820 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 970 0 0 {name=CQ model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 N 1100 940 1100 910 {lab=vdd}
 C {lab_pin.sym} 1100 910 0 1 {name=l52 sig_type=std_logic lab=vdd}
 N 1100 1000 1100 1030 {lab=vb_quad}
 C {lab_pin.sym} 1100 1030 0 1 {name=l53 sig_type=std_logic lab=vb_quad}
 T {decouples the quad base line} 1080 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1200 0 0 {name=RD2 w=0.5u l=9.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 1200 0 0 {name=RD2 w=0.5u l=4.65u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 840 1170 840 1140 {lab=vb_quad}
 C {lab_pin.sym} 840 1140 0 1 {name=l54 sig_type=std_logic lab=vb_quad}
 N 840 1230 840 1260 {lab=vb_lo}
 C {lab_pin.sym} 840 1260 0 1 {name=l55 sig_type=std_logic lab=vb_lo}
-T {5 kohm, LO pair bases at
+T {2.5 kohm, LO pair bases at
 0.67 vdd} 820 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 1430 0 0 {name=RD3 w=0.5u l=32u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 1430 0 0 {name=RD3 w=0.5u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 840 1400 840 1370 {lab=vb_lo}
 C {lab_pin.sym} 840 1370 0 1 {name=l56 sig_type=std_logic lab=vb_lo}
 N 840 1460 840 1490 {lab=vss}
 C {lab_pin.sym} 840 1490 0 1 {name=l57 sig_type=std_logic lab=vss}
-T {17 kohm; a divider keeps the
+T {8.5 kohm; a divider keeps the
 stack split without the
 reference} 820 1510 0 0 0.2 0.2 {}

@@ -44,16 +44,16 @@ C {lab_pin.sym} 780 60 0 0 {name=l10 sig_type=std_logic lab=qe_n}
 T {sense unit, also hides the drain
 from the quad emitters} 720 80 0 0 0.2 0.2 {}
 T {LOADS AND IF FILTER} 1440 -150 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=RLP w=6u l=6.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=RLP w=6u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 N 1560 30 1560 60 {lab=mix_p}
 C {lab_pin.sym} 1560 60 0 0 {name=l12 sig_type=std_logic lab=mix_p}
-T {280 ohm load} 1500 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1820 0 0 0 {name=RLN w=6u l=6.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {310 ohm load, gain margin when hot} 1500 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1820 0 0 0 {name=RLN w=6u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 N 1820 30 1820 60 {lab=mix_n}
 C {lab_pin.sym} 1820 60 0 0 {name=l14 sig_type=std_logic lab=mix_n}
-T {280 ohm load} 1760 80 0 0 0.2 0.2 {}
+T {310 ohm load, gain margin when hot} 1760 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=CFP model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 -30 0 0 {name=l15 sig_type=std_logic lab=mix_p}
 N 2080 30 2080 60 {lab=vss}

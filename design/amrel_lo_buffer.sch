@@ -53,7 +53,7 @@ N 490 370 490 400 {lab=vb_lo}
 C {lab_pin.sym} 490 400 0 1 {name=l12 sig_type=std_logic lab=vb_lo}
 T {25 ohm, the pair base taps the
 middle for half the swing} 470 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 60 570 0 0 {name=CDL model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 60 570 0 0 {name=CDL model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 N 60 540 60 510 {lab=vb_lo}
 C {lab_pin.sym} 60 510 0 1 {name=l13 sig_type=std_logic lab=vb_lo}
 N 60 600 60 630 {lab=vss}
