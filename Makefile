@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists conv test signoff check clean
+.PHONY: all netlists layout conv test signoff check clean
 
 all: netlists
 
@@ -15,6 +15,11 @@ build/%.spice: design/%.sch design/%.sym
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 		--tcl 'set undo_type memory; set top_is_subckt 1' -o build $<
 	@grep -q '^\.ends' $@ || { rm -f $@; echo "xschem gave no complete netlist for $*"; exit 1; }
+
+layout: build/gds/amrel_core.gds
+
+build/gds/amrel_core.gds: layout/amrel_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 
 conv: netlists
 	signoff sim signoff/amrel.toml conv --corner typical

@@ -1,0 +1,346 @@
+import math
+import os
+
+import pya
+
+# SIZES (um)
+NPN_PITCH = 6.6      # merged substrate rings upset the deck, so the kit cells keep apart
+ROW_PITCH = 7.45     # pSD rings of stacked rows must clear 0.31
+QUAD_X = 3.8
+STUB = 0.6           # vertical Metal4 stubs
+BAR = 0.6            # horizontal Metal3 bars
+WIDE = 1.2           # bars that carry the tail current
+GM_ORDER = [1, 3, 2, 4, 4, 2, 3, 1, 3, 1, 4, 2, 2, 4, 1, 3]
+RSIL_ORDER = [1, 2, 4, 3]
+TAIL_ROWS, TAIL_COLUMNS = 4, 10
+
+RPPD_SENSE = {"w": "2u", "l": "2.6u"}
+RPPD_LOAD = {"w": "6u", "l": "6.3u"}
+RPPD_QUAD = {"w": "0.5u", "l": "3.5u"}
+RPPD_TERMINATION = {"w": "10u", "l": "0.75u"}
+RSIL_DEGENERATION = {"w": "2u", "l": "7.9u"}
+CMIM_FILTER = {"w": "29u", "l": "29u"}
+CMIM_RF = {"w": "20u", "l": "20u"}
+PMOS_BLEED = {"w": "100u", "l": "1u", "ng": "20"}
+
+# LAYERS
+LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
+          "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
+          "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0)}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+VIAS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4", "m5": "tv1"}
+PIN_LAYERS = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("amrel_core")
+
+
+def shape(name, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[name])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via_array(name, x1, y1, x2, y2):
+    size, space, inset = (0.42, 0.42, 0.1) if name == "tv1" else (0.19, 0.29, 0.06)
+    columns = int((x2 - x1 - 2 * inset + space + 1e-6) // (size + space))
+    rows = int((y2 - y1 - 2 * inset + space + 1e-6) // (size + space))
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for {name} in ({x1}, {y1}, {x2}, {y2})")
+    x0 = round((x1 + x2 - columns * size - (columns - 1) * space) / 2 / 0.005) * 0.005
+    y0 = round((y1 + y2 - rows * size - (rows - 1) * space) / 2 / 0.005) * 0.005
+    for i in range(columns):
+        for j in range(rows):
+            x, y = x0 + i * (size + space), y0 + j * (size + space)
+            top.shapes(layout.layer(*LAYERS[name])).insert(pya.Box(round(x * 1000), round(y * 1000), round(x * 1000) + round(size * 1000), round(y * 1000) + round(size * 1000)))
+
+
+def stack(x1, y1, x2, y2, low, high):
+    """Metal pads from low to high over one box, with the vias between them."""
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for level in levels:
+        shape(level, x1, y1, x2, y2)
+    for level in levels[:-1]:
+        via_array(VIAS[level], x1, y1, x2, y2)
+
+
+def hbar(level, x1, x2, y, width=BAR):
+    shape(level, x1, y - width / 2, x2, y + width / 2)
+
+
+def vbar(level, x, y1, y2, width=STUB):
+    shape(level, x - width / 2, y1, x + width / 2, y2)
+
+
+def tap(x, y, width=STUB):
+    """A Metal3 bar meets a Metal4 stub."""
+    via_array("v3", x - width / 2, y - BAR / 2, x + width / 2, y + BAR / 2)
+
+
+def label(net, level, x, y):
+    pin = (PIN_LAYERS[level], 2)
+    top.shapes(layout.layer(*pin)).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    top.shapes(layout.layer(*pin)).insert(pya.DText(net, x, y))
+
+
+def pcell(name, params, x, y):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"the kit has no PCell {name}")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    return cell
+
+
+# KIT NPN CELL
+kit = pya.Layout()
+kit.read(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+npn = layout.create_cell("npn13G2")
+npn.copy_tree(kit.cell("npn13G2"))
+
+
+def bipolar(x, y, emitter_side):
+    """One npn13G2 with its collector, base and emitter raised to Metal4 pads.
+
+    The collector pad faces up and the base pad down, both on the device's centre line;
+    the emitter leaves sideways to a stub at x + emitter_side. Returns the stub centres."""
+    top.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(x, y)))
+    stack(x - 0.925, y + 1.01, x + 0.925, y + 1.81, "m1", "m4")
+    stack(x - 0.975, y - 2.06, x + 0.975, y - 1.02, "m1", "m4")
+    stack(x - 0.925, y - 0.785, x + 0.925, y + 0.77, "m2", "m4")
+    ex = x + emitter_side
+    shape("m4", x, y - 0.785, ex + math.copysign(STUB / 2, emitter_side), y + 0.77)
+    return {"c": (x, y + 1.41), "b": (x, y - 1.54), "e": (ex, y)}
+
+
+def side(x):
+    return 2.2 if x < 0 else -2.2
+
+
+# GM PAIR
+# Units of QG1 to QG4 in one common-centroid row; mirrored across x = 0 with p and n exchanged.
+GM_Y = 0.0
+GM_BARS = {"qe_p": 2.4, "qe_n": 4.0, "gn": -2.8, "gp": -4.2, "ge1": -5.5, "ge2": -6.6, "ge3": -7.7, "ge4": -8.8}
+taps = {net: [] for net in GM_BARS}
+for i, device in enumerate(GM_ORDER):
+    x = (i - 7.5) * NPN_PITCH
+    pins = bipolar(x, GM_Y, side(x))
+    collector, base = ("qe_p", "gp") if device in (1, 2) else ("qe_n", "gn")
+    emitter = f"ge{device}"
+    vbar("m4", x, pins["c"][1], GM_BARS[collector] + BAR / 2)
+    vbar("m4", x, GM_BARS[base] - BAR / 2, pins["b"][1])
+    vbar("m4", pins["e"][0], GM_BARS[emitter] - BAR / 2, GM_Y + 0.77)
+    taps[collector].append(x)
+    taps[base].append(x)
+    taps[emitter].append(pins["e"][0])
+
+# DEGENERATION
+RSIL_Y = -18.2
+for x, device in zip([-12.1, -5.5, 5.5, 12.1], RSIL_ORDER):
+    pcell("rsil", RSIL_DEGENERATION, x - 1.0, RSIL_Y)
+    stack(x - 0.98, RSIL_Y + 7.97, x + 0.98, RSIL_Y + 8.6, "m1", "m4")
+    vbar("m4", x, RSIL_Y + 8.0, GM_BARS[f"ge{device}"] + BAR / 2)
+    taps[f"ge{device}"].append(x)
+    stack(x - 0.98, RSIL_Y - 0.7, x + 0.98, RSIL_Y - 0.07, "m1", "m4")
+
+# TAIL
+# Four rows of ten units. Each row's collectors meet a bar above it, and its bases and
+# emitters meet two bars below it; spines at both ends join the rows.
+TAIL_Y = [-23.0 - ROW_PITCH * (TAIL_ROWS - 1 - row) for row in range(TAIL_ROWS)]
+SPINES = {"tail": 34.2, "vb_tail": 35.4, "sense_tail": 36.6}
+tail_bars = {net: [] for net in SPINES}
+for y in TAIL_Y:
+    tail_bars["tail"].append(y + 2.4)
+    tail_bars["vb_tail"].append(y - 3.9)
+    tail_bars["sense_tail"].append(y - 2.8)
+    for j in range(TAIL_COLUMNS):
+        x = (j - 4.5) * NPN_PITCH
+        pins = bipolar(x, y, side(x))
+        vbar("m4", x, pins["c"][1], y + 2.4 + BAR / 2)
+        tap(x, y + 2.4)
+        vbar("m4", x, y - 3.9 - BAR / 2, pins["b"][1])
+        tap(x, y - 3.9)
+        vbar("m4", pins["e"][0], y - 2.8 - BAR / 2, y + 0.77)
+        tap(pins["e"][0], y - 2.8)
+for net, x in SPINES.items():
+    for y in tail_bars[net]:
+        hbar("m3", -x - STUB / 2, x + STUB / 2, y)
+        tap(-x, y)
+        tap(x, y)
+    vbar("m4", -x, min(tail_bars[net]) - BAR / 2, max(tail_bars[net]) + BAR / 2)
+    vbar("m4", x, min(tail_bars[net]) - BAR / 2, max(tail_bars[net]) + BAR / 2)
+for x in [-12.1, -5.5, 5.5, 12.1]:
+    vbar("m4", x, TAIL_Y[-1] + 2.4 - BAR / 2, RSIL_Y - 0.07)
+    tap(x, TAIL_Y[-1] + 2.4)
+
+# SENSE SEGMENTS
+SENSE_Y = -53.5
+RING_BOTTOM = -55.7
+for j in range(TAIL_COLUMNS):
+    x = (j - 4.5) * NPN_PITCH
+    x += -2.2 if x < 0 else 2.2
+    pcell("rppd", RPPD_SENSE, x - 1.0, SENSE_Y)
+    stack(x - 0.98, SENSE_Y + 2.73, x + 0.98, SENSE_Y + 3.4, "m1", "m4")
+    vbar("m4", x, SENSE_Y + 3.0, TAIL_Y[0] - 2.8 + BAR / 2)
+    tap(x, TAIL_Y[0] - 2.8)
+    shape("m1", x - 0.98, RING_BOTTOM + 0.5, x + 0.98, SENSE_Y - 0.13)
+
+# SWITCHING QUAD
+# Cross-quad: each pair sharing an emitter sits on a diagonal, the bases of a column
+# share an LO line, and the collectors of a row share a load.
+QUAD_LOW, QUAD_HIGH = GM_Y + ROW_PITCH, GM_Y + 2 * ROW_PITCH
+LO_TRACK = 8.0
+quad = [(-QUAD_X, QUAD_HIGH, "qe_p", 2.2), (QUAD_X, QUAD_HIGH, "qe_n", -2.2),
+        (-QUAD_X, QUAD_LOW, "qe_n", -2.2), (QUAD_X, QUAD_LOW, "qe_p", 2.2)]
+for x, y, emitter, offset in quad:
+    pins = bipolar(x, y, offset)
+    vbar("m4", pins["e"][0], GM_BARS[emitter] - BAR / 2, y + 0.77)
+    taps[emitter].append(pins["e"][0])
+    track = math.copysign(LO_TRACK, x)
+    shape("m3", x, y - 2.06, track + math.copysign(STUB / 2, x), y - 1.02)
+    via_array("v3", track - STUB / 2, y - 2.06, track + STUB / 2, y - 1.02)
+for y in (QUAD_LOW, QUAD_HIGH):
+    shape("m3", -QUAD_X - 0.925, y + 1.01, QUAD_X + 0.925, y + 1.81)
+for x in (-LO_TRACK, LO_TRACK):
+    vbar("m4", x, QUAD_LOW - 2.06, QUAD_HIGH - 1.02)
+
+# QUAD BASE FEEDS
+VB_QUAD_Y, VB_BLEED_Y = 19.0, 20.5
+for x in (-10.25, 10.25):
+    pcell("rppd", RPPD_QUAD, x - 0.25, 8.0)
+    stack(x - 0.23, 7.2, x + 0.23, 7.87, "m1", "m4")
+    shape("m4", x - 0.23, 7.2, math.copysign(LO_TRACK - STUB / 2, x), 7.87)
+    stack(x - 0.23, 11.63, x + 0.23, 12.3, "m1", "m4")
+    vbar("m4", x, 11.63, VB_QUAD_Y + BAR / 2, 0.46)
+    via_array("v3", x - 0.23, VB_QUAD_Y - BAR / 2, x + 0.23, VB_QUAD_Y + BAR / 2)
+hbar("m3", -10.48, 10.48, VB_QUAD_Y)
+
+# BLEED SOURCES AND THEIR SENSE SEGMENTS
+BLEED_Y = 7.0
+for sign, sense_net in ((-1, "qe_p"), (1, "qe_n")):
+    left = -43.5 if sign < 0 else 15.6
+    pcell("pmosHV", PMOS_BLEED, left, BLEED_Y)
+    pcell("ntap1", {"w": "27.9u", "l": "1u"}, left, BLEED_Y - 2.0)
+    shape("nwell", left - 0.62, BLEED_Y - 2.24, left + 28.52, BLEED_Y + 6.2)
+    shape("tgo", left - 0.62, BLEED_Y - 0.62, left + 28.52, BLEED_Y + 6.2)
+    for k in range(21):
+        x = left + 0.15 + 1.38 * k
+        if k % 2:
+            shape("m1", x - 0.155, BLEED_Y + 0.4, x + 0.155, BLEED_Y + 1.6)
+            via_array("v1", x - 0.155, BLEED_Y + 0.4, x + 0.155, BLEED_Y + 1.6)
+        else:
+            shape("m1", x - 0.155, BLEED_Y + 3.4, x + 0.155, BLEED_Y + 4.6)
+            via_array("v1", x - 0.155, BLEED_Y + 3.4, x + 0.155, BLEED_Y + 4.6)
+            shape("m1", x - 0.08, BLEED_Y - 1.5, x + 0.08, BLEED_Y + 0.1)
+    for k in range(20):
+        x = left + 0.84 + 1.38 * k
+        shape("cont", x - 0.08, BLEED_Y + 5.35, x + 0.08, BLEED_Y + 5.51)
+    shape("gatpoly", left + 0.34, BLEED_Y + 5.18, left + 1.34 + 1.38 * 19, BLEED_Y + 5.68)
+    shape("m1", left + 0.3, BLEED_Y + 5.25, left + 27.6, BLEED_Y + 5.75)
+    shape("m2", left + 0.15 + 1.38 - 0.155, BLEED_Y + 0.4, left + 0.15 + 1.38 * 19 + 0.155, BLEED_Y + 1.6)
+    shape("m2", left + 0.15 - 0.155, BLEED_Y + 3.4, left + 0.15 + 1.38 * 20 + 0.155, BLEED_Y + 4.6)
+
+    gate = sign * 30.0
+    stack(gate - 0.5, BLEED_Y + 5.25, gate + 0.5, BLEED_Y + 5.75, "m1", "m4")
+    vbar("m4", gate, BLEED_Y + 5.25, VB_BLEED_Y + BAR / 2)
+    tap(gate, VB_BLEED_Y)
+    supply = sign * 40.0
+    stack(supply - 0.5, BLEED_Y + 3.4, supply + 0.5, BLEED_Y + 4.6, "m2", "m4")
+    vbar("m4", supply, BLEED_Y + 3.4, 31.7)
+    tap(supply, 31.2)
+
+    sense = sign * 12.6
+    pcell("rppd", RPPD_SENSE, sense - 1.0, 6.0)
+    stack(sense - 0.98, 8.73, sense + 0.98, 9.4, "m1", "m2")
+    inner = left + 26.0 if sign < 0 else left + 1.5
+    shape("m2", inner, 8.0, sense + sign * 0.98, 9.4)
+    stack(sense - 0.98, 5.2, sense + 0.98, 5.87, "m1", "m4")
+    vbar("m4", sense, GM_BARS[sense_net] - BAR / 2, 5.87)
+    taps[sense_net].append(sense)
+hbar("m3", -30.3, 30.3, VB_BLEED_Y)
+
+# LOADS AND IF FILTER
+LOAD_Y, VDD_Y = 24.0, 31.2
+MIX_P_STUB, MIX_N_STUB = -6.0, 6.0
+hbar("m3", MIX_P_STUB - STUB / 2, QUAD_X, QUAD_HIGH + 1.41, 0.8)
+tap(MIX_P_STUB, QUAD_HIGH + 1.41)
+vbar("m4", MIX_P_STUB, QUAD_HIGH + 1.01, LOAD_Y - 0.8)
+tap(0.0, QUAD_LOW + 1.41)
+vbar("m4", 0.0, QUAD_LOW + 1.01, 22.3)
+shape("m4", -STUB / 2, 21.7, MIX_N_STUB + STUB / 2, 22.3)
+vbar("m4", MIX_N_STUB, 21.7, LOAD_Y - 0.8)
+for sign, stub in ((-1, MIX_P_STUB), (1, MIX_N_STUB)):
+    pcell("rppd", RPPD_LOAD, sign * 6.0 - 3.0, LOAD_Y)
+    stack(stub - 0.9, LOAD_Y - 0.8, stub + 0.9, LOAD_Y - 0.13, "m1", "m4")
+    stack(sign * 6.0 - 2.98, LOAD_Y + 6.73 - 0.3, sign * 6.0 + 2.98, LOAD_Y + 7.4, "m1", "m3")
+
+    # the top plate comes down through TopVia1 beside the load, clear of the bottom plate
+    plate = -41.0 if sign < 0 else 12.0
+    pcell("cmim", CMIM_FILTER, plate, 23.0)
+    drop = sign * 9.9
+    shape("tm1", sign * 13.0, 23.2, sign * 9.0, 24.84)
+    stack(drop - 0.5, 23.6, drop + 0.5, 24.6, "m4", "tm1")
+    shape("m4", drop, 23.6, stub + sign * 0.9, 24.6)
+    shape("m5", sign * 30.0, 52.0, sign * 24.0, 55.0)
+    stack(sign * 30.0, 54.0, sign * 24.0, 55.0, "m1", "m5")
+hbar("m3", -40.5, 40.5, VDD_Y, 1.0)
+
+# RF COUPLING, TERMINATION AND ITS DECOUPLING
+RF_TRACK = 63.1
+for sign, net in ((-1, "gp"), (1, "gn")):
+    pcell("cmim", CMIM_RF, -59.4 if sign < 0 else 39.4, -32.4)
+    drop = sign * 51.0
+    shape("tm1", sign * 52.0, -13.5, sign * 50.0, -9.9)
+    stack(drop - 0.5, -11.2, drop + 0.5, -10.2, "m4", "tm1")
+    vbar("m4", drop, -11.2, GM_BARS[net] + BAR / 2)
+    taps[net].append(drop)
+
+    pcell("rppd", RPPD_TERMINATION, -59.5 if sign < 0 else 49.5, -10.0)
+    stack(drop - 0.9, -9.12, drop + 0.9, -8.5, "m1", "m4")
+    feed = sign * 58.0
+    stack(feed - 0.9, -10.8, feed + 0.9, -10.13, "m1", "m4")
+    shape("m4", feed, -10.8, sign * (RF_TRACK + STUB / 2), -10.13)
+    vbar("m4", sign * RF_TRACK, -57.8, -10.13)
+    stack(sign * RF_TRACK - STUB / 2, -57.8, sign * RF_TRACK + STUB / 2, -57.2, "m4", "m5")
+hbar("m5", -RF_TRACK - STUB / 2, RF_TRACK + STUB / 2, -57.5)
+pcell("cmim", CMIM_RF, -59.4, -53.9)
+shape("tm1", -58.0, -45.0, -RF_TRACK - 0.9, -43.36)
+stack(-RF_TRACK - STUB / 2 - 0.2, -44.7, -RF_TRACK + STUB / 2 + 0.2, -43.7, "m4", "tm1")
+shape("m5", -56.0, -55.7, -44.0, -54.0)
+stack(-56.0, RING_BOTTOM, -44.0, RING_BOTTOM + 1.0, "m1", "m5")
+
+# SUBSTRATE TIES
+pcell("ptap1", {"w": "132u", "l": "1u"}, -66.0, RING_BOTTOM)
+pcell("ptap1", {"w": "132u", "l": "1u"}, -66.0, 54.0)
+pcell("ptap1", {"w": "1u", "l": "108.7u"}, -66.0, RING_BOTTOM + 1.0)
+pcell("ptap1", {"w": "1u", "l": "108.7u"}, 65.0, RING_BOTTOM + 1.0)
+
+# BARS OF THE GM CHANNELS
+for net, xs in taps.items():
+    y = GM_BARS[net]
+    hbar("m3", min(xs) - STUB / 2, max(xs) + STUB / 2, y)
+    for x in xs:
+        tap(x, y)
+
+# LABELS
+label("vdd", "m3", 0.0, VDD_Y)
+label("vss", "m1", 0.0, RING_BOTTOM + 0.5)
+label("rf_p", "m5", -49.4, -22.4)
+label("rf_n", "m5", 49.4, -22.4)
+label("lob_p", "m4", -LO_TRACK, 10.0)
+label("lob_n", "m4", LO_TRACK, 10.0)
+label("mix_p", "m3", -2.0, QUAD_HIGH + 1.41)
+label("mix_n", "m4", 0.0, 18.0)
+label("vb_tail", "m4", -SPINES["vb_tail"], TAIL_Y[1])
+label("vb_rf", "m4", -RF_TRACK, -30.0)
+label("vb_quad", "m3", 0.0, VB_QUAD_Y)
+label("vb_bleed", "m3", 0.0, VB_BLEED_Y)
+label("sense_tail", "m4", -SPINES["sense_tail"], TAIL_Y[1])
+label("tail", "m4", -SPINES["tail"], TAIL_Y[1])
+label("bleed_p", "m2", -20.0, BLEED_Y + 1.0)
+label("bleed_n", "m2", 20.0, BLEED_Y + 1.0)
+for net in ("qe_p", "qe_n", "gp", "gn", "ge1", "ge2", "ge3", "ge4"):
+    label(net, "m3", min(taps[net]) + 0.5, GM_BARS[net])
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/amrel_core.gds")
