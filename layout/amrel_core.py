@@ -100,10 +100,7 @@ npn.copy_tree(kit.cell("npn13G2"))
 
 
 def bipolar(x, y, emitter_side):
-    """One npn13G2 with its collector, base and emitter raised to Metal4 pads.
-
-    The collector pad faces up and the base pad down, both on the device's centre line;
-    the emitter leaves sideways to a stub at x + emitter_side. Returns the stub centres."""
+    """The kit's npn13G2 with collector, base and emitter pads on Metal4; the emitter leaves sideways."""
     top.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(x, y)))
     stack(x - 0.925, y + 1.01, x + 0.925, y + 1.81, "m1", "m4")
     stack(x - 0.975, y - 2.06, x + 0.975, y - 1.02, "m1", "m4")
@@ -189,19 +186,23 @@ for j in range(TAIL_COLUMNS):
 # Cross-quad: each pair sharing an emitter sits on a diagonal, the bases of a column
 # share an LO line, and the collectors of a row share a load.
 QUAD_LOW, QUAD_HIGH = GM_Y + ROW_PITCH, GM_Y + 2 * ROW_PITCH
-LO_TRACK = 8.0
-quad = [(-QUAD_X, QUAD_HIGH, "qe_p", 2.2), (QUAD_X, QUAD_HIGH, "qe_n", -2.2),
-        (-QUAD_X, QUAD_LOW, "qe_n", -2.2), (QUAD_X, QUAD_LOW, "qe_p", 2.2)]
-for x, y, emitter, offset in quad:
+LO_TRACKS = {"lob_p": -8.0, "lob_n": 8.0}
+QUAD = [  # device, x, y, emitter, base, emitter stub offset
+    ("QQ1", -QUAD_X, QUAD_HIGH, "qe_p", "lob_p", 2.2),
+    ("QQ3", QUAD_X, QUAD_HIGH, "qe_n", "lob_n", -2.2),
+    ("QQ4", -QUAD_X, QUAD_LOW, "qe_n", "lob_p", -2.2),
+    ("QQ2", QUAD_X, QUAD_LOW, "qe_p", "lob_n", 2.2),
+]
+for device, x, y, emitter, base, offset in QUAD:
     pins = bipolar(x, y, offset)
     vbar("m4", pins["e"][0], GM_BARS[emitter] - BAR / 2, y + 0.77)
     taps[emitter].append(pins["e"][0])
-    track = math.copysign(LO_TRACK, x)
-    shape("m3", x, y - 2.06, track + math.copysign(STUB / 2, x), y - 1.02)
+    track = LO_TRACKS[base]
+    shape("m3", x, y - 2.06, track + math.copysign(STUB / 2, track - x), y - 1.02)
     via_array("v3", track - STUB / 2, y - 2.06, track + STUB / 2, y - 1.02)
 for y in (QUAD_LOW, QUAD_HIGH):
     shape("m3", -QUAD_X - 0.925, y + 1.01, QUAD_X + 0.925, y + 1.81)
-for x in (-LO_TRACK, LO_TRACK):
+for x in LO_TRACKS.values():
     vbar("m4", x, QUAD_LOW - 2.06, QUAD_HIGH - 1.02)
 
 # QUAD BASE FEEDS
@@ -209,7 +210,7 @@ VB_QUAD_Y, VB_BLEED_Y = 19.0, 20.5
 for x in (-10.25, 10.25):
     pcell("rppd", RPPD_QUAD, x - 0.25, 8.0)
     stack(x - 0.23, 7.2, x + 0.23, 7.87, "m1", "m4")
-    shape("m4", x - 0.23, 7.2, math.copysign(LO_TRACK - STUB / 2, x), 7.87)
+    shape("m4", x - 0.23, 7.2, LO_TRACKS["lob_p" if x < 0 else "lob_n"] - math.copysign(STUB / 2, x), 7.87)
     stack(x - 0.23, 11.63, x + 0.23, 12.3, "m1", "m4")
     vbar("m4", x, 11.63, VB_QUAD_Y + BAR / 2, 0.46)
     via_array("v3", x - 0.23, VB_QUAD_Y - BAR / 2, x + 0.23, VB_QUAD_Y + BAR / 2)
@@ -327,8 +328,8 @@ label("vdd", "m3", 0.0, VDD_Y)
 label("vss", "m1", 0.0, RING_BOTTOM + 0.5)
 label("rf_p", "m5", -49.4, -22.4)
 label("rf_n", "m5", 49.4, -22.4)
-label("lob_p", "m4", -LO_TRACK, 10.0)
-label("lob_n", "m4", LO_TRACK, 10.0)
+label("lob_p", "m4", LO_TRACKS["lob_p"], 10.0)
+label("lob_n", "m4", LO_TRACKS["lob_n"], 10.0)
 label("mix_p", "m3", -2.0, QUAD_HIGH + 1.41)
 label("mix_n", "m4", 0.0, 18.0)
 label("vb_tail", "m4", -SPINES["vb_tail"], TAIL_Y[1])
