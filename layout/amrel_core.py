@@ -5,11 +5,13 @@ import pya
 
 # SIZES (um)
 NPN_PITCH = 6.6      # merged substrate rings upset the deck, so the kit cells keep apart
-ROW_PITCH = 7.45     # pSD rings of stacked rows must clear 0.31
 QUAD_X = 3.8
+QUAD_PITCH = 7.45    # pSD rings of stacked cells must clear 0.31
+TAIL_PITCH = 7.7
+EMITTER_OFFSET = 2.2
 STUB = 0.6           # vertical Metal4 stubs
 BAR = 0.6            # horizontal Metal3 bars
-WIDE = 1.2           # bars that carry the tail current
+TAIL_BAR = 0.5
 GM_ORDER = [1, 3, 2, 4, 4, 2, 3, 1, 3, 1, 4, 2, 2, 4, 1, 3]
 RSIL_ORDER = [1, 2, 4, 3]
 TAIL_ROWS, TAIL_COLUMNS = 4, 10
@@ -47,16 +49,16 @@ def via_array(name, x1, y1, x2, y2):
     rows = int((y2 - y1 - 2 * inset + space + 1e-6) // (size + space))
     if columns < 1 or rows < 1:
         raise ValueError(f"no room for {name} in ({x1}, {y1}, {x2}, {y2})")
+    # vias sit on the 5 nm drawing grid
     x0 = round((x1 + x2 - columns * size - (columns - 1) * space) / 2 / 0.005) * 0.005
     y0 = round((y1 + y2 - rows * size - (rows - 1) * space) / 2 / 0.005) * 0.005
     for i in range(columns):
         for j in range(rows):
-            x, y = x0 + i * (size + space), y0 + j * (size + space)
-            top.shapes(layout.layer(*LAYERS[name])).insert(pya.Box(round(x * 1000), round(y * 1000), round(x * 1000) + round(size * 1000), round(y * 1000) + round(size * 1000)))
+            x, y = round((x0 + i * (size + space)) * 1000), round((y0 + j * (size + space)) * 1000)
+            top.shapes(layout.layer(*LAYERS[name])).insert(pya.Box(x, y, x + round(size * 1000), y + round(size * 1000)))
 
 
 def stack(x1, y1, x2, y2, low, high):
-    """Metal pads from low to high over one box, with the vias between them."""
     x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
     levels = METALS[METALS.index(low):METALS.index(high) + 1]
     for level in levels:
@@ -73,15 +75,15 @@ def vbar(level, x, y1, y2, width=STUB):
     shape(level, x - width / 2, y1, x + width / 2, y2)
 
 
-def tap(x, y, width=STUB):
-    """A Metal3 bar meets a Metal4 stub."""
-    via_array("v3", x - width / 2, y - BAR / 2, x + width / 2, y + BAR / 2)
+def tap(x, y, width=BAR):
+    """A Metal4 stub meets the Metal3 bar below it."""
+    via_array("v3", x - STUB / 2, y - width / 2, x + STUB / 2, y + width / 2)
 
 
 def label(net, level, x, y):
-    pin = (PIN_LAYERS[level], 2)
-    top.shapes(layout.layer(*pin)).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-    top.shapes(layout.layer(*pin)).insert(pya.DText(net, x, y))
+    pin = layout.layer(PIN_LAYERS[level], 2)
+    top.shapes(pin).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    top.shapes(pin).insert(pya.DText(net, x, y))
 
 
 def pcell(name, params, x, y):
@@ -89,7 +91,6 @@ def pcell(name, params, x, y):
     if cell is None:
         raise RuntimeError(f"the kit has no PCell {name}")
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
 
 
 # KIT NPN CELL
@@ -99,41 +100,47 @@ npn = layout.create_cell("npn13G2")
 npn.copy_tree(kit.cell("npn13G2"))
 
 
-def bipolar(x, y, emitter_side):
-    """The kit's npn13G2 with collector, base and emitter pads on Metal4; the emitter leaves sideways."""
+def bipolar(x, y, toward):
+    """The kit's npn13G2 with narrow stacks to Metal4; the emitter leaves on Metal2 toward x + toward.
+
+    The stacks keep their Metal2 clear of the kit's emitter plate, since every overlap there
+    is collector or base capacitance on a 60 GHz node."""
     top.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(x, y)))
-    stack(x - 0.925, y + 1.01, x + 0.925, y + 1.81, "m1", "m4")
-    stack(x - 0.975, y - 2.06, x + 0.975, y - 1.02, "m1", "m4")
-    stack(x - 0.925, y - 0.785, x + 0.925, y + 0.77, "m2", "m4")
-    ex = x + emitter_side
-    shape("m4", x, y - 0.785, ex + math.copysign(STUB / 2, emitter_side), y + 0.77)
-    return {"c": (x, y + 1.41), "b": (x, y - 1.54), "e": (ex, y)}
+    shape("m1", x - 0.3, y + 1.01, x + 0.3, y + 1.5)
+    stack(x - 0.3, y + 1.5, x + 0.3, y + 2.4, "m1", "m4")
+    shape("m1", x - 0.3, y - 1.6, x + 0.3, y - 1.02)
+    stack(x - 0.3, y - 2.5, x + 0.3, y - 1.6, "m1", "m4")
+    ex = x + toward
+    shape("m2", x + math.copysign(0.9, toward), y - 0.45, ex + math.copysign(STUB / 2, toward), y + 0.45)
+    stack(ex - STUB / 2, y - 0.45, ex + STUB / 2, y + 0.45, "m2", "m4")
+    return {"c": (x, y + 2.4), "b": (x, y - 2.5), "e": ex}
 
 
-def side(x):
-    return 2.2 if x < 0 else -2.2
+def inward(x):
+    return EMITTER_OFFSET if x < 0 else -EMITTER_OFFSET
 
 
 # GM PAIR
-# Units of QG1 to QG4 in one common-centroid row; mirrored across x = 0 with p and n exchanged.
+# Units of QG1 to QG4 in one common-centroid row, mirrored across x = 0 with p and n exchanged
 GM_Y = 0.0
-GM_BARS = {"qe_p": 2.4, "qe_n": 4.0, "gn": -2.8, "gp": -4.2, "ge1": -5.5, "ge2": -6.6, "ge3": -7.7, "ge4": -8.8}
+GM_BARS = {"qe_p": 3.0, "qe_n": 5.6, "gn": -3.3, "gp": -5.3, "ge1": -7.3, "ge2": -8.4, "ge3": -9.5, "ge4": -10.6}
 taps = {net: [] for net in GM_BARS}
 for i, device in enumerate(GM_ORDER):
     x = (i - 7.5) * NPN_PITCH
-    pins = bipolar(x, GM_Y, side(x))
+    pins = bipolar(x, GM_Y, inward(x))
     collector, base = ("qe_p", "gp") if device in (1, 2) else ("qe_n", "gn")
     emitter = f"ge{device}"
     vbar("m4", x, pins["c"][1], GM_BARS[collector] + BAR / 2)
     vbar("m4", x, GM_BARS[base] - BAR / 2, pins["b"][1])
-    vbar("m4", pins["e"][0], GM_BARS[emitter] - BAR / 2, GM_Y + 0.77)
+    vbar("m4", pins["e"], GM_BARS[emitter] - BAR / 2, GM_Y)
     taps[collector].append(x)
     taps[base].append(x)
-    taps[emitter].append(pins["e"][0])
+    taps[emitter].append(pins["e"])
 
 # DEGENERATION
-RSIL_Y = -18.2
-for x, device in zip([-12.1, -5.5, 5.5, 12.1], RSIL_ORDER):
+RSIL_X = [-12.1, -5.5, 5.5, 12.1]
+RSIL_Y = -19.8
+for x, device in zip(RSIL_X, RSIL_ORDER):
     pcell("rsil", RSIL_DEGENERATION, x - 1.0, RSIL_Y)
     stack(x - 0.98, RSIL_Y + 7.97, x + 0.98, RSIL_Y + 8.6, "m1", "m4")
     vbar("m4", x, RSIL_Y + 8.0, GM_BARS[f"ge{device}"] + BAR / 2)
@@ -141,105 +148,103 @@ for x, device in zip([-12.1, -5.5, 5.5, 12.1], RSIL_ORDER):
     stack(x - 0.98, RSIL_Y - 0.7, x + 0.98, RSIL_Y - 0.07, "m1", "m4")
 
 # TAIL
-# Four rows of ten units. Each row's collectors meet a bar above it, and its bases and
-# emitters meet two bars below it; spines at both ends join the rows.
-TAIL_Y = [-23.0 - ROW_PITCH * (TAIL_ROWS - 1 - row) for row in range(TAIL_ROWS)]
+# Each row's collectors meet a bar above it, and its bases and emitters two bars below it.
+# Spines at both ends join the rows.
+TAIL_Y = [-24.6 - TAIL_PITCH * (TAIL_ROWS - 1 - row) for row in range(TAIL_ROWS)]
+TAIL_BARS = {"tail": 2.9, "vb_tail": -4.05, "sense_tail": -3.1}
 SPINES = {"tail": 34.2, "vb_tail": 35.4, "sense_tail": 36.6}
-tail_bars = {net: [] for net in SPINES}
 for y in TAIL_Y:
-    tail_bars["tail"].append(y + 2.4)
-    tail_bars["vb_tail"].append(y - 3.9)
-    tail_bars["sense_tail"].append(y - 2.8)
     for j in range(TAIL_COLUMNS):
         x = (j - 4.5) * NPN_PITCH
-        pins = bipolar(x, y, side(x))
-        vbar("m4", x, pins["c"][1], y + 2.4 + BAR / 2)
-        tap(x, y + 2.4)
-        vbar("m4", x, y - 3.9 - BAR / 2, pins["b"][1])
-        tap(x, y - 3.9)
-        vbar("m4", pins["e"][0], y - 2.8 - BAR / 2, y + 0.77)
-        tap(pins["e"][0], y - 2.8)
+        pins = bipolar(x, y, inward(x))
+        for net, stub, start in (("tail", x, pins["c"][1]), ("vb_tail", x, pins["b"][1]), ("sense_tail", pins["e"], y)):
+            level = y + TAIL_BARS[net]
+            vbar("m4", stub, start, level + math.copysign(TAIL_BAR / 2, level - start))
+            tap(stub, level, TAIL_BAR)
 for net, x in SPINES.items():
-    for y in tail_bars[net]:
-        hbar("m3", -x - STUB / 2, x + STUB / 2, y)
-        tap(-x, y)
-        tap(x, y)
-    vbar("m4", -x, min(tail_bars[net]) - BAR / 2, max(tail_bars[net]) + BAR / 2)
-    vbar("m4", x, min(tail_bars[net]) - BAR / 2, max(tail_bars[net]) + BAR / 2)
-for x in [-12.1, -5.5, 5.5, 12.1]:
-    vbar("m4", x, TAIL_Y[-1] + 2.4 - BAR / 2, RSIL_Y - 0.07)
-    tap(x, TAIL_Y[-1] + 2.4)
+    levels = [y + TAIL_BARS[net] for y in TAIL_Y]
+    for level in levels:
+        hbar("m3", -x - STUB / 2, x + STUB / 2, level, TAIL_BAR)
+        tap(-x, level, TAIL_BAR)
+        tap(x, level, TAIL_BAR)
+    vbar("m4", -x, min(levels) - TAIL_BAR / 2, max(levels) + TAIL_BAR / 2)
+    vbar("m4", x, min(levels) - TAIL_BAR / 2, max(levels) + TAIL_BAR / 2)
+for x in RSIL_X:
+    level = TAIL_Y[-1] + TAIL_BARS["tail"]
+    vbar("m4", x, level - TAIL_BAR / 2, RSIL_Y - 0.07)
+    tap(x, level, TAIL_BAR)
 
 # SENSE SEGMENTS
-SENSE_Y = -53.5
-RING_BOTTOM = -55.7
+SENSE_Y = -56.0
+RING_BOTTOM = -58.2
 for j in range(TAIL_COLUMNS):
-    x = (j - 4.5) * NPN_PITCH
-    x += -2.2 if x < 0 else 2.2
+    x = (j - 4.5) * NPN_PITCH - inward((j - 4.5) * NPN_PITCH)
+    level = TAIL_Y[0] + TAIL_BARS["sense_tail"]
     pcell("rppd", RPPD_SENSE, x - 1.0, SENSE_Y)
     stack(x - 0.98, SENSE_Y + 2.73, x + 0.98, SENSE_Y + 3.4, "m1", "m4")
-    vbar("m4", x, SENSE_Y + 3.0, TAIL_Y[0] - 2.8 + BAR / 2)
-    tap(x, TAIL_Y[0] - 2.8)
+    vbar("m4", x, SENSE_Y + 3.0, level + TAIL_BAR / 2)
+    tap(x, level, TAIL_BAR)
     shape("m1", x - 0.98, RING_BOTTOM + 0.5, x + 0.98, SENSE_Y - 0.13)
 
 # SWITCHING QUAD
 # Cross-quad: each pair sharing an emitter sits on a diagonal, the bases of a column
 # share an LO line, and the collectors of a row share a load.
-QUAD_LOW, QUAD_HIGH = GM_Y + ROW_PITCH, GM_Y + 2 * ROW_PITCH
+QUAD_LOW = 9.0
+QUAD_HIGH = QUAD_LOW + QUAD_PITCH
 LO_TRACKS = {"lob_p": -8.0, "lob_n": 8.0}
 QUAD = [  # device, x, y, emitter, base, emitter stub offset
-    ("QQ1", -QUAD_X, QUAD_HIGH, "qe_p", "lob_p", 2.2),
-    ("QQ3", QUAD_X, QUAD_HIGH, "qe_n", "lob_n", -2.2),
-    ("QQ4", -QUAD_X, QUAD_LOW, "qe_n", "lob_p", -2.2),
-    ("QQ2", QUAD_X, QUAD_LOW, "qe_p", "lob_n", 2.2),
+    ("QQ1", -QUAD_X, QUAD_HIGH, "qe_p", "lob_p", EMITTER_OFFSET),
+    ("QQ3", QUAD_X, QUAD_HIGH, "qe_n", "lob_n", -EMITTER_OFFSET),
+    ("QQ4", -QUAD_X, QUAD_LOW, "qe_n", "lob_p", -EMITTER_OFFSET),
+    ("QQ2", QUAD_X, QUAD_LOW, "qe_p", "lob_n", EMITTER_OFFSET),
 ]
 for device, x, y, emitter, base, offset in QUAD:
     pins = bipolar(x, y, offset)
-    vbar("m4", pins["e"][0], GM_BARS[emitter] - BAR / 2, y + 0.77)
-    taps[emitter].append(pins["e"][0])
+    vbar("m4", pins["e"], GM_BARS[emitter] - BAR / 2, y)
+    taps[emitter].append(pins["e"])
     track = LO_TRACKS[base]
-    shape("m3", x, y - 2.06, track + math.copysign(STUB / 2, track - x), y - 1.02)
-    via_array("v3", track - STUB / 2, y - 2.06, track + STUB / 2, y - 1.02)
+    shape("m3", x, y - 2.5, track + math.copysign(STUB / 2, track - x), y - 1.6)
+    via_array("v3", track - STUB / 2, y - 2.5, track + STUB / 2, y - 1.6)
 for y in (QUAD_LOW, QUAD_HIGH):
-    shape("m3", -QUAD_X - 0.925, y + 1.01, QUAD_X + 0.925, y + 1.81)
+    shape("m3", -QUAD_X - 0.3, y + 1.5, QUAD_X + 0.3, y + 2.4)
 for x in LO_TRACKS.values():
-    vbar("m4", x, QUAD_LOW - 2.06, QUAD_HIGH - 1.02)
+    vbar("m4", x, QUAD_LOW - 2.5, QUAD_HIGH - 1.6)
 
 # QUAD BASE FEEDS
-VB_QUAD_Y, VB_BLEED_Y = 19.0, 20.5
-for x in (-10.25, 10.25):
-    pcell("rppd", RPPD_QUAD, x - 0.25, 8.0)
-    stack(x - 0.23, 7.2, x + 0.23, 7.87, "m1", "m4")
-    shape("m4", x - 0.23, 7.2, LO_TRACKS["lob_p" if x < 0 else "lob_n"] - math.copysign(STUB / 2, x), 7.87)
-    stack(x - 0.23, 11.63, x + 0.23, 12.3, "m1", "m4")
-    vbar("m4", x, 11.63, VB_QUAD_Y + BAR / 2, 0.46)
+VB_QUAD_Y, VB_BLEED_Y = 20.2, 21.6
+for x, net in ((-10.25, "lob_p"), (10.25, "lob_n")):
+    pcell("rppd", RPPD_QUAD, x - 0.25, 9.5)
+    stack(x - 0.23, 8.7, x + 0.23, 9.37, "m1", "m4")
+    shape("m4", x, 8.7, LO_TRACKS[net], 9.37)
+    stack(x - 0.23, 13.13, x + 0.23, 13.8, "m1", "m4")
+    vbar("m4", x, 13.13, VB_QUAD_Y + BAR / 2, 0.46)
     via_array("v3", x - 0.23, VB_QUAD_Y - BAR / 2, x + 0.23, VB_QUAD_Y + BAR / 2)
 hbar("m3", -10.48, 10.48, VB_QUAD_Y)
 
 # BLEED SOURCES AND THEIR SENSE SEGMENTS
-BLEED_Y = 7.0
+BLEED_Y, VDD_Y = 8.5, 31.2
 for sign, sense_net in ((-1, "qe_p"), (1, "qe_n")):
     left = -43.5 if sign < 0 else 15.6
     pcell("pmosHV", PMOS_BLEED, left, BLEED_Y)
     pcell("ntap1", {"w": "27.9u", "l": "1u"}, left, BLEED_Y - 2.0)
     shape("nwell", left - 0.62, BLEED_Y - 2.24, left + 28.52, BLEED_Y + 6.2)
     shape("tgo", left - 0.62, BLEED_Y - 0.62, left + 28.52, BLEED_Y + 6.2)
+
+    # sources on even fingers, drains on odd ones; the PCell leaves the gates apart
     for k in range(21):
         x = left + 0.15 + 1.38 * k
-        if k % 2:
-            shape("m1", x - 0.155, BLEED_Y + 0.4, x + 0.155, BLEED_Y + 1.6)
-            via_array("v1", x - 0.155, BLEED_Y + 0.4, x + 0.155, BLEED_Y + 1.6)
-        else:
-            shape("m1", x - 0.155, BLEED_Y + 3.4, x + 0.155, BLEED_Y + 4.6)
-            via_array("v1", x - 0.155, BLEED_Y + 3.4, x + 0.155, BLEED_Y + 4.6)
+        low = BLEED_Y + (0.4 if k % 2 else 3.4)
+        shape("m1", x - 0.155, low, x + 0.155, low + 1.2)
+        via_array("v1", x - 0.155, low, x + 0.155, low + 1.2)
+        if k % 2 == 0:
             shape("m1", x - 0.08, BLEED_Y - 1.5, x + 0.08, BLEED_Y + 0.1)
     for k in range(20):
         x = left + 0.84 + 1.38 * k
         shape("cont", x - 0.08, BLEED_Y + 5.35, x + 0.08, BLEED_Y + 5.51)
     shape("gatpoly", left + 0.34, BLEED_Y + 5.18, left + 1.34 + 1.38 * 19, BLEED_Y + 5.68)
     shape("m1", left + 0.3, BLEED_Y + 5.25, left + 27.6, BLEED_Y + 5.75)
-    shape("m2", left + 0.15 + 1.38 - 0.155, BLEED_Y + 0.4, left + 0.15 + 1.38 * 19 + 0.155, BLEED_Y + 1.6)
-    shape("m2", left + 0.15 - 0.155, BLEED_Y + 3.4, left + 0.15 + 1.38 * 20 + 0.155, BLEED_Y + 4.6)
+    shape("m2", left + 1.375, BLEED_Y + 0.4, left + 26.525, BLEED_Y + 1.6)
+    shape("m2", left - 0.005, BLEED_Y + 3.4, left + 27.905, BLEED_Y + 4.6)
 
     gate = sign * 30.0
     stack(gate - 0.5, BLEED_Y + 5.25, gate + 0.5, BLEED_Y + 5.75, "m1", "m4")
@@ -247,37 +252,35 @@ for sign, sense_net in ((-1, "qe_p"), (1, "qe_n")):
     tap(gate, VB_BLEED_Y)
     supply = sign * 40.0
     stack(supply - 0.5, BLEED_Y + 3.4, supply + 0.5, BLEED_Y + 4.6, "m2", "m4")
-    vbar("m4", supply, BLEED_Y + 3.4, 31.7)
-    tap(supply, 31.2)
+    vbar("m4", supply, BLEED_Y + 3.4, VDD_Y + 0.5)
+    tap(supply, VDD_Y)
 
     sense = sign * 12.6
-    pcell("rppd", RPPD_SENSE, sense - 1.0, 6.0)
-    stack(sense - 0.98, 8.73, sense + 0.98, 9.4, "m1", "m2")
-    inner = left + 26.0 if sign < 0 else left + 1.5
-    shape("m2", inner, 8.0, sense + sign * 0.98, 9.4)
-    stack(sense - 0.98, 5.2, sense + 0.98, 5.87, "m1", "m4")
-    vbar("m4", sense, GM_BARS[sense_net] - BAR / 2, 5.87)
+    pcell("rppd", RPPD_SENSE, sense - 1.0, 7.5)
+    stack(sense - 0.98, 10.23, sense + 0.98, 10.9, "m1", "m2")
+    shape("m2", left + (26.0 if sign < 0 else 1.5), BLEED_Y + 1.0, sense + sign * 0.98, 10.9)
+    stack(sense - 0.98, 6.7, sense + 0.98, 7.37, "m1", "m4")
+    vbar("m4", sense, GM_BARS[sense_net] - BAR / 2, 7.37)
     taps[sense_net].append(sense)
 hbar("m3", -30.3, 30.3, VB_BLEED_Y)
 
 # LOADS AND IF FILTER
-LOAD_Y, VDD_Y = 24.0, 31.2
-MIX_P_STUB, MIX_N_STUB = -6.0, 6.0
-hbar("m3", MIX_P_STUB - STUB / 2, QUAD_X, QUAD_HIGH + 1.41, 0.8)
-tap(MIX_P_STUB, QUAD_HIGH + 1.41)
-vbar("m4", MIX_P_STUB, QUAD_HIGH + 1.01, LOAD_Y - 0.8)
-tap(0.0, QUAD_LOW + 1.41)
-vbar("m4", 0.0, QUAD_LOW + 1.01, 22.3)
-shape("m4", -STUB / 2, 21.7, MIX_N_STUB + STUB / 2, 22.3)
-vbar("m4", MIX_N_STUB, 21.7, LOAD_Y - 0.8)
-for sign, stub in ((-1, MIX_P_STUB), (1, MIX_N_STUB)):
+LOAD_Y = 24.0
+MIX_STUBS = {"mix_p": -6.0, "mix_n": 6.0}
+hbar("m3", MIX_STUBS["mix_p"] - STUB / 2, QUAD_X, QUAD_HIGH + 1.95, 0.9)
+tap(MIX_STUBS["mix_p"], QUAD_HIGH + 1.95, 0.9)
+vbar("m4", MIX_STUBS["mix_p"], QUAD_HIGH + 1.5, LOAD_Y - 0.8)
+tap(0.0, QUAD_LOW + 1.95, 0.9)
+vbar("m4", 0.0, QUAD_LOW + 1.5, 22.9)
+shape("m4", -STUB / 2, 22.3, MIX_STUBS["mix_n"] + STUB / 2, 22.9)
+vbar("m4", MIX_STUBS["mix_n"], 22.3, LOAD_Y - 0.8)
+for sign, stub in ((-1, MIX_STUBS["mix_p"]), (1, MIX_STUBS["mix_n"])):
     pcell("rppd", RPPD_LOAD, sign * 6.0 - 3.0, LOAD_Y)
     stack(stub - 0.9, LOAD_Y - 0.8, stub + 0.9, LOAD_Y - 0.13, "m1", "m4")
-    stack(sign * 6.0 - 2.98, LOAD_Y + 6.73 - 0.3, sign * 6.0 + 2.98, LOAD_Y + 7.4, "m1", "m3")
+    stack(sign * 6.0 - 2.98, LOAD_Y + 6.73, sign * 6.0 + 2.98, LOAD_Y + 7.4, "m1", "m3")
 
     # the top plate comes down through TopVia1 beside the load, clear of the bottom plate
-    plate = -41.0 if sign < 0 else 12.0
-    pcell("cmim", CMIM_FILTER, plate, 23.0)
+    pcell("cmim", CMIM_FILTER, -41.0 if sign < 0 else 12.0, 23.0)
     drop = sign * 9.9
     shape("tm1", sign * 13.0, 23.2, sign * 9.0, 24.84)
     stack(drop - 0.5, 23.6, drop + 0.5, 24.6, "m4", "tm1")
@@ -288,6 +291,7 @@ hbar("m3", -40.5, 40.5, VDD_Y, 1.0)
 
 # RF COUPLING, TERMINATION AND ITS DECOUPLING
 RF_TRACK = 63.1
+VB_RF_Y = RING_BOTTOM - 1.8
 for sign, net in ((-1, "gp"), (1, "gn")):
     pcell("cmim", CMIM_RF, -59.4 if sign < 0 else 39.4, -32.4)
     drop = sign * 51.0
@@ -301,37 +305,42 @@ for sign, net in ((-1, "gp"), (1, "gn")):
     feed = sign * 58.0
     stack(feed - 0.9, -10.8, feed + 0.9, -10.13, "m1", "m4")
     shape("m4", feed, -10.8, sign * (RF_TRACK + STUB / 2), -10.13)
-    vbar("m4", sign * RF_TRACK, -57.8, -10.13)
-    stack(sign * RF_TRACK - STUB / 2, -57.8, sign * RF_TRACK + STUB / 2, -57.2, "m4", "m5")
-hbar("m5", -RF_TRACK - STUB / 2, RF_TRACK + STUB / 2, -57.5)
-pcell("cmim", CMIM_RF, -59.4, -53.9)
-shape("tm1", -58.0, -45.0, -RF_TRACK - 0.9, -43.36)
-stack(-RF_TRACK - STUB / 2 - 0.2, -44.7, -RF_TRACK + STUB / 2 + 0.2, -43.7, "m4", "tm1")
-shape("m5", -56.0, -55.7, -44.0, -54.0)
+    vbar("m4", sign * RF_TRACK, VB_RF_Y - BAR / 2, -10.13)
+    stack(sign * RF_TRACK - STUB / 2, VB_RF_Y - BAR / 2, sign * RF_TRACK + STUB / 2, VB_RF_Y + BAR / 2, "m4", "m5")
+hbar("m5", -RF_TRACK - STUB / 2, RF_TRACK + STUB / 2, VB_RF_Y)
+pcell("cmim", CMIM_RF, -59.4, -55.9)
+shape("tm1", -58.0, -47.0, -RF_TRACK - 0.9, -45.36)
+stack(-RF_TRACK - STUB / 2 - 0.2, -46.7, -RF_TRACK + STUB / 2 + 0.2, -45.7, "m4", "tm1")
+shape("m5", -56.0, RING_BOTTOM, -44.0, -56.0)
 stack(-56.0, RING_BOTTOM, -44.0, RING_BOTTOM + 1.0, "m1", "m5")
 
 # SUBSTRATE TIES
+RING_TOP = 54.0
 pcell("ptap1", {"w": "132u", "l": "1u"}, -66.0, RING_BOTTOM)
-pcell("ptap1", {"w": "132u", "l": "1u"}, -66.0, 54.0)
-pcell("ptap1", {"w": "1u", "l": "108.7u"}, -66.0, RING_BOTTOM + 1.0)
-pcell("ptap1", {"w": "1u", "l": "108.7u"}, 65.0, RING_BOTTOM + 1.0)
+pcell("ptap1", {"w": "132u", "l": "1u"}, -66.0, RING_TOP)
+side = f"{RING_TOP - RING_BOTTOM - 1.0:.2f}u"
+pcell("ptap1", {"w": "1u", "l": side}, -66.0, RING_BOTTOM + 1.0)
+pcell("ptap1", {"w": "1u", "l": side}, 65.0, RING_BOTTOM + 1.0)
+for x in (-66.0, 65.0):  # fills the Metal1 notches where the strips meet
+    shape("m1", x + 0.08, RING_BOTTOM + 0.08, x + 0.92, RING_TOP + 0.92)
+for y in (RING_BOTTOM, RING_TOP):
+    shape("m1", -65.92, y + 0.08, 65.92, y + 0.92)
 
-# BARS OF THE GM CHANNELS
+# GM CHANNEL BARS
 for net, xs in taps.items():
-    y = GM_BARS[net]
-    hbar("m3", min(xs) - STUB / 2, max(xs) + STUB / 2, y)
+    hbar("m3", min(xs) - STUB / 2, max(xs) + STUB / 2, GM_BARS[net])
     for x in xs:
-        tap(x, y)
+        tap(x, GM_BARS[net])
 
 # LABELS
 label("vdd", "m3", 0.0, VDD_Y)
 label("vss", "m1", 0.0, RING_BOTTOM + 0.5)
 label("rf_p", "m5", -49.4, -22.4)
 label("rf_n", "m5", 49.4, -22.4)
-label("lob_p", "m4", LO_TRACKS["lob_p"], 10.0)
-label("lob_n", "m4", LO_TRACKS["lob_n"], 10.0)
-label("mix_p", "m3", -2.0, QUAD_HIGH + 1.41)
-label("mix_n", "m4", 0.0, 18.0)
+label("lob_p", "m4", LO_TRACKS["lob_p"], 11.0)
+label("lob_n", "m4", LO_TRACKS["lob_n"], 11.0)
+label("mix_p", "m3", -2.0, QUAD_HIGH + 1.95)
+label("mix_n", "m4", 0.0, 19.5)
 label("vb_tail", "m4", -SPINES["vb_tail"], TAIL_Y[1])
 label("vb_rf", "m4", -RF_TRACK, -30.0)
 label("vb_quad", "m3", 0.0, VB_QUAD_Y)
@@ -340,7 +349,7 @@ label("sense_tail", "m4", -SPINES["sense_tail"], TAIL_Y[1])
 label("tail", "m4", -SPINES["tail"], TAIL_Y[1])
 label("bleed_p", "m2", -20.0, BLEED_Y + 1.0)
 label("bleed_n", "m2", 20.0, BLEED_Y + 1.0)
-for net in ("qe_p", "qe_n", "gp", "gn", "ge1", "ge2", "ge3", "ge4"):
+for net in GM_BARS:
     label(net, "m3", min(taps[net]) + 0.5, GM_BARS[net])
 
 os.makedirs("build/gds", exist_ok=True)
