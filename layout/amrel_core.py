@@ -123,7 +123,7 @@ def inward(x):
 # GM PAIR
 # Units of QG1 to QG4 in one common-centroid row, mirrored across x = 0 with p and n exchanged
 GM_Y = 0.0
-GM_BARS = {"qe_p": 3.0, "qe_n": 5.6, "gn": -3.3, "gp": -5.3, "ge1": -7.3, "ge2": -8.4, "ge3": -9.5, "ge4": -10.6}
+GM_BARS = {"qe_p": 3.0, "qe_n": 6.6, "gn": -3.3, "gp": -6.3, "ge1": -8.6, "ge2": -9.7, "ge3": -10.8, "ge4": -11.9}
 taps = {net: [] for net in GM_BARS}
 for i, device in enumerate(GM_ORDER):
     x = (i - 7.5) * NPN_PITCH
@@ -139,7 +139,7 @@ for i, device in enumerate(GM_ORDER):
 
 # DEGENERATION
 RSIL_X = [-12.1, -5.5, 5.5, 12.1]
-RSIL_Y = -19.8
+RSIL_Y = -21.1
 for x, device in zip(RSIL_X, RSIL_ORDER):
     pcell("rsil", RSIL_DEGENERATION, x - 1.0, RSIL_Y)
     stack(x - 0.98, RSIL_Y + 7.97, x + 0.98, RSIL_Y + 8.6, "m1", "m4")
@@ -150,7 +150,7 @@ for x, device in zip(RSIL_X, RSIL_ORDER):
 # TAIL
 # Each row's collectors meet a bar above it, and its bases and emitters two bars below it.
 # Spines at both ends join the rows.
-TAIL_Y = [-24.6 - TAIL_PITCH * (TAIL_ROWS - 1 - row) for row in range(TAIL_ROWS)]
+TAIL_Y = [RSIL_Y - 4.8 - TAIL_PITCH * (TAIL_ROWS - 1 - row) for row in range(TAIL_ROWS)]
 TAIL_BARS = {"tail": 2.9, "vb_tail": -4.05, "sense_tail": -3.1}
 SPINES = {"tail": 34.2, "vb_tail": 35.4, "sense_tail": 36.6}
 for y in TAIL_Y:
@@ -175,8 +175,8 @@ for x in RSIL_X:
     tap(x, level, TAIL_BAR)
 
 # SENSE SEGMENTS
-SENSE_Y = -56.0
-RING_BOTTOM = -58.2
+SENSE_Y = TAIL_Y[0] - 8.3
+RING_BOTTOM = SENSE_Y - 2.2
 for j in range(TAIL_COLUMNS):
     x = (j - 4.5) * NPN_PITCH - inward((j - 4.5) * NPN_PITCH)
     level = TAIL_Y[0] + TAIL_BARS["sense_tail"]
@@ -189,7 +189,7 @@ for j in range(TAIL_COLUMNS):
 # SWITCHING QUAD
 # Cross-quad: each pair sharing an emitter sits on a diagonal, the bases of a column
 # share an LO line, and the collectors of a row share a load.
-QUAD_LOW = 9.0
+QUAD_LOW = 10.0
 QUAD_HIGH = QUAD_LOW + QUAD_PITCH
 LO_TRACKS = {"lob_p": -8.0, "lob_n": 8.0}
 QUAD = [  # device, x, y, emitter, base, emitter stub offset
@@ -211,18 +211,18 @@ for x in LO_TRACKS.values():
     vbar("m4", x, QUAD_LOW - 2.5, QUAD_HIGH - 1.6)
 
 # QUAD BASE FEEDS
-VB_QUAD_Y, VB_BLEED_Y = 20.2, 21.6
+VB_QUAD_Y, VB_BLEED_Y = 21.0, 22.2
 for x, net in ((-10.25, "lob_p"), (10.25, "lob_n")):
-    pcell("rppd", RPPD_QUAD, x - 0.25, 9.5)
-    stack(x - 0.23, 8.7, x + 0.23, 9.37, "m1", "m4")
-    shape("m4", x, 8.7, LO_TRACKS[net], 9.37)
-    stack(x - 0.23, 13.13, x + 0.23, 13.8, "m1", "m4")
-    vbar("m4", x, 13.13, VB_QUAD_Y + BAR / 2, 0.46)
+    pcell("rppd", RPPD_QUAD, x - 0.25, 10.5)
+    stack(x - 0.23, 9.7, x + 0.23, 10.37, "m1", "m4")
+    shape("m4", x, 9.7, LO_TRACKS[net], 10.37)
+    stack(x - 0.23, 14.13, x + 0.23, 14.8, "m1", "m4")
+    vbar("m4", x, 14.13, VB_QUAD_Y + BAR / 2, 0.46)
     via_array("v3", x - 0.23, VB_QUAD_Y - BAR / 2, x + 0.23, VB_QUAD_Y + BAR / 2)
 hbar("m3", -10.48, 10.48, VB_QUAD_Y)
 
 # BLEED SOURCES AND THEIR SENSE SEGMENTS
-BLEED_Y, VDD_Y = 8.5, 31.2
+BLEED_Y, VDD_Y = 9.5, 31.2
 for sign, sense_net in ((-1, "qe_p"), (1, "qe_n")):
     left = -43.5 if sign < 0 else 15.6
     pcell("pmosHV", PMOS_BLEED, left, BLEED_Y)
@@ -256,11 +256,11 @@ for sign, sense_net in ((-1, "qe_p"), (1, "qe_n")):
     tap(supply, VDD_Y)
 
     sense = sign * 12.6
-    pcell("rppd", RPPD_SENSE, sense - 1.0, 7.5)
-    stack(sense - 0.98, 10.23, sense + 0.98, 10.9, "m1", "m2")
-    shape("m2", left + (26.0 if sign < 0 else 1.5), BLEED_Y + 1.0, sense + sign * 0.98, 10.9)
-    stack(sense - 0.98, 6.7, sense + 0.98, 7.37, "m1", "m4")
-    vbar("m4", sense, GM_BARS[sense_net] - BAR / 2, 7.37)
+    pcell("rppd", RPPD_SENSE, sense - 1.0, BLEED_Y - 1.0)
+    stack(sense - 0.98, BLEED_Y + 1.73, sense + 0.98, BLEED_Y + 2.4, "m1", "m2")
+    shape("m2", left + (26.0 if sign < 0 else 1.5), BLEED_Y + 1.0, sense + sign * 0.98, BLEED_Y + 2.4)
+    stack(sense - 0.98, BLEED_Y - 1.8, sense + 0.98, BLEED_Y - 1.13, "m1", "m4")
+    vbar("m4", sense, GM_BARS[sense_net] - BAR / 2, BLEED_Y - 1.13)
     taps[sense_net].append(sense)
 hbar("m3", -30.3, 30.3, VB_BLEED_Y)
 
@@ -318,10 +318,10 @@ stack(-56.0, RING_BOTTOM, -44.0, RING_BOTTOM + 1.0, "m1", "m5")
 RING_TOP = 54.0
 pcell("ptap1", {"w": "132u", "l": "1u"}, -66.0, RING_BOTTOM)
 pcell("ptap1", {"w": "132u", "l": "1u"}, -66.0, RING_TOP)
-side = f"{RING_TOP - RING_BOTTOM - 1.0:.2f}u"
-pcell("ptap1", {"w": "1u", "l": side}, -66.0, RING_BOTTOM + 1.0)
-pcell("ptap1", {"w": "1u", "l": side}, 65.0, RING_BOTTOM + 1.0)
-for x in (-66.0, 65.0):  # fills the Metal1 notches where the strips meet
+side = f"{RING_TOP - RING_BOTTOM - 1.8:.2f}u"  # the side strips keep clear of the others' contacts
+pcell("ptap1", {"w": "1u", "l": side}, -66.0, RING_BOTTOM + 1.4)
+pcell("ptap1", {"w": "1u", "l": side}, 65.0, RING_BOTTOM + 1.4)
+for x in (-66.0, 65.0):
     shape("m1", x + 0.08, RING_BOTTOM + 0.08, x + 0.92, RING_TOP + 0.92)
 for y in (RING_BOTTOM, RING_TOP):
     shape("m1", -65.92, y + 0.08, 65.92, y + 0.92)
