@@ -222,7 +222,7 @@ for x, net in ((-10.25, "lob_p"), (10.25, "lob_n")):
 hbar("m3", -10.48, 10.48, VB_QUAD_Y)
 
 # BLEED SOURCES AND THEIR SENSE SEGMENTS
-BLEED_Y, VDD_Y = 9.5, 31.2
+BLEED_Y, VDD_Y = 11.0, 31.2
 for sign, sense_net in ((-1, "qe_p"), (1, "qe_n")):
     left = -43.5 if sign < 0 else 15.6
     pcell("pmosHV", PMOS_BLEED, left, BLEED_Y)
