@@ -178,7 +178,7 @@ for x in RSIL_X:
 SENSE_Y = TAIL_Y[0] - 8.3
 RING_BOTTOM = SENSE_Y - 2.2
 for j in range(TAIL_COLUMNS):
-    x = (j - 4.5) * NPN_PITCH - inward((j - 4.5) * NPN_PITCH)
+    x = (j - 4.5) * NPN_PITCH - inward((j - 4.5) * NPN_PITCH)  # between the stubs of the lowest row
     level = TAIL_Y[0] + TAIL_BARS["sense_tail"]
     pcell("rppd", RPPD_SENSE, x - 1.0, SENSE_Y)
     stack(x - 0.98, SENSE_Y + 2.73, x + 0.98, SENSE_Y + 3.4, "m1", "m4")
@@ -230,7 +230,8 @@ for sign, sense_net in ((-1, "qe_p"), (1, "qe_n")):
     shape("nwell", left - 0.62, BLEED_Y - 2.24, left + 28.52, BLEED_Y + 6.2)
     shape("tgo", left - 0.62, BLEED_Y - 0.62, left + 28.52, BLEED_Y + 6.2)
 
-    # sources on even fingers, drains on odd ones; the PCell leaves the gates apart
+    # Sources sit on the even fingers and drains on the odd ones. The PCell leaves its gates
+    # apart, so a poly bar with contacts joins them beyond the drain ends.
     for k in range(21):
         x = left + 0.15 + 1.38 * k
         low = BLEED_Y + (0.4 if k % 2 else 3.4)
@@ -285,6 +286,8 @@ for sign, stub in ((-1, MIX_STUBS["mix_p"]), (1, MIX_STUBS["mix_n"])):
     shape("tm1", sign * 13.0, 23.2, sign * 9.0, 24.84)
     stack(drop - 0.5, 23.6, drop + 0.5, 24.6, "m4", "tm1")
     shape("m4", drop, 23.6, stub + sign * 0.9, 24.6)
+
+    # bottom plate to the ring
     shape("m5", sign * 30.0, 52.0, sign * 24.0, 55.0)
     stack(sign * 30.0, 54.0, sign * 24.0, 55.0, "m1", "m5")
 hbar("m3", -40.5, 40.5, VDD_Y, 1.0)
@@ -308,6 +311,8 @@ for sign, net in ((-1, "gp"), (1, "gn")):
     vbar("m4", sign * RF_TRACK, VB_RF_Y - BAR / 2, -10.13)
     stack(sign * RF_TRACK - STUB / 2, VB_RF_Y - BAR / 2, sign * RF_TRACK + STUB / 2, VB_RF_Y + BAR / 2, "m4", "m5")
 hbar("m5", -RF_TRACK - STUB / 2, RF_TRACK + STUB / 2, VB_RF_Y)
+
+# vb_rf decoupling
 pcell("cmim", CMIM_RF, -59.4, -55.9)
 shape("tm1", -58.0, -47.0, -RF_TRACK - 0.9, -45.36)
 stack(-RF_TRACK - STUB / 2 - 0.2, -46.7, -RF_TRACK + STUB / 2 + 0.2, -45.7, "m4", "tm1")
@@ -318,9 +323,9 @@ stack(-56.0, RING_BOTTOM, -44.0, RING_BOTTOM + 1.0, "m1", "m5")
 RING_TOP = 54.0
 pcell("ptap1", {"w": "132u", "l": "1u"}, -66.0, RING_BOTTOM)
 pcell("ptap1", {"w": "132u", "l": "1u"}, -66.0, RING_TOP)
-side = f"{RING_TOP - RING_BOTTOM - 1.8:.2f}u"  # the side strips keep clear of the others' contacts
-pcell("ptap1", {"w": "1u", "l": side}, -66.0, RING_BOTTOM + 1.4)
-pcell("ptap1", {"w": "1u", "l": side}, 65.0, RING_BOTTOM + 1.4)
+length = f"{RING_TOP - RING_BOTTOM - 1.8:.2f}u"  # the side strips keep clear of the others' contacts
+pcell("ptap1", {"w": "1u", "l": length}, -66.0, RING_BOTTOM + 1.4)
+pcell("ptap1", {"w": "1u", "l": length}, 65.0, RING_BOTTOM + 1.4)
 for x in (-66.0, 65.0):
     shape("m1", x + 0.08, RING_BOTTOM + 0.08, x + 0.92, RING_TOP + 0.92)
 for y in (RING_BOTTOM, RING_TOP):
