@@ -72,3 +72,51 @@ With the bleed reference a plain copy of the sink line diode, the bleed read 2 t
 Cause: the base current of the 5.2 mA of follower sinks comes out of the sink line diode, whose copy sets the bleed, and beta is lowest at the slow corner.
 
 Fix: the bleed reference's emitter segment is 4% shorter than the diode's, which centres the error. The bias bench now reads at most 4.5% at slow and 125 C.
+
+## Bias collapse without the reference
+
+With the reference absent or late, every bias line fell to zero while the loads held the collectors near vdd. The review of the first circuit found 13 of the 30 bipolars above 1.6 V at 2.8 V with no reference (the quad-line mirror, the Gm pair, the LO tail, the follower sinks and two bias copies).
+
+Cause: the quad and LO base lines were a mirror's drop below vdd, so without current they rose to vdd, and the sinks and the Gm bases took their bias from the reference alone. A device that is off with its collector at vdd and its emitter at ground sees the whole supply.
+
+Fix:
+- The quad and LO pair base lines are an rppd divider on vdd (0.87 and 0.67 of vdd), and the Gm base line is fed from vdd through 11 kohm into its diode. These lines no longer depend on the reference.
+- The LO and IF followers drive rppd loads instead of npn sinks, so there is no sink device left to stand off vdd.
+- A 5 kohm rppd from the LO pair emitters to ground keeps the pair conducting when its tail is off.
+- The bleed reference npn has an hv NMOS cascode with its gate on vb_lo, which holds its collector near 1.5 V when the reference is absent.
+
+By hand in ngspice (operating point, and a 3 ns transient with the LO on), the largest VCE with no reference is 1.50 V (QM1, fast, 2.7 V, 125 C) and 1.56 V at 2.8 V.
+
+## Quad emitters floating to vdd
+
+With the divider lines in place, the operating point without the reference still put the quad emitters at 2.67 V at 2.7 V, and the Gm pair at 1.64 to 1.70 V VCE.
+
+Cause: with the tail off nothing drains the quad emitters. The off bleed sources still leak into them, and the node charges up to vdd.
+
+Fix: a 10 kohm rppd from the tail node to ground. Without the reference the Gm pair then runs as a follower from the Gm base line and drains the quad emitters, which sit a Vbe below the quad bases. In normal operation it adds about 50 uA to the 4 mA tail.
+
+## Helper loop ringing
+
+The base-current helper (hv NMOS follower onto vb_tail, closed through the reference diode) had 21 to 23 degrees of phase margin, and a 5% step of the reference made the tail current overshoot by more than 50%.
+
+Fix: 1 pF of cap_cmim on the reference node, which makes it the dominant pole of the loop.
+
+## Bleed reference
+
+The bleed reference is now an npn on vb_tail with the same emitter segments as the tail, one fortieth of it, feeding the bleed PMOS diode through its cascode. The former chain (PMOS line, sink line diode and a second npn) is gone, and the bias bench reads at most 0.85% of bleed error on the schematic (slow, 125 C), against 4.5% before.
+
+## Bias line settling
+
+Starting the LO at t = 0 steps the base currents of the LO pair and the quad, and the base lines then settled over several nanoseconds, into the 5 to 15 ns window.
+
+Fix: the divider that sets the quad and LO base lines runs at 200 uA, and their decoupling caps are 12 by 12 um. The remaining drift of vb_lo at slow and 125 C is 5 mV between 5 and 15 ns with a time constant near 4 ns, which follows the self-heating of the LO pair. It is common to both sides.
+
+## Gain when hot on low-resistance passives
+
+At the crossing of slow transistors with bcs resistors and capacitors at 125 C the gain came to 3.85 dB on the first circuit's schematic (`make crossings`), little room for the core's wiring.
+
+Fix: 310 ohm loads instead of 280 ohm. The same crossing gives 5.56 dB on the schematic.
+
+## Operating point notices
+
+Every operating point away from 27 C prints 'The temperature limiting function received NaN' once and then completes by gmin stepping. A single diode-connected npn13G2 fed by a resistor does the same at 125 C, so it comes from the kit's HBT self-heating network in ngspice, not from this circuit. The notice does not change the solution. The 'singular matrix' on the reference node is gone, since the reference now arrives through a PMOS source in the bench.
