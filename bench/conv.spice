@@ -5,7 +5,7 @@ AMREL conversion gain and supply power
 .param prf=-40 frf=60e9 flo=59.9e9
 
 vdd vdd 0 {vdd}
-iref vdd iref dc 100u
+xref vdd iref amrel_reference
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref amrel
 xrf rf_p rf_n amrel_rf_source power={prf} freq={frf}
 xlo lo_p lo_n amrel_lo_source power=7 freq={flo}

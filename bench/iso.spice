@@ -3,7 +3,7 @@ AMREL LO to IF isolation
 .include fixtures.spice
 
 vdd vdd 0 {vdd}
-iref vdd iref dc 100u
+xref vdd iref amrel_reference
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref amrel
 * -1000 dBm keeps the RF source and its match in place at rest
 xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9

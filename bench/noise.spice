@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 
 * WHOLE CIRCUIT
 * conversion gain and the quad base levels across one LO period
-iref vdd iref dc 100u
+xref vdd iref amrel_reference
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref amrel
 xrf rf_p rf_n amrel_rf_source power=-40 freq=60e9
 xlo lo_p lo_n amrel_lo_source power=7 freq=59.9e9
@@ -17,7 +17,7 @@ xload if_p if_n amrel_if_load
 * low-frequency output resistance, because .noise linearises at DC where the coupling
 * capacitors are open.
 .param rout=15
-iref_f vdd iref_f dc 100u
+xfref vdd iref_f amrel_reference
 xfcore vdd 0 rf_fp rf_fn lob_fp lob_fn mix_fp mix_fn vb_ftail vb_frf vb_fquad vb_fbleed amrel_core
 xfif vdd 0 mix_fp mix_fn if_fp if_fn vb_fsink amrel_if_buffer
 xfbias vdd 0 iref_f vb_ftail vb_fsink vb_frf vb_fquad vb_flo vb_fbleed amrel_bias
