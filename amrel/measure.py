@@ -9,6 +9,9 @@ import numpy as np
 MIN_SAMPLES_PER_PERIOD = 8
 PERIOD_TOLERANCE = 1e-3
 CONVERSION_COLUMNS = ["time", "vif", "vrf"]
+STILL_SHARE = 1e-3
+SETTLED_SHARE = 0.1
+STEP_RATIO_RANGE = (0.5, 2.0)
 
 BOLTZMANN = 1.380649e-23
 NOISE_REFERENCE_KELVIN = 290.0
@@ -204,6 +207,9 @@ def compress(arguments, directory):
     vbe = prefixed(large, "vbe_", large_path)
     quad = prefixed(large, "iq_", large_path)
 
+    # A stale device probe holds one value, so a current that never moves is refused.
+    check_moves(large["time"], quad, arguments.start, arguments.stop, large_path)
+
     vce_column = max(vce, key=lambda name: np.max(vce[name]))
     vbe_column = max(vbe, key=lambda name: -np.min(vbe[name]))
     quad_column = min(quad, key=lambda name: np.min(quad[name]))
@@ -226,6 +232,19 @@ def prefixed(record, prefix, path):
     if not columns:
         raise MeasureError(f"{path}: no column starts with {prefix}")
     return columns
+
+
+def check_moves(time, columns, start, stop, path):
+    inside = (time >= start) & (time <= stop)
+    for name, values in columns.items():
+        window = values[inside]
+        if window.size < 2:
+            raise MeasureError(f"{path}: {name} has fewer than two samples in [{start:g}, {stop:g}] s")
+        scale = np.max(np.abs(window))
+        if np.ptp(window) <= STILL_SHARE * scale:
+            raise MeasureError(
+                f"{path}: {name} holds {window[0]:g} over [{start:g}, {stop:g}] s and does not move"
+            )
 
 
 def spread(arguments, directory):
@@ -267,7 +286,8 @@ def iso(arguments, directory):
     lo_peak = abs(tone(time, record["vlo"], arguments.lo, arguments.start, arguments.stop))
     leak_peak = abs(tone(time, record["vif"], arguments.lo, arguments.start, arguments.stop))
     isolation = decibels(lo_peak, leak_peak, f"{path}: isolation")
-    return [("isolation_db", isolation), ("lo_peak_v", lo_peak)]
+    offset = tone(time, record["vif"], 0, arguments.start, arguments.stop).real
+    return [("isolation_db", isolation), ("lo_peak_v", lo_peak), ("if_offset_mv", 1e3 * offset)]
 
 
 def bias(arguments, directory):
@@ -326,6 +346,83 @@ def noise(arguments, directory):
     ]
 
 
+def step_response(time, value, step_at, start, final, stop, expected):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    check_record(time, value)
+    if not start < step_at < final < stop:
+        raise MeasureError(
+            f"the times must rise: start {start:g} s, step {step_at:g} s, "
+            f"final {final:g} s, stop {stop:g} s"
+        )
+    check_window(time, 0, start, stop)
+
+    # levels before and after
+    before = tone(time, value, 0, start, step_at).real
+    after = tone(time, value, 0, final, stop).real
+    if before == 0:
+        raise MeasureError("the level before the step is zero, so the step has no relative size")
+    step = after - before
+    relative = step / abs(before)
+    ratio = relative / expected
+    if not STEP_RATIO_RANGE[0] <= ratio <= STEP_RATIO_RANGE[1]:
+        raise MeasureError(
+            f"the response moved by {100 * relative:.3g}% for a step of {100 * expected:.3g}%, "
+            "so the record does not follow the step"
+        )
+
+    for label, low, high in (("before the step", start, step_at), ("at the end", final, stop)):
+        inside = (time >= low) & (time <= high)
+        movement = np.ptp(value[inside]) if np.any(inside) else 0.0
+        if movement > SETTLED_SHARE * abs(step):
+            raise MeasureError(
+                f"the response still moves by {movement:g} {label}, more than "
+                f"{SETTLED_SHARE:.0%} of the step of {abs(step):g}"
+            )
+
+    later = time >= step_at
+    excursion = np.max(np.sign(step) * (value[later] - after))
+    return 100 * max(0.0, excursion) / abs(step), 100 * relative
+
+
+def stability(arguments, directory):
+    path, record = load(directory, arguments.file, ["time", "vtail"])
+    try:
+        overshoot, step = step_response(
+            record["time"], record["vtail"], arguments.step_at, arguments.start,
+            arguments.final, arguments.stop, arguments.step,
+        )
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return [("overshoot_pct", overshoot), ("tail_step_pct", step)]
+
+
+def startup(arguments, directory):
+    path, record = load(directory, arguments.file, ["time", "vsupply"])
+    time = record["time"]
+    supply = record["vsupply"]
+    check_record(time, supply)
+    if time[-1] < arguments.stop:
+        raise MeasureError(
+            f"{path}: the record ends at {time[-1]:g} s, before {arguments.stop:g} s (truncated run)"
+        )
+    if not supply[-1] > 0 or supply[0] > 0.05 * supply[-1]:
+        raise MeasureError(
+            f"{path}: the supply runs from {supply[0]:g} V to {supply[-1]:g} V, not up from zero"
+        )
+
+    vce = prefixed(record, "vce_", path)
+    for values in vce.values():
+        check_record(time, values)
+    worst = max(vce, key=lambda name: np.max(vce[name]))
+    index = int(np.argmax(vce[worst]))
+    return [
+        ("vce_max_v", vce[worst][index]),
+        ("vce_max_at", worst),
+        ("vce_max_time_ns", 1e9 * time[index]),
+    ]
+
+
 # COMMAND LINE
 
 def finite_number(text):
@@ -335,6 +432,13 @@ def finite_number(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
     if not math.isfinite(value):
         raise argparse.ArgumentTypeError(f"{text} is not finite")
+    return value
+
+
+def nonzero_number(text):
+    value = finite_number(text)
+    if value == 0:
+        raise argparse.ArgumentTypeError(f"{text} must not be zero")
     return value
 
 
@@ -406,6 +510,24 @@ def build_parser():
                          help="unit segments in series in each bleed sense")
     command.add_argument("--file", default="bias.dat")
     command.set_defaults(measure=bias)
+
+    command = commands.add_parser("stability", parents=[common], help="overshoot after a step")
+    command.add_argument("--step", type=nonzero_number, required=True, metavar="FRACTION",
+                         help="relative step of the reference, negative for a step down")
+    command.add_argument("--step-at", type=finite_number, required=True, metavar="S",
+                         help="start of the edge, end of the level before it")
+    command.add_argument("--final", type=finite_number, required=True, metavar="S",
+                         help="start of the settled level")
+    command.add_argument("--file", default="stability.dat")
+    command.set_defaults(measure=stability)
+
+    command = commands.add_parser("startup", help="largest collector-emitter voltage")
+    command.add_argument("--dir", default=argparse.SUPPRESS,
+                         help="data folder, overrides SIGNOFF_DIR")
+    command.add_argument("--stop", type=finite_number, required=True, metavar="S",
+                         help="least length of the record")
+    command.add_argument("--file", default="startup.dat")
+    command.set_defaults(measure=startup)
 
     command = commands.add_parser("noise", parents=[common, tones], help="DSB noise figure estimate")
     command.add_argument("--power", type=finite_number, required=True, metavar="DBM",

@@ -269,6 +269,22 @@ def test_compress_needs_device_columns(tmp_path, prefix):
     assert_fails(result, f"no column starts with {prefix}")
 
 
+@pytest.mark.parametrize("flat", ["iq_q1", "iq_q3"])
+def test_compress_refuses_still_quad_current(tmp_path, flat):
+    rng = np.random.default_rng(33)
+    write_record(tmp_path / "small.dat", mixer_columns(rng, 8.0))
+    large = mixer_columns(rng, 7.6, vrf_peak=0.25)
+    large.update(device_columns(large["time"], "q1", "q2", None))
+
+    # a stale probe: one value over the whole record
+    large[flat] = np.full_like(large["time"], 0.836e-3)
+    write_record(tmp_path / "large.dat", large)
+
+    result = run("compress", "--rf", RF, "--if", IF, *WINDOW, directory=tmp_path)
+
+    assert_fails(result, f"{flat} holds 0.000836")
+
+
 # SPREAD
 
 def test_spread_in_either_order(tmp_path):
@@ -297,17 +313,22 @@ def test_spread_needs_two_cases(tmp_path):
 
 # ISOLATION
 
-def test_iso_known_ratio(tmp_path):
+@pytest.mark.parametrize("offset", [0.004, -0.0017])
+def test_iso_known_ratio_and_offset(tmp_path, offset):
     rng = np.random.default_rng(51)
     time = uneven_time(END, 1 / LO / SAMPLES_PER_PERIOD, rng)
     vlo = cosine(0.6, LO, time, 0.3) + 0.05
-    vif = cosine(0.6 * 10 ** (-35 / 20), LO, time, 1.0) + cosine(0.025, IF, time) + 0.05
+    vif = cosine(0.6 * 10 ** (-35 / 20), LO, time, 1.0) + cosine(0.025, IF, time) + offset
+
+    # a large offset outside the window must not count
+    vif[time < START - 0.1e-9] += 0.3
     write_record(tmp_path / "iso.dat", {"time": time, "vlo": vlo, "vif": vif})
 
     values = figures(run("iso", "--lo", LO, *WINDOW, directory=tmp_path))
 
     assert float(values["isolation_db"]) == pytest.approx(35.0, abs=0.01)
     assert float(values["lo_peak_v"]) == pytest.approx(0.6, rel=1e-3)
+    assert float(values["if_offset_mv"]) == pytest.approx(1e3 * offset, abs=1e-3)
 
 
 # BIAS
@@ -342,6 +363,121 @@ def test_bias_refuses_negative_tail(tmp_path):
     write_bias(tmp_path / "bias.dat", 1.0, 1.0, tail=-0.2)
 
     assert_fails(run(*BIAS, directory=tmp_path), "not positive")
+
+
+# STABILITY
+
+STEP_AT = 3e-9
+STABILITY = ["stability", "--step-at", STEP_AT, "--start", 2e-9, "--final", 10e-9, "--stop", 15e-9]
+
+
+def second_order(time, level, step, damping, frequency=0.9e9, step_at=STEP_AT):
+    omega = 2 * np.pi * frequency
+    elapsed = np.clip(time - step_at, 0, None)
+    if damping < 1:
+        damped = omega * math.sqrt(1 - damping**2)
+        shape = 1 - np.exp(-damping * omega * elapsed) / math.sqrt(1 - damping**2) * np.sin(
+            damped * elapsed + math.acos(damping)
+        )
+    else:
+        root = math.sqrt(damping**2 - 1)
+        fast, slow = omega * (damping + root), omega * (damping - root)
+        shape = 1 - (fast * np.exp(-slow * elapsed) - slow * np.exp(-fast * elapsed)) / (fast - slow)
+    return level + step * level * shape
+
+
+def write_step(path, level, step, damping, end=15e-9):
+    rng = np.random.default_rng(81)
+    time = uneven_time(end, 1e-12, rng)
+    write_record(path, {"time": time, "vtail": second_order(time, level, step, damping)})
+
+
+@pytest.mark.parametrize("step", [0.05, -0.05])
+@pytest.mark.parametrize("damping", [0.2, 0.5])
+def test_stability_second_order_overshoot(tmp_path, step, damping):
+    write_step(tmp_path / "stability.dat", 0.148, step, damping)
+    expected = 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping**2))
+
+    values = figures(run(*STABILITY, "--step", step, directory=tmp_path))
+
+    assert float(values["overshoot_pct"]) == pytest.approx(expected, abs=0.3)
+    assert float(values["tail_step_pct"]) == pytest.approx(100 * step, rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [0.05, -0.05])
+def test_stability_overdamped_is_zero(tmp_path, step):
+    write_step(tmp_path / "stability.dat", 0.148, step, 2.0)
+
+    values = figures(run(*STABILITY, "--step", step, directory=tmp_path))
+
+    assert float(values["overshoot_pct"]) == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    ("step", "given", "damping", "end", "message"),
+    [
+        (0.05, 0.05, 0.2, 12e-9, "truncated"),
+        (0.0, 0.05, 0.2, 15e-9, "does not follow the step"),
+        (0.05, -0.05, 0.2, 15e-9, "does not follow the step"),
+        (0.05, 0.05, 0.02, 15e-9, "still moves"),
+    ],
+)
+def test_stability_refuses_bad_record(tmp_path, step, given, damping, end, message):
+    write_step(tmp_path / "stability.dat", 0.148, step, damping, end=end)
+
+    assert_fails(run(*STABILITY, "--step", given, directory=tmp_path), message)
+
+
+def test_stability_refuses_missing_record(tmp_path):
+    assert_fails(run(*STABILITY, "--step", 0.05, directory=tmp_path), "cannot read")
+
+
+# START-UP
+
+def write_startup(path, peaks, end=40e-9, supply_start=0.0):
+    rng = np.random.default_rng(91)
+    time = uneven_time(end, 20e-12, rng)
+    columns = {"time": time, "vsupply": np.interp(time, [0, 5e-9], [supply_start, 2.5])}
+    for name, (peak, at) in peaks.items():
+        values = 0.9 * columns["vsupply"] / 2.5 + cosine(0.1, 59.9e9, time)
+        values[np.argmin(np.abs(time - at))] = peak
+        columns[f"vce_{name}"] = values
+        columns[f"vbe_{name}"] = np.full_like(time, 0.8)
+    write_record(path, columns)
+
+
+@pytest.mark.parametrize(
+    ("peaks", "worst", "at"),
+    [
+        ({"core_qg1": (2.39, 8e-9), "lo_qt1": (1.68, 22e-9)}, "vce_core_qg1", 8e-9),
+        ({"core_qg1": (1.68, 8e-9), "lo_qt1": (2.39, 22e-9)}, "vce_lo_qt1", 22e-9),
+    ],
+)
+def test_startup_takes_worst_device(tmp_path, peaks, worst, at):
+    write_startup(tmp_path / "startup.dat", peaks)
+
+    values = figures(run("startup", "--stop", 40e-9, directory=tmp_path))
+
+    assert float(values["vce_max_v"]) == pytest.approx(2.39)
+    assert values["vce_max_at"] == worst
+    assert float(values["vce_max_time_ns"]) == pytest.approx(1e9 * at, abs=0.05)
+
+
+@pytest.mark.parametrize(
+    ("end", "supply_start", "message"),
+    [(30e-9, 0.0, "truncated"), (40e-9, 2.5, "not up from zero")],
+)
+def test_startup_refuses_bad_record(tmp_path, end, supply_start, message):
+    peaks = {"core_qg1": (1.9, 8e-9)}
+    write_startup(tmp_path / "startup.dat", peaks, end=end, supply_start=supply_start)
+
+    assert_fails(run("startup", "--stop", 40e-9, directory=tmp_path), message)
+
+
+def test_startup_needs_device_columns(tmp_path):
+    write_startup(tmp_path / "startup.dat", {})
+
+    assert_fails(run("startup", "--stop", 40e-9, directory=tmp_path), "no column starts with vce_")
 
 
 # NOISE
