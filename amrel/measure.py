@@ -420,6 +420,7 @@ def startup(arguments, directory):
         ("vce_max_v", vce[worst][index]),
         ("vce_max_at", worst),
         ("vce_max_time_ns", 1e9 * time[index]),
+        ("time_points", time.size),
     ]
 
 

@@ -444,6 +444,7 @@ def write_startup(path, peaks, end=40e-9, supply_start=0.0):
         columns[f"vce_{name}"] = values
         columns[f"vbe_{name}"] = np.full_like(time, 0.8)
     write_record(path, columns)
+    return time.size
 
 
 @pytest.mark.parametrize(
@@ -454,11 +455,12 @@ def write_startup(path, peaks, end=40e-9, supply_start=0.0):
     ],
 )
 def test_startup_takes_worst_device(tmp_path, peaks, worst, at):
-    write_startup(tmp_path / "startup.dat", peaks)
+    count = write_startup(tmp_path / "startup.dat", peaks)
 
     values = figures(run("startup", "--stop", 40e-9, directory=tmp_path))
 
     assert float(values["vce_max_v"]) == pytest.approx(2.39)
+    assert float(values["time_points"]) == count
     assert values["vce_max_at"] == worst
     assert float(values["vce_max_time_ns"]) == pytest.approx(1e9 * at, abs=0.05)
 
