@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists conv test signoff check clean
+.PHONY: all netlists conv iso-floor test signoff check clean
 
 all: netlists
 
@@ -18,6 +18,12 @@ build/%.spice: design/%.sch design/%.sym
 
 conv: netlists
 	signoff sim signoff/amrel.toml conv --corner typical
+
+# One isolation sample at typical with reltol 1e-5 and with the default, outside CI,
+# to show how much of the figure is the transient's numerical floor.
+iso-floor: netlists
+	signoff sim bench/iso_floor.toml iso --corner typical --samples 1 -j 1 --out build/signoff/iso-floor-tight
+	signoff sim signoff/amrel.toml iso --corner typical --samples 1 -j 1 --out build/signoff/iso-floor-default
 
 test:
 	$(PYTHON) -m pytest -q tests
