@@ -19,11 +19,12 @@ build/%.spice: design/%.sch design/%.sym
 conv: netlists
 	signoff sim signoff/amrel.toml conv --corner typical
 
-# One isolation sample at typical with reltol 1e-5 and with the default, outside CI,
-# to show how much of the figure is the transient's numerical floor.
+# Isolation at typical with reltol 1e-5 and with the default, outside CI, to show how much
+# of the figure is the transient's numerical floor. signoff takes no fewer than two samples,
+# and sample 1 is the one compared.
 iso-floor: netlists
-	signoff sim bench/iso_floor.toml iso --corner typical --samples 1 -j 1 --out build/signoff/iso-floor-tight
-	signoff sim signoff/amrel.toml iso --corner typical --samples 1 -j 1 --out build/signoff/iso-floor-default
+	signoff sim bench/iso_floor.toml iso --corner typical --samples 2 -j 1 --out build/signoff/iso-floor-tight
+	signoff sim signoff/amrel.toml iso --corner typical --samples 2 -j 1 --out build/signoff/iso-floor-default
 
 test:
 	$(PYTHON) -m pytest -q tests
