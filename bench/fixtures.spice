@@ -45,6 +45,7 @@ cload in_p in_n 0.5p
 * The bench current only feeds the diode of a kit PMOS mirror, so the iref pin sees a real
 * source that can pull no higher than vdd. initial holds until delay, then the current
 * moves to current over edge: equal values give a steady reference, initial=0 a late one.
+* The diode node slows any edge to about 1 ns.
 .subckt amrel_reference vdd out current=100u initial=100u delay=0 edge=100p
 ibench gate 0 pulse({initial} {current} {delay} {edge} {edge} 1 2)
 xdiode gate gate vdd vdd sg13_hv_pmos w=100u l=1u ng=10 m=1

@@ -2,15 +2,16 @@ AMREL bias loop step response
 .include ../design/amrel.spice
 .include fixtures.spice
 
-.param step_at=3n
+.param reference=100u step_at=3n
 
 vdd vdd 0 {vdd}
-xref vdd iref amrel_reference
+xref vdd iref amrel_reference current={reference} initial={reference}
 
 * 5% step of the reference with a 100 ps edge, once the operating point holds. The step is
 * put in at the pin beside the kit source, because through the source's diode node (near
 * 1 ns) its edge would be too slow to excite the loop near 1 GHz.
-istep vdd iref pulse(0 5u {step_at} 100p 100p 1 2)
+istep vdd iref pulse(0 {0.05*reference} {step_at} 100p 100p 1 2)
+
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref amrel
 xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9
 xlo lo_p lo_n amrel_lo_source power=-1000 freq=59.9e9
