@@ -4,8 +4,12 @@ AMREL conversion gain and supply power
 
 .param prf=-40 frf=60e9 flo=59.9e9
 
-vdd vdd 0 {vdd}
-xref vdd iref amrel_reference
+* The circuit's supply and the reference it takes are metered apart, so that the
+* reference source's own diode branch is not counted as the circuit's power.
+vdd supply 0 {vdd}
+vmeter supply vdd dc 0
+xref supply source amrel_reference
+vpin source iref dc 0
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref amrel
 xrf rf_p rf_n amrel_rf_source power={prf} freq={frf}
 xlo lo_p lo_n amrel_lo_source power=7 freq={flo}
@@ -14,7 +18,7 @@ xload if_p if_n amrel_if_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(if_p) v(if_n) v(rf_p) v(rf_n) v(vdd) vdd#branch
+save v(if_p) v(if_n) v(rf_p) v(rf_n) v(supply) vmeter#branch vpin#branch
 
 * 5 ns to settle, then one 10 ns IF period
 tran 0.4p 15n 0 0.4p
@@ -23,8 +27,8 @@ let vif = v(if_p) - v(if_n)
 let vrf = v(rf_p) - v(rf_n)
 wrdata conv.dat vif vrf
 
-let supply = -vdd#branch * v(vdd)
-meas tran power_w avg supply from=5n to=15n
+let drawn = (vmeter#branch + vpin#branch) * v(supply)
+meas tran power_w avg drawn from=5n to=15n
 let power_mw = 1000 * power_w
 print power_mw
 .endc
