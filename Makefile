@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists layout conv test signoff check crossings clean
+.PHONY: all netlists layout conv iso-floor test signoff check crossings clean
 
 all: netlists
 
@@ -23,6 +23,13 @@ build/gds/amrel_core.gds: layout/amrel_core.py
 
 conv: netlists
 	signoff sim signoff/amrel.toml conv --corner typical
+
+# Isolation at typical with reltol 1e-5 and with the default, outside CI, to show how much
+# of the figure is the transient's numerical floor. signoff takes no fewer than two samples,
+# and sample 1 is the one compared.
+iso-floor: netlists
+	signoff sim bench/iso_floor.toml iso --corner typical --samples 2 -j 1 --out build/signoff/iso-floor-tight
+	signoff sim signoff/amrel.toml iso --corner typical --samples 2 -j 1 --out build/signoff/iso-floor-default
 
 test:
 	$(PYTHON) -m pytest -q tests
