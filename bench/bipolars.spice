@@ -20,16 +20,9 @@ set bipolars = (
 + lo_qt2 xdut.xlo.le xdut.vb_tail xdut.xlo.lte
 + lo_qf1 xdut.xlo.lvdd xdut.xlo.lc_p xdut.xlo.fo_p
 + lo_qf2 xdut.xlo.lvdd xdut.xlo.lc_n xdut.xlo.fo_n
-+ lo_qs1 xdut.xlo.fo_p xdut.vb_sink xdut.xlo.se1
-+ lo_qs2 xdut.xlo.fo_n xdut.vb_sink xdut.xlo.se2
 + if_qf1 vdd xdut.mix_p if_p
 + if_qf2 vdd xdut.mix_n if_n
-+ if_qs1 if_p xdut.vb_sink xdut.xif.se1
-+ if_qs2 if_n xdut.vb_sink xdut.xif.se2
-+ bias_qr xdut.xbias.rc xdut.vb_tail xdut.xbias.re1
++ bias_qr xdut.xbias.qrc xdut.vb_tail xdut.xbias.re1
 + bias_qm1 xdut.xbias.mc xdut.vb_tail xdut.xbias.me1
-+ bias_qs xdut.vb_sink xdut.vb_sink xdut.xbias.se
-+ bias_qb xdut.vb_bleed xdut.vb_sink xdut.xbias.be
 + bias_qd1 xdut.xbias.rb xdut.xbias.rb vss
-+ bias_qq xdut.xbias.qc xdut.vb_tail xdut.xbias.qe1
 + )

@@ -12,6 +12,14 @@ xrf rf_p rf_n amrel_rf_source power={prf} freq={frf}
 xlo lo_p lo_n amrel_lo_source power=7 freq={flo}
 xload if_p if_n amrel_if_load
 
+* REPLICA RESISTORS
+* Copies of the Gm degeneration and the bleed sense segment at 100 uA give their values at
+* this corner, since device parameters can't be read from the extracted core.
+ireplica_rsil 0 replica_rsil dc 100u
+xreplica_rsil replica_rsil 0 0 rsil w=2u l=7.9u m=1 b=0
+ireplica_sense 0 replica_sense dc 100u
+xreplica_sense replica_sense 0 0 rppd w=2u l=2.6u m=1 b=0
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -19,7 +27,7 @@ set wr_vecnames
 
 * DEVICE NODES
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
-save v(xdut.xcore.bleed_p) v(xdut.xcore.bleed_n) v(xdut.xcore.tail)
+save v(xdut.xcore.bleed_p) v(xdut.xcore.bleed_n) v(xdut.xcore.tail) v(replica_rsil) v(replica_sense)
 let index = 1
 while index <= $#bipolars
   let position = index + 1
@@ -63,16 +71,12 @@ end
 
 * Quad pair currents are the Gm emitter currents less the bleed, from the rsil and bleed
 * sense drops. Device current probes are not used, because they stay stale after reset.
-let rd1 = @n.xdut.xcore.xrd1.nr1[r_dc]
-let rd2 = @n.xdut.xcore.xrd2.nr1[r_dc]
-let rd3 = @n.xdut.xcore.xrd3.nr1[r_dc]
-let rd4 = @n.xdut.xcore.xrd4.nr1[r_dc]
-let rbp = @n.xdut.xcore.xrbp.nr1[r_dc]
-let rbn = @n.xdut.xcore.xrbn.nr1[r_dc]
-let iq_p = (v(xdut.xcore.ge1) - v(xdut.xcore.tail)) / rd1 + (v(xdut.xcore.ge2) - v(xdut.xcore.tail)) / rd2
-+ - (v(xdut.xcore.bleed_p) - v(xdut.xcore.qe_p)) / rbp
-let iq_n = (v(xdut.xcore.ge3) - v(xdut.xcore.tail)) / rd3 + (v(xdut.xcore.ge4) - v(xdut.xcore.tail)) / rd4
-+ - (v(xdut.xcore.bleed_n) - v(xdut.xcore.qe_n)) / rbn
+let rd = mean(v(replica_rsil)) / 100u
+let rb = mean(v(replica_sense)) / 100u
+let iq_p = (v(xdut.xcore.ge1) - v(xdut.xcore.tail)) / rd + (v(xdut.xcore.ge2) - v(xdut.xcore.tail)) / rd
++ - (v(xdut.xcore.bleed_p) - v(xdut.xcore.qe_p)) / rb
+let iq_n = (v(xdut.xcore.ge3) - v(xdut.xcore.tail)) / rd + (v(xdut.xcore.ge4) - v(xdut.xcore.tail)) / rd
++ - (v(xdut.xcore.bleed_n) - v(xdut.xcore.qe_n)) / rb
 wrdata large.dat vif vrf $columns iq_p iq_n
 .endc
 .end

@@ -23,7 +23,7 @@ set wr_vecnames
 save v(xdut.xcore.sense_tail)
 
 * 5 ps steps resolve the loop's ringing near 1 GHz
-tran 5p 15n 0 5p
+tran 5p 40n 0 5p
 let vtail = v(xdut.xcore.sense_tail)
 wrdata stability.dat vtail
 .endc

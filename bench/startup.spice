@@ -2,10 +2,10 @@ AMREL power-up with a late reference
 .include ../design/amrel.spice
 .include fixtures.spice
 
-* supply up from zero over 5 ns, reference arriving at 30 ns over 1 ns
-vdd vdd 0 pwl(0 0 5n {vdd})
+* supply up from zero over 30 ns, reference arriving at 50 ns over 1 ns
+vdd vdd 0 pwl(0 0 30n {vdd})
 vss vss 0 dc 0
-xref vdd iref amrel_reference initial=0 current=100u delay=30n edge=1n
+xref vdd iref amrel_reference initial=0 current=100u delay=50n edge=1n
 xdut vdd vss rf_p rf_n lo_p lo_n if_p if_n iref amrel
 xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9
 xlo lo_p lo_n amrel_lo_source power=7 freq=59.9e9
