@@ -19,8 +19,8 @@ xload if_p if_n amrel_if_load
 .param rout=15
 xfref vdd iref_f amrel_reference
 xfcore vdd 0 rf_fp rf_fn lob_fp lob_fn mix_fp mix_fn vb_ftail vb_frf vb_fquad vb_fbleed amrel_core
-xfif vdd 0 mix_fp mix_fn if_fp if_fn vb_fsink amrel_if_buffer
-xfbias vdd 0 iref_f vb_ftail vb_fsink vb_frf vb_fquad vb_flo vb_fbleed amrel_bias
+xfif vdd 0 mix_fp mix_fn if_fp if_fn amrel_if_buffer
+xfbias vdd 0 iref_f vb_ftail vb_frf vb_fquad vb_flo vb_fbleed amrel_bias
 xfrf rf_fp rf_fn amrel_rf_source power=-1000 freq=60e9
 * the next stage's own noise is not the mixer's
 rfload if_fp if_fn 2k noisy=0

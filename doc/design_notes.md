@@ -87,6 +87,14 @@ Fix:
 
 By hand in ngspice (operating point, and a 3 ns transient with the LO on), the largest VCE with no reference is 1.50 V (QM1, fast, 2.7 V, 125 C) and 1.56 V at 2.8 V.
 
+## Start-up transients
+
+The first start-up runs ramped the supply in 5 ns and brought the reference in at 30 ns. The LO pair then reached 2.04 V VCE at the end of the ramp, and the reference diode QR reached 1.62 V while the bias came up (fast, -40 C).
+
+Cause: the LO pair bases hang on the vb_lo divider, which sees about 1 pF of coupling and decoupling capacitance and lags a ramp of 0.5 V/ns by several hundred millivolts, while the pair collectors follow vdd. When the reference arrives, the reference node charges its 1 pF until the helper turns the tails on, and it overshoots its final level while QR is still short of current.
+
+Fix: an hv NMOS cascode on QR with its gate on vb_lo, as on the bleed reference, which holds QR's collector below vb_lo. The supply ramp of the start-up bench is 30 ns (0.09 V/ns at 2.7 V), which the datasheet states as the fastest supply ramp, and the reference arrives 20 ns after the ramp ends.
+
 ## Quad emitters floating to vdd
 
 With the divider lines in place, the operating point without the reference still put the quad emitters at 2.67 V at 2.7 V, and the Gm pair at 1.64 to 1.70 V VCE.
