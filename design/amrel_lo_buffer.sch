@@ -74,20 +74,20 @@ C {lab_pin.sym} 1080 50 0 1 {name=l17 sig_type=std_logic lab=lvdd}
 N 1080 140 1080 170 {lab=vss}
 C {lab_pin.sym} 1080 170 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {local supply decoupling} 1060 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 110 0 0 {name=RLP w=4u l=2.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 110 0 0 {name=RLP w=4u l=3.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1260 80 1260 50 {lab=lvdd}
 C {lab_pin.sym} 1260 50 0 1 {name=l19 sig_type=std_logic lab=lvdd}
 N 1260 140 1260 170 {lab=lc_p}
 C {lab_pin.sym} 1260 170 0 1 {name=l20 sig_type=std_logic lab=lc_p}
-T {160 ohm load, pole near 60 GHz
-with the follower input} 1240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1490 110 0 0 {name=RLN w=4u l=2.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {240 ohm load; the larger LO swing
+when hot outweighs the lower pole} 1240 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1490 110 0 0 {name=RLN w=4u l=3.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1490 80 1490 50 {lab=lvdd}
 C {lab_pin.sym} 1490 50 0 1 {name=l21 sig_type=std_logic lab=lvdd}
 N 1490 140 1490 170 {lab=lc_n}
 C {lab_pin.sym} 1490 170 0 1 {name=l22 sig_type=std_logic lab=lc_n}
-T {160 ohm load, pole near 60 GHz
-with the follower input} 1470 190 0 0 0.2 0.2 {}
+T {240 ohm load; the larger LO swing
+when hot outweighs the lower pole} 1470 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 860 340 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
 N 880 310 880 280 {lab=lc_n}
 C {lab_pin.sym} 880 280 0 1 {name=l23 sig_type=std_logic lab=lc_n}
