@@ -145,10 +145,11 @@ def read_setup(config, root=ROOT):
 
 def command_for(crossing, bench, config, runs):
     # Rows sweep temperature and supply through their own at, which would move a run off
-    # its crossing, so both are pinned to the crossing's values.
+    # its crossing, so both are pinned to the crossing's values. Mismatch rows would add
+    # sampled runs, and a crossing is one nominal run.
     return ["signoff", "sim", str(config), bench, "--corner", crossing.name,
             "--at", f"temp={crossing.temp:g}", "--at", f"vdd={crossing.vdd:g}",
-            "-j", "1", "--out", str(runs / crossing.name / bench)]
+            "--samples", "0", "-j", "1", "--out", str(runs / crossing.name / bench)]
 
 
 def simulate(crossing, bench, setup, config, runs, root=ROOT):
