@@ -20,8 +20,8 @@ set bipolars = (
 + lo_qt2 xdut.xlo.le xdut.vb_tail xdut.xlo.lte
 + lo_qf1 xdut.xlo.lvdd xdut.xlo.lc_p xdut.xlo.fo_p
 + lo_qf2 xdut.xlo.lvdd xdut.xlo.lc_n xdut.xlo.fo_n
-+ if_qf1 vdd xdut.mix_p if_p
-+ if_qf2 vdd xdut.mix_n if_n
++ if_qf1 xdut.xif.ifvdd xdut.mix_p if_p
++ if_qf2 xdut.xif.ifvdd xdut.mix_n if_n
 + bias_qr xdut.xbias.qrc xdut.vb_tail xdut.xbias.re1
 + bias_qm1 xdut.xbias.mc xdut.vb_tail xdut.xbias.me1
 + bias_qd1 xdut.xbias.rb xdut.xbias.rb vss

@@ -2,10 +2,12 @@ AMREL design review
 ===================
 
 The plan was reviewed before any circuit existed, and a second reading of the plan and the
-specification added two cases. Each case below was worked through the first circuit. The
-result column names the run that gave it. Every figure is from the schematic netlists with
-the kit's models, through ``signoff sim signoff/amrel.toml BENCH``; none is from an
-extracted layout, because the core is not drawn yet.
+specification added two cases. Each case of those two tables was worked through the first
+circuit, and its figures are from that circuit's schematic netlists with the kit's models,
+through ``signoff sim signoff/amrel.toml BENCH``. The first circuit was then reviewed in
+turn. The figures of that third table are from the present circuit, with the core drawn and
+extracted and the other three blocks as schematic netlists, from the sign-off run that
+``.ci/run`` makes in a fresh clone, unless the row names another run.
 
 Findings of the first review
 ----------------------------
@@ -113,3 +115,86 @@ Cases from the second reading
      - Bias and sink drops set for 2.8 V, and a project row vce_2v8 that runs the vce
        figure at 2.8 V at both temperature ends of every corner.
      - compress at 2.8 V: largest VCE 1.50 V (fast, -40 C).
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - V1
+     - The base-current helper loop on vb_tail had 21 to 23 degrees of phase margin, and a
+       5% step of the reference made the tail current overshoot by 54 to 58%.
+     - serious
+     - 1 pF of cap_cmim on the reference node, the loop's dominant pole.
+     - Row bias_loop, bench stability: a 5% step with a 100 ps edge at the pin, beside the
+       kit PMOS source. Largest overshoot 0.026% (fast, -40 C) at the three corners and both
+       temperature ends. The step through the source's own diode node has an edge near
+       1 ns, which would hide ringing near 1 GHz, so the harder edge is used.
+   * - V2
+     - Without the reference the bias lines collapsed while the loads held the collectors
+       near vdd, and 13 of 30 bipolars stood above 1.6 V.
+     - serious
+     - Quad, LO pair and Gm base lines from rppd dividers on vdd; rppd follower loads
+       instead of npn sinks; drains of 5 kohm on the LO pair emitters and 10 kohm on the
+       tail node; hv NMOS cascodes on the reference diode and the bleed reference.
+     - Row startup, bench startup: the supply ramps over 30 ns with the LO on, the
+       reference arrives at 50 ns, 100 ns in 142,871 time points. Largest VCE 1.48 V (slow,
+       -40 C). 23 bipolars remain.
+   * - V3
+     - Every bench fed the reference from an ideal current source, which drove the pin to 8
+       to 10 V during a ramp and hid its compliance.
+     - serious
+     - The reference comes through a kit sg13_hv_pmos mirror in the bench fixtures, and the
+       README gives the pin's compliance.
+     - Bench bias: pin at 1.84 V at typical, 2.03 V at slow, -40 C (0.27 V left for the
+       source at 2.3 V) and 1.59 V at fast, 125 C.
+   * - V4
+     - compress read the quad currents from device probes that stay stale after
+       alterparam and reset.
+     - moderate
+     - Pair currents from the rsil and bleed sense drops, with the resistor values from
+       replica resistors in the bench, since device parameters are not readable on the
+       extracted core. amrel/measure.py refuses a current column that does not move.
+     - tests/test_measure.py (a flat column fails). compress: the smallest quad pair
+       current at -12 dBm is 0.037 mA (fast, -40 C) and 0.69 mA (slow, 125 C).
+   * - V5
+     - At slow and 125 C the gain had little room for layout capacitance on the quad
+       emitters and bases and the Gm bases.
+     - serious
+     - The core is drawn, and every row is judged on its extraction. The extraction gives
+       18 to 20 fF on each quad emitter, 3.2 fF on each LO line and 21 to 23 fF on each Gm
+       base. The loads went from 280 to 310 ohm and the LO pair loads from 160 to 240 ohm.
+     - Rows gain and core_gain: 4.94 dB at slow, 125 C. At the crossings (make crossings,
+       doc/crossings.md) the least is at slow transistors with bcs passives and 125 C.
+   * - V6
+     - Every operating point needed gmin stepping, with 'singular matrix: check node iref'
+       and an HBT self-heating NaN notice.
+     - moderate
+     - The PMOS source gives the reference node its DC path, and the singular matrix is
+       gone.
+     - The run logs still show gmin stepping and one NaN notice away from 27 C. A single
+       diode-connected npn13G2 on a resistor does the same at 125 C, so it is the kit's
+       self-heating network in ngspice; the solution is unchanged. Not fixed in the design.
+   * - V7
+     - The bias lines were still settling inside the 5 to 15 ns window at slow and 125 C.
+     - moderate
+     - The quad and LO base divider runs at 200 uA with 12 by 12 um decoupling.
+     - conv at slow, 125 C with the window moved to 15 to 25 ns (by hand, signoff sim with a
+       copy of the bench): 4.946 dB against 4.939 dB. The 5 mV common-mode drift of vb_lo
+       left in the window follows the LO pair's self-heating.
+   * - V8
+     - Isolation near 100 dB looked like the transient's numerical floor.
+     - moderate
+     - The floor was checked with reltol 1e-5.
+     - make iso-floor, typical, two samples: 101.61 dB at reltol 1e-5 against 101.45 dB
+       at the default, and 110.86 against 111.07 dB, so the figure is not a reltol floor and
+       is reported as measured. The 0.4 ps time step was not varied. Isolation is 93.9 dB
+       at the worst of 24 samples (fast).
+
