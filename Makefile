@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists layout conv iso-floor test signoff check crossings clean
+.PHONY: all netlists layout picture conv iso-floor test signoff check crossings clean
 
 all: netlists
 
@@ -20,6 +20,10 @@ layout: build/gds/amrel_core.gds
 
 build/gds/amrel_core.gds: layout/amrel_core.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
+# the committed picture of the layout
+picture: build/gds/amrel_core.gds
+	klayout -zz -r layout/picture.py
 
 conv: netlists
 	signoff sim signoff/amrel.toml conv --corner typical

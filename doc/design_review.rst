@@ -172,7 +172,8 @@ Review of the first circuit
        18 to 20 fF on each quad emitter, 3.2 fF on each LO line and 21 to 23 fF on each Gm
        base. The loads went from 280 to 310 ohm and the LO pair loads from 160 to 240 ohm.
      - Rows gain and core_gain: 4.94 dB at slow, 125 C. At the crossings (make crossings,
-       doc/crossings.md) the least is at slow transistors with bcs passives and 125 C.
+       doc/crossings.md) the least is 4.78 dB, at slow transistors with bcs passives and
+       125 C, so at least 1 dB of margin over 3 dB holds everywhere that was run.
    * - V6
      - Every operating point needed gmin stepping, with 'singular matrix: check node iref'
        and an HBT self-heating NaN notice.

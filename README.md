@@ -13,43 +13,49 @@ Its technique is current bleeding. Two sg13_hv_pmos sources feed a quarter of th
               |                         |  cap_cmim IF filter                |
               v                         +------------------------------------+
        amrel_lo_buffer --> lob_p/lob_n ------------^
- iref --> amrel_bias --> vb_tail vb_sink vb_rf vb_quad vb_lo vb_bleed
+ iref --> amrel_bias --> vb_tail vb_rf vb_quad vb_lo vb_bleed
 ```
 
-The four leaf cells are xschem schematics in design/, and the top level design/amrel.spice is hand-written SPICE. The benches in bench/ are plain ngspice decks; their waveforms are reduced by amrel/measure.py. doc/design_notes.md keeps the design failures met so far and doc/design_review.rst the review cases with the runs that cover them.
+The four leaf cells are xschem schematics in design/, and the top level design/amrel.spice is hand-written SPICE. The core is drawn by layout/amrel_core.py, a KLayout script with a common-centroid cross-quad (doc/amrel_core_layout.png), and every row is judged with the core extracted. The benches in bench/ are plain ngspice decks; their waveforms are reduced by amrel/measure.py. doc/design_notes.md keeps the design failures met so far, doc/design_review.rst the review cases with the runs that cover them, and doc/crossings.md the runs at the crossings of the specification's ranges.
 
 ## Ports
 
 | Port | Direction | Use |
 |---|---|---|
-| vdd | supply | 2.3 to 2.8 V, 2.5 V nominal |
+| vdd | supply | 2.3 to 2.8 V, 2.5 V nominal, rising from zero in 30 ns or more |
 | vss | supply | ground and substrate |
 | rf_p, rf_n | input | RF, 57 to 64 GHz, AC-coupled, terminated near 46 ohm differential |
 | lo_p, lo_n | input | LO, 7 dBm available from 50 ohm through an L match, AC-coupled, terminated near 100 ohm differential |
 | if_p, if_n | output | IF, 100 MHz, emitter followers |
-| iref | input | 100 uA reference current into the pin, which sits near 1.85 V (1.94 V at -40 C) |
+| iref | input | 100 uA reference current into the pin, which sits at 1.84 V at typical, 1.59 V at fast and 125 C and 2.03 V at slow, -40 C and 2.3 V. The source needs 0.27 V of compliance below vdd. The circuit stays within its ratings while the reference is absent. |
 
 ## Results
 
-Sign-off is `signoff run signoff/amrel.toml`. Its verdict is SIGNOFF OPEN: every row that is run holds, and signoff/pending lists what is not built yet. The figures below come from the schematic netlists with the kit's models (no layout is extracted yet), from the run named in the last column. The worst value over the corners and temperatures that the row names is given.
+Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff run signoff/amrel_core.toml` for the drawn core. The core's verdict is SIGNOFF PASS (DRC clean, LVS matched, core_gain met, the quad_strap fault caught). The whole circuit's verdict is SIGNOFF OPEN: every row that is run holds, and signoff/pending lists what is not built yet. The figures below come from the sign-off run of `.ci/run` in a fresh clone, with the core drawn and extracted and the other three blocks as schematic netlists, with the kit's models. The worst value over the corners, temperatures and samples that the row names is given.
 
-| Row | Limit | Value | Corner | Source | Run |
+| Row | Limit | Value | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| gain_typical | at least 6 dB | 10.1 dB | typical | schematic | `signoff run`, bench conv |
-| gain | at least 3 dB | 4.76 dB | slow, 125 C | schematic (the row asks for the extracted core) | `signoff run`, bench conv |
-| gain_spread | at most 3 dB | 0.42 dB | typical | schematic | `signoff run`, bench spread |
-| compression | at most 1 dB | 0.58 dB | fast, -40 C | schematic (the row asks for the extracted core) | `signoff run`, bench compress |
-| isolation | at least 30 dB | 95.5 dB | typical, sample 8 of 8 | schematic with mismatch | `signoff run`, bench iso |
-| power | at most 32 mW | 29.0 mW | typical | schematic | `signoff run`, bench conv |
-| vce | at most 1.6 V | 1.49 V | slow, -40 C | schematic | `signoff run`, bench compress |
-| vce_2v8 (project row) | at most 1.6 V | 1.50 V | fast, -40 C, 2.8 V | schematic | `signoff run`, bench compress |
-| bleed | at most 10% | 4.5% | slow, 125 C | schematic | `signoff run`, bench bias |
+| gain_typical | at least 6 dB | 10.09 dB | typical | extracted core | conv |
+| gain | at least 3 dB | 4.94 dB | slow, 125 C | extracted core | conv |
+| core_gain | at least 3 dB | 4.94 dB | slow, 125 C | extracted core | conv |
+| gain_spread | at most 3 dB | 0.44 dB | typical | extracted core | spread |
+| compression | at most 1 dB | 0.50 dB | fast, -40 C | extracted core | compress |
+| isolation | at least 30 dB | 93.9 dB | fast, sample 4 of 8 | extracted core with mismatch | iso |
+| power | at most 32 mW | 29.45 mW | typical | extracted core | conv |
+| vce | at most 1.6 V | VCE_ROW | VCE_AT | extracted core | compress |
+| vce_2v8 (project row) | at most 1.6 V | V28_ROW | V28_AT | extracted core | compress |
+| bleed | at most 10% | 0.80% | slow, 125 C | extracted core | bias |
+| bleed_mismatch (project row) | at most 10% | 4.40% | fast, sample 6 of 8 | extracted core with mismatch | bias |
+| bias_loop | at most 20% | 0.026% | fast, -40 C | extracted core | stability |
+| startup | at most 1.6 V | START_ROW | START_AT | extracted core | startup |
 | iip3 | at least -3 dBm | not built |  | model | not run, listed in signoff/pending |
 | model_agreement | at most 1 dB | not built |  | model against extracted core | not run, listed in signoff/pending |
-| noise_figure (stretch) | at most 13 dB | 15.4 dB, missed | typical | schematic, estimate | `signoff run`, bench noise |
+| noise_figure (stretch) | at most 13 dB | 15.9 dB, missed | typical | extracted core, estimate | noise |
 | iip3_stretch (stretch) | at least 0 dBm | not built |  | model | not run, listed in signoff/pending |
 
 The noise figure is an estimate from .noise at 16 frozen LO phases. It averages the squared frozen transfers, which holds for white sources but counts the termination's noise as if the source were not in parallel at RF, so it reads high.
+
+The IF output's DC offset over the isolation samples is -23.6 to +34.4 mV (differential, iso bench, no row). Outside CI, `make crossings` runs conv, compress, bias, startup and stability once at the crossings of the specification's ranges and writes doc/crossings.md. The least gain there is 4.78 dB (slow transistors with bcs passives at 125 C).
 
 ## Use
 
@@ -61,4 +67,6 @@ The tests and the sign-off of every configuration in signoff/ run with:
 
     make check
 
-This needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, and the Python packages in requirements.txt. It also needs `signoff`, the project's sign-off tool, which judges every row of the specification over the corners and the planted faults. Only SIGNOFF PASS is signed off. .ci/run installs the packages, checks the tools and runs `make check`.
+`make layout` writes build/gds/amrel_core.gds, `make crossings` writes doc/crossings.md and `make iso-floor` repeats two isolation samples at reltol 1e-5 beside the default, to show that the figure is not a numerical floor.
+
+This needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, KLayout with its Python module, Magic and netgen, and the Python packages in requirements.txt. It also needs `signoff`, the project's sign-off tool, which judges every row of the specification over the corners and the planted faults. Only SIGNOFF PASS is signed off. .ci/run installs the packages, checks the tools and runs `make check`.

@@ -111,7 +111,7 @@ Fix: 1 pF of cap_cmim on the reference node, which makes it the dominant pole of
 
 ## Bleed reference
 
-The bleed reference is now an npn on vb_tail with the same emitter segments as the tail, one fortieth of it, feeding the bleed PMOS diode through its cascode. The former chain (PMOS line, sink line diode and a second npn) is gone, and the bias bench reads at most 0.85% of bleed error on the schematic (slow, 125 C), against 4.5% before.
+The bleed reference is now an npn on vb_tail with the same emitter segments as the tail, one fortieth of it, feeding the bleed PMOS diode through its cascode. The former chain (PMOS line, sink line diode and a second npn) is gone, and the bias bench reads at most 0.80% of bleed error with the core extracted (slow, 125 C), against 4.5% on the first circuit.
 
 ## Bias line settling
 
@@ -123,8 +123,16 @@ Fix: the divider that sets the quad and LO base lines runs at 200 uA, and their 
 
 At the crossing of slow transistors with bcs resistors and capacitors at 125 C the gain came to 3.85 dB on the first circuit's schematic (`make crossings`), little room for the core's wiring.
 
-Fix: 310 ohm loads instead of 280 ohm. The same crossing gives 5.56 dB on the schematic.
+Fix: 310 ohm loads instead of 280 ohm, which gave 5.56 dB on the schematic. With the core extracted and 6 fF of estimated wiring on each LO line between the blocks the crossing fell to 4.23 dB, because the quad bases are the most sensitive nodes. 240 ohm LO pair loads instead of 160 ohm raise the LO swing at the quad bases when hot, and the crossing now gives 4.78 dB with the core extracted (`make crossings`).
 
 ## Operating point notices
 
 Every operating point away from 27 C prints 'The temperature limiting function received NaN' once and then completes by gmin stepping. A single diode-connected npn13G2 fed by a resistor does the same at 125 C, so it comes from the kit's HBT self-heating network in ngspice, not from this circuit. The notice does not change the solution. The 'singular matrix' on the reference node is gone, since the reference now arrives through a PMOS source in the bench.
+
+## IF follower VCE at a crossing
+
+At fast transistors with wcs resistors and capacitors, 2.7 V and -40 C, the IF follower reached 1.591 V VCE at -12 dBm (`make crossings`), 9 mV short of the rating.
+
+Cause: its VCE is the load drop plus a cold base-emitter voltage plus the IF swing, and all three are largest there with the 310 ohm loads.
+
+Fix: the two followers share a 125 ohm rppd from vdd to their collectors, which takes 0.15 V off. The same crossing now gives 1.54 V.
