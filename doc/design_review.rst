@@ -145,7 +145,7 @@ Review of the first circuit
        instead of npn sinks; drains of 5 kohm on the LO pair emitters and 10 kohm on the
        tail node; hv NMOS cascodes on the reference diode and the bleed reference.
      - Row startup, bench startup: the supply ramps over 30 ns with the LO on, the
-       reference arrives at 50 ns, 100 ns in 142,871 time points. Largest VCE 1.48 V (slow,
+       reference arrives at 50 ns, 100 ns in 142,871 time points. Largest VCE 1.47 V (fast,
        -40 C). 23 bipolars remain.
    * - V3
      - Every bench fed the reference from an ideal current source, which drove the pin to 8
@@ -196,6 +196,6 @@ Review of the first circuit
      - The floor was checked with reltol 1e-5.
      - make iso-floor, typical, two samples: 101.61 dB at reltol 1e-5 against 101.45 dB
        at the default, and 110.86 against 111.07 dB, so the figure is not a reltol floor and
-       is reported as measured. The 0.4 ps time step was not varied. Isolation is 93.9 dB
+       is reported as measured. The 0.4 ps time step was not varied. Isolation is 93.6 dB
        at the worst of 24 samples (fast).
 

@@ -40,14 +40,14 @@ Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff 
 | core_gain | at least 3 dB | 4.94 dB | slow, 125 C | extracted core | conv |
 | gain_spread | at most 3 dB | 0.44 dB | typical | extracted core | spread |
 | compression | at most 1 dB | 0.50 dB | fast, -40 C | extracted core | compress |
-| isolation | at least 30 dB | 93.9 dB | fast, sample 4 of 8 | extracted core with mismatch | iso |
+| isolation | at least 30 dB | 93.6 dB | fast, sample 4 of 8 | extracted core with mismatch | iso |
 | power | at most 32 mW | 29.45 mW | typical | extracted core | conv |
-| vce | at most 1.6 V | VCE_ROW | VCE_AT | extracted core | compress |
-| vce_2v8 (project row) | at most 1.6 V | V28_ROW | V28_AT | extracted core | compress |
+| vce | at most 1.6 V | 1.53 V | fast, -40 C | extracted core | compress |
+| vce_2v8 (project row) | at most 1.6 V | 1.55 V | slow, -40 C, 2.8 V | extracted core | compress |
 | bleed | at most 10% | 0.80% | slow, 125 C | extracted core | bias |
-| bleed_mismatch (project row) | at most 10% | 4.40% | fast, sample 6 of 8 | extracted core with mismatch | bias |
+| bleed_mismatch (project row) | at most 10% | 5.05% | fast, sample 4 of 8 | extracted core with mismatch | bias |
 | bias_loop | at most 20% | 0.026% | fast, -40 C | extracted core | stability |
-| startup | at most 1.6 V | START_ROW | START_AT | extracted core | startup |
+| startup | at most 1.6 V | 1.47 V | fast, -40 C | extracted core | startup |
 | iip3 | at least -3 dBm | not built |  | model | not run, listed in signoff/pending |
 | model_agreement | at most 1 dB | not built |  | model against extracted core | not run, listed in signoff/pending |
 | noise_figure (stretch) | at most 13 dB | 15.9 dB, missed | typical | extracted core, estimate | noise |
@@ -55,7 +55,7 @@ Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff 
 
 The noise figure is an estimate from .noise at 16 frozen LO phases. It averages the squared frozen transfers, which holds for white sources but counts the termination's noise as if the source were not in parallel at RF, so it reads high.
 
-The IF output's DC offset over the isolation samples is -23.6 to +34.4 mV (differential, iso bench, no row). Outside CI, `make crossings` runs conv, compress, bias, startup and stability once at the crossings of the specification's ranges and writes doc/crossings.md. The least gain there is 4.78 dB (slow transistors with bcs passives at 125 C).
+The IF output's DC offset over the isolation samples is -24.8 to +34.1 mV (differential, iso bench, no row). Outside CI, `make crossings` runs conv, compress, bias, startup and stability once at the crossings of the specification's ranges and writes doc/crossings.md. The least gain there is 4.78 dB (slow transistors with bcs passives at 125 C).
 
 ## Use
 

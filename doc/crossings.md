@@ -6,7 +6,7 @@ The sign-off corners keep process, passives and supply together (slow with wcs p
 
 Every figure comes from the extracted layout of amrel_core, with the schematic netlists of amrel_lo_buffer, amrel_if_buffer and amrel_bias with the kit's models.
 
-The 35 runs took 28.7 minutes, 3 at a time with one ngspice thread each, from commit 2ebc847. Each run's command and output are kept in build/crossings/CROSSING/BENCH.log.
+The 35 runs took 31.1 minutes, 3 at a time with one ngspice thread each, from commit 6eb1c9c. Each run's command and output are kept in build/crossings/CROSSING/BENCH.log.
 
 ## Crossings
 
@@ -28,22 +28,22 @@ None of the 35 runs failed. Each printed its figures, and every figure with a li
 
 | Figure | Limit | slow_cold | fast_hot_low | slow_cold_top | slow_rc_bcs_cold | slow_rc_bcs_hot | fast_rc_wcs_cold | fast_rc_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| power_w | no row | 0.023421 | 0.027426 | 0.033868 | 0.025825 | 0.026874 | 0.032189 | 0.03306 |
-| power_mw | at most 32 mW, typical only (power) | 23.421 | 27.426 | 33.868 | 25.825 | 26.874 | 32.189 | 33.06 |
-| gain_db | at least 3 dB (gain); at least 6 dB, typical only (gain_typical) | 10.326 | 8.1056 | 11.129 | 9.6625 | 4.7845 | 13.943 | 9.2876 |
+| power_w | no row | 0.023421 | 0.027425 | 0.033867 | 0.025824 | 0.026873 | 0.032188 | 0.033058 |
+| power_mw | at most 32 mW, typical only (power) | 23.421 | 27.425 | 33.867 | 25.824 | 26.873 | 32.188 | 33.058 |
+| gain_db | at least 3 dB (gain); at least 6 dB, typical only (gain_typical) | 10.326 | 8.1053 | 11.13 | 9.6621 | 4.7843 | 13.943 | 9.2882 |
 | vrf_peak_v | no row | 0.0032205 | 0.0031734 | 0.0032212 | 0.0030837 | 0.0030863 | 0.0033286 | 0.0033326 |
-| vif_peak_v | no row | 0.010574 | 0.0080686 | 0.011601 | 0.0093798 | 0.0053538 | 0.016574 | 0.0097087 |
+| vif_peak_v | no row | 0.010573 | 0.0080684 | 0.011601 | 0.0093794 | 0.0053537 | 0.016574 | 0.0097094 |
 
 ## compress
 
 | Figure | Limit | slow_cold | fast_hot_low | slow_cold_top | slow_rc_bcs_cold | slow_rc_bcs_hot | fast_rc_wcs_cold | fast_rc_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| gain_small_db | no row | 10.326 | 8.1056 | 11.129 | 9.6625 | 4.7845 | 13.943 | 9.2876 |
-| gain_large_db | no row | 9.8443 | 7.83 | 10.748 | 9.2518 | 4.5686 | 13.461 | 8.9003 |
-| gain_change_db | at most 1 dB (compression) | 0.48147 | 0.2756 | 0.3813 | 0.41075 | 0.21584 | 0.48175 | 0.3873 |
-| vce_max_v | at most 1.6 V (vce, vce_2v8) | 1.512 | 1.3253 | 1.5505 | 1.4447 | 1.3174 | 1.591 | 1.41 |
+| gain_small_db | no row | 10.326 | 8.1053 | 11.13 | 9.6621 | 4.7843 | 13.943 | 9.2882 |
+| gain_large_db | no row | 9.8441 | 7.8298 | 10.748 | 9.2515 | 4.5684 | 13.461 | 8.9007 |
+| gain_change_db | at most 1 dB (compression) | 0.48154 | 0.27559 | 0.3814 | 0.41069 | 0.21585 | 0.48199 | 0.38746 |
+| vce_max_v | at most 1.6 V (vce, vce_2v8) | 1.4492 | 1.3253 | 1.5498 | 1.4447 | 1.3174 | 1.5369 | 1.41 |
 | vbe_reverse_max_v | no row | -0.55242 | -0.39024 | -0.55471 | -0.57665 | -0.47167 | -0.44816 | -0.36272 |
-| quad_current_min_ma | no row | 0.25971 | 0.51958 | 0.23901 | 0.22334 | 0.66114 | 0.067167 | 0.55866 |
+| quad_current_min_ma | no row | 0.25971 | 0.51958 | 0.23902 | 0.22334 | 0.66114 | 0.067187 | 0.55867 |
 
 ## bias
 
@@ -53,20 +53,20 @@ None of the 35 runs failed. Each printed its figures, and every figure with a li
 | reference_headroom_v | no row | 0.273 | 0.70695 | 0.78098 | 0.29425 | 0.51131 | 0.84007 | 1.0929 |
 | bleed_fraction_p | no row | 0.12456 | 0.12447 | 0.12473 | 0.1246 | 0.124 | 0.125 | 0.12458 |
 | bleed_fraction_n | no row | 0.12456 | 0.12447 | 0.12473 | 0.1246 | 0.124 | 0.125 | 0.12458 |
-| bleed_error_pct | at most 10% (bleed); at most 10%, typical, slow and fast only (bleed_mismatch) | 0.35116 | 0.425 | 0.21913 | 0.32124 | 0.80098 | 0.0027325 | 0.33885 |
+| bleed_error_pct | at most 10% (bleed); at most 10%, typical, slow and fast only (bleed_mismatch) | 0.35116 | 0.425 | 0.21913 | 0.32124 | 0.80098 | 0.0027324 | 0.33885 |
 
 ## startup
 
 | Figure | Limit | slow_cold | fast_hot_low | slow_cold_top | slow_rc_bcs_cold | slow_rc_bcs_hot | fast_rc_wcs_cold | fast_rc_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| vce_max_v | at most 1.6 V (startup) | 1.4768 | 1.2513 | 1.5603 | 1.4301 | 1.2862 | 1.5041 | 1.3768 |
-| vce_max_time_ns | no row | 81.709 | 72.543 | 29.997 | 75.846 | 77.082 | 30.013 | 65.989 |
+| vce_max_v | at most 1.6 V (startup) | 1.4159 | 1.2351 | 1.5603 | 1.4301 | 1.2862 | 1.5041 | 1.3768 |
+| vce_max_time_ns | no row | 29.997 | 71.28 | 29.997 | 75.846 | 77.082 | 30.013 | 65.989 |
 | time_points | no row | 1.4287e+05 | 1.4287e+05 | 1.4287e+05 | 1.4287e+05 | 1.4287e+05 | 1.4287e+05 | 1.4287e+05 |
 
 ## stability
 
 | Figure | Limit | slow_cold | fast_hot_low | slow_cold_top | slow_rc_bcs_cold | slow_rc_bcs_hot | fast_rc_wcs_cold | fast_rc_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| overshoot_pct | at most 20% (bias_loop) | 0.0007498 | 0.011363 | 0.0050604 | 0.0023646 | 0.032701 | 0.0073866 | 0.0047053 |
+| overshoot_pct | at most 20% (bias_loop) | 0.00074983 | 0.011363 | 0.0050604 | 0.0023646 | 0.032701 | 0.0073865 | 0.0047053 |
 | tail_step_pct | no row | 4.9411 | 4.9867 | 4.9984 | 4.9854 | 4.9996 | 4.9892 | 4.969 |
 
