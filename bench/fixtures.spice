@@ -18,6 +18,25 @@ rlp bp out_p {2*3.14159265*60e9*lmatch/15}
 rln bn out_n {2*3.14159265*60e9*lmatch/15}
 .ends
 
+* TWO-TONE RF SOURCE
+* The same source and match with two tones, each of available power power in dBm.
+.subckt amrel_rf_two_tone out_p out_n power=-30 low=60e9 high=60.01e9
+.param vleg={sqrt(400*1e-3*10**(power/10))/2}
+.param lmatch=57.4p
+vpl sp mp dc 0 sin(0 {vleg} {low} 0 0 0)
+vph mp 0 dc 0 sin(0 {vleg} {high} 0 0 0)
+vnl sn mn dc 0 sin(0 {vleg} {low} 0 0 180)
+vnh mn 0 dc 0 sin(0 {vleg} {high} 0 0 180)
+rsp sp ap 25
+rsn sn an 25
+xcp ap 0 cap_cmim w=5.8u l=5.8u m=1
+xcn an 0 cap_cmim w=5.8u l=5.8u m=1
+lp ap bp {lmatch}
+ln an bn {lmatch}
+rlp bp out_p {2*3.14159265*60e9*lmatch/15}
+rln bn out_n {2*3.14159265*60e9*lmatch/15}
+.ends
+
 * LO SOURCE
 * 50 ohm differential, L match up to the LO buffer's port near 111 - j22 ohm at 59.9 GHz
 .subckt amrel_lo_source out_p out_n power=7 freq=59.9e9
