@@ -3,9 +3,9 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists layout picture conv iso-floor test signoff check crossings clean
+.PHONY: all netlists layout model picture conv iso-floor test signoff check crossings clean
 
-all: netlists
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -17,6 +17,12 @@ build/%.spice: design/%.sch design/%.sym
 	@grep -q '^\.ends' $@ || { rm -f $@; echo "xschem gave no complete netlist for $*"; exit 1; }
 
 layout: build/gds/amrel_core.gds
+
+model: build/model/amrel.osdi
+
+build/model/amrel.osdi: model/amrel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 build/gds/amrel_core.gds: layout/amrel_core.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
@@ -41,7 +47,7 @@ test:
 # every configuration but the locked limits that they include
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff

@@ -1,0 +1,366 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+from scipy import optimize
+
+from amrel import measure
+from amrel.measure import MeasureError
+
+RF_FREQUENCY = 60e9
+LO_FREQUENCY = 59.9e9
+IF_FREQUENCY = 100e6
+TWO_TONE_HIGH = 60.01e9
+
+CONV_WINDOW = (5e-9, 15e-9)
+LO_WINDOW = (3e-9, 3e-9 + 60 / LO_FREQUENCY)
+TWO_TONE_WINDOW = (5e-9, 105e-9)
+
+LOAD_OHMS = 2e3
+LOAD_FARADS = 0.5e-12
+
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+MODEL_CARD = "amrel_fit"
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# DECKS AND RUNS
+
+class Runner:
+    def __init__(self, root, directory, header, netlist):
+        self.root = root
+        self.directory = directory
+        self.header = header
+        self.netlist = netlist
+
+    def compose(self, deck, card=None):
+        deck = os.path.join(self.root, deck)
+        with open(deck, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+
+        composed = [lines[0], f".include {self.header}"]
+        if card is None:
+            composed.append(f".include {self.netlist}")
+        else:
+            composed += card
+
+        for line in lines[1:]:
+            fields = line.split()
+            if fields and fields[0].lower() == ".include":
+                target = os.path.normpath(os.path.join(os.path.dirname(deck), fields[1]))
+                # the model stands in for the whole circuit's top level
+                if card is not None and target.endswith(os.path.join("design", "amrel.spice")):
+                    continue
+                composed.append(f".include {target}")
+            else:
+                composed.append(line)
+        return "\n".join(composed) + "\n"
+
+    def run(self, name, deck, card=None, osdi=None):
+        folder = os.path.join(self.directory, name)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, "run.sp"), "w", encoding="utf-8") as handle:
+            handle.write(self.compose(deck, card))
+
+        # the kit's init, one thread, and the model's library where it is used
+        kit_init = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+        shutil.copyfile(kit_init, os.path.join(folder, ".spiceinit"))
+        with open(os.path.join(folder, ".spiceinit"), "a", encoding="utf-8") as handle:
+            handle.write("\nset num_threads=1\n")
+            if osdi:
+                handle.write(f"osdi '{osdi}'\n")
+
+        environment = dict(os.environ, PDK="ihp-sg13g2")
+        with open(os.path.join(folder, "run.log"), "w", encoding="utf-8") as log:
+            result = subprocess.run(
+                ["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                env=environment, check=False,
+            )
+        with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+        if result.returncode != 0:
+            raise ModelError(f"{name}: ngspice exited with {result.returncode}, see {folder}/run.log")
+        errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+        if errors:
+            raise ModelError(f"{name}: ngspice reported '{errors[0].strip()}', see {folder}/run.log")
+        return folder, printed_values(text)
+
+
+def printed_values(text):
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def take(values, name, where):
+    if name not in values:
+        raise ModelError(f"{where}: the run printed no {name}")
+    value = values[name]
+    if not math.isfinite(value):
+        raise ModelError(f"{where}: {name} is {value}")
+    return value
+
+
+def complex_value(values, name, where):
+    return complex(take(values, f"{name}_re", where), take(values, f"{name}_im", where))
+
+
+def spice_number(text):
+    text = text.lower()
+    if text and text[-1] in SUFFIXES:
+        return float(text[:-1]) * SUFFIXES[text[-1]]
+    return float(text)
+
+
+def records(folder, prefix):
+    found = {}
+    for name in sorted(os.listdir(folder)):
+        if name.startswith(prefix + "_") and name.endswith(".dat"):
+            found[spice_number(name[len(prefix) + 1:-4])] = measure.read_record(os.path.join(folder, name))
+    if not found:
+        raise ModelError(f"{folder}: no {prefix}_*.dat records")
+    return found
+
+
+# BLOCK FITS
+
+def fit_ports(values, where):
+    """Port admittances, pin and supply currents, IF load and follower."""
+    fit = {}
+    omega_rf = 2 * math.pi * RF_FREQUENCY
+    omega_lo = 2 * math.pi * LO_FREQUENCY
+    omega_if = 2 * math.pi * IF_FREQUENCY
+
+    # RF and LO ports
+    for port, omega in (("rf", omega_rf), ("lo", omega_lo)):
+        admittance = 1 / complex_value(values, f"z_{port}", where)
+        if admittance.real <= 0 or admittance.imag < 0:
+            raise ModelError(f"{where}: the {port} port admittance {admittance:.4g} S is not an RC")
+        fit[f"g_{port}"] = admittance.real
+        fit[f"c_{port}"] = admittance.imag / omega
+
+    # reference pin and supply
+    fit["r_ref"] = take(values, "iref_v", where) / take(values, "pin_a", where)
+    fit["i_supply"] = take(values, "supply_a", where)
+    fit["v_out"] = take(values, "out_v", where)
+
+    # load at the quad collectors, IF buffer input included
+    admittance = 1 / complex_value(values, "z_mix", where)
+    if admittance.real <= 0 or admittance.imag < 0:
+        raise ModelError(f"{where}: the IF load admittance {admittance:.4g} S is not an RC")
+    fit["r_load"] = 1 / admittance.real
+    fit["c_load"] = admittance.imag / omega_if
+
+    # followers: open-circuit gain and the output resistance that the next stage loads
+    loaded = complex_value(values, "a_loaded", where)
+    unloaded = complex_value(values, "a_open", where)
+    load = 1 / (1 / LOAD_OHMS + 1j * omega_if * LOAD_FARADS)
+    # |unloaded| |load| / |load + r_out| = |loaded|, for a real r_out
+    fit["gain_follower"] = abs(unloaded)
+    reach = abs(unloaded) * abs(load) / abs(loaded)
+    if reach <= abs(load.imag):
+        raise ModelError(f"{where}: the loaded follower gain {abs(loaded):.4g} exceeds what a resistive output allows")
+    fit["r_out"] = -load.real + math.sqrt(reach**2 - load.imag**2)
+    if fit["r_out"] <= 0:
+        raise ModelError(f"{where}: the follower output resistance {fit['r_out']:.4g} ohm is not positive")
+    return fit
+
+
+def fit_transconductor(values, where):
+    """Small-signal Gm at the RF band: the static quad's Norton current per port volt."""
+    out = complex_value(values, "v_out", where)
+    impedance = complex_value(values, "z_out", where)
+    return abs(out / impedance)
+
+
+def fundamental(amplitude, knee):
+    """Peak of the fundamental of tanh(amplitude sin(theta) / knee), per unit."""
+    theta = (np.arange(512) + 0.5) * 2 * np.pi / 512
+    return 2 * np.mean(np.tanh(amplitude * np.sin(theta) / knee) * np.sin(theta))
+
+
+def fit_limiter(lo_records, where):
+    """LO limiter: quad base swing against LO port swing, v_q = v_limit tanh(v_lo / v_knee)."""
+    port, base = [], []
+    for level, record in sorted(lo_records.items()):
+        time = record["time"]
+        port.append(abs(measure.tone(time, record["vlo"], LO_FREQUENCY, *LO_WINDOW)))
+        base.append(abs(measure.tone(time, record["vq"], LO_FREQUENCY, *LO_WINDOW)))
+    port, base = np.array(port), np.array(base)
+
+    def error(parameters):
+        limit, knee = np.exp(parameters)
+        return np.log([limit * fundamental(x, knee) for x in port]) - np.log(base)
+
+    start = np.log([base[-1] * 1.2, port[-1]])
+    result = optimize.least_squares(error, start)
+    if not result.success:
+        raise ModelError(f"{where}: the limiter fit did not converge: {result.message}")
+    limit, knee = np.exp(result.x)
+    worst = float(np.max(np.abs(result.fun)))
+    return {"v_limit": limit, "v_knee": knee}, port, base, worst
+
+
+def fit_quad(quad_records, a1, fit, where):
+    """Switching voltage from the small-signal conversion, odd terms from its compression."""
+    amplitudes, conversions, lo_peaks = [], [], []
+    for _, record in sorted(quad_records.items()):
+        time = record["time"]
+        rf_peak = abs(measure.tone(time, record["vrf"], RF_FREQUENCY, *CONV_WINDOW))
+        mix_peak = abs(measure.tone(time, record["vmix"], IF_FREQUENCY, *CONV_WINDOW))
+        amplitudes.append(rf_peak)
+        conversions.append(mix_peak / rf_peak)
+        lo_peaks.append(abs(measure.tone(time, record["vlo"], LO_FREQUENCY, *CONV_WINDOW)))
+    amplitudes, conversions = np.array(amplitudes), np.array(conversions)
+
+    # The IF current is the Gm current times the fundamental of the switching waveform, halved.
+    load = abs(1 / (1 / fit["r_load"] + 2j * math.pi * IF_FREQUENCY * fit["c_load"]))
+    wanted = 2 * conversions[0] / (load * a1)
+
+    theta = (np.arange(512) + 0.5) * 2 * np.pi / 512
+    quad_base = fit["v_limit"] * np.tanh(lo_peaks[0] * np.sin(theta) / fit["v_knee"])
+
+    def switching(v_switch):
+        return 2 * np.mean(np.tanh(quad_base / v_switch) * np.sin(theta)) - wanted
+
+    low, high = 1e-4, 10.0
+    if switching(low) * switching(high) > 0:
+        raise ModelError(
+            f"{where}: the quad's conversion needs a switching fundamental of {wanted:.4f}, "
+            f"outside what the fitted LO drive can give"
+        )
+    v_switch = optimize.brentq(switching, low, high, xtol=1e-9)
+
+    # describing function of the odd polynomial: a1 + 3/4 a3 A^2 + 5/8 a5 A^4
+    ratios = conversions / conversions[0]
+    first = amplitudes[0]
+    rows, right = [], []
+    for amplitude, ratio in zip(amplitudes[1:], ratios[1:]):
+        rows.append([0.75 * (amplitude**2 - ratio * first**2), 0.625 * (amplitude**4 - ratio * first**4)])
+        right.append(a1 * (ratio - 1))
+    a3, a5 = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)[0]
+    return {"v_switch": v_switch, "a3": a3, "a5": a5}, amplitudes, conversions
+
+
+# MODEL RUNS
+
+def model_card(fit):
+    names = [
+        "g_rf", "c_rf", "g_lo", "c_lo", "r_ref", "i_supply", "v_limit", "v_knee", "v_switch",
+        "a1", "a3", "a5", "r_load", "c_load", "gain_follower", "r_out", "v_out",
+    ]
+    card = [f".model {MODEL_CARD} amrel_model"]
+    card += [f"+ {name}={fit[name]:.9g}" for name in names]
+    card += [
+        ".subckt amrel vdd vss rf_p rf_n lo_p lo_n if_p if_n iref",
+        f"nmodel vdd vss rf_p rf_n lo_p lo_n if_p if_n iref {MODEL_CARD}",
+        ".ends",
+    ]
+    return card
+
+
+def conversion(folder):
+    record = measure.read_record(os.path.join(folder, "conv.dat"))
+    gain, rf_peak, _ = measure.conversion(
+        os.path.join(folder, "conv.dat"), record, RF_FREQUENCY, IF_FREQUENCY, *CONV_WINDOW
+    )
+    return gain, rf_peak
+
+
+def two_tone_intercept(folder):
+    levels, fundamentals, products = [], [], []
+    for level, record in sorted(records(folder, "twotone").items()):
+        tones = measure.two_tone(
+            record["time"], record["vif"], IF_FREQUENCY, TWO_TONE_HIGH - LO_FREQUENCY, *TWO_TONE_WINDOW
+        )
+        levels.append(level)
+        fundamentals.append((tones["low"], tones["high"]))
+        products.append((tones["product_low"], tones["product_high"]))
+    return measure.intercept(levels, fundamentals, products)
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="fit the AMREL model from block runs and run it")
+    parser.add_argument("--osdi", default="build/model/amrel.osdi")
+    parser.add_argument("--no-two-tone", action="store_true", help="skip the model's two-tone run")
+    arguments = parser.parse_args(argv)
+
+    root = os.getcwd()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        directory = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        print(f"model: {missing.args[0]} is not set; run this through signoff", file=sys.stderr)
+        return 2
+    osdi = os.path.abspath(arguments.osdi)
+    if not os.path.isfile(osdi):
+        print(f"model: no compiled model at {osdi}; run make model", file=sys.stderr)
+        return 2
+
+    runner = Runner(root, directory, header, netlist)
+    try:
+        figures = run_all(runner, osdi, arguments)
+    except (ModelError, MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def run_all(runner, osdi, arguments):
+    figures = []
+
+    # block runs and fits
+    _, values = runner.run("ports", "bench/model/ports.spice")
+    fit = fit_ports(values, "ports")
+    _, values = runner.run("gm", "bench/model/gm.spice")
+    fit["a1"] = fit_transconductor(values, "gm")
+    folder, _ = runner.run("lo", "bench/model/lo.spice")
+    limiter, _, _, limiter_error = fit_limiter(records(folder, "lo"), "lo")
+    fit.update(limiter)
+    folder, _ = runner.run("quad", "bench/model/quad.spice")
+    quad, _, _ = fit_quad(records(folder, "quad"), fit["a1"], fit, "quad")
+    fit.update(quad)
+
+    # transistors and model in the conversion bench
+    folder, _ = runner.run("conv_transistors", "bench/conv.spice")
+    transistor_gain, transistor_rf = conversion(folder)
+    card = model_card(fit)
+    folder, _ = runner.run("conv_model", "bench/conv.spice", card=card, osdi=osdi)
+    model_gain, model_rf = conversion(folder)
+
+    figures += [
+        ("gain_error_db", abs(model_gain - transistor_gain)),
+        ("model_gain_db", model_gain),
+        ("transistor_gain_db", transistor_gain),
+        ("rf_error_db", 20 * math.log10(model_rf / transistor_rf)),
+        ("limiter_fit_error_db", 20 * math.log10(math.exp(limiter_error))),
+    ]
+    figures += [(f"fit_{name}", fit[name]) for name in sorted(fit)]
+
+    # two tones through the model
+    if not arguments.no_two_tone:
+        folder, _ = runner.run("twotone_model", "bench/model/twotone.spice", card=card, osdi=osdi)
+        figures.append(("iip3_dbm", two_tone_intercept(folder)))
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main())
