@@ -424,6 +424,186 @@ def startup(arguments, directory):
     ]
 
 
+# TWO-TONE INTERCEPT
+
+# A slope more than 0.2 dB/dB off its order moves the intercept read at two levels 5 dB apart
+# by more than 0.5 dB. A cubic 20 dB or more below its intercept stays well inside (its
+# fundamental falls less than 0.07 dB/dB short), while a product at the numerical floor (near
+# 0 dB/dB) or one bent by a settling bias line (2.0 to 2.6 dB/dB) does not.
+SLOPE_TOLERANCE = 0.2
+MIN_LEVEL_STEP_DB = 1.0
+INTERCEPT_SIDES = ("low", "high")
+
+
+def two_tone(time, value, low, high, start, stop):
+    for name, frequency in (("low", low), ("high", high)):
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise MeasureError(f"the {name} tone at {frequency:g} Hz is not a positive frequency")
+    if low == high:
+        raise MeasureError(f"both tones are at {low:g} Hz, so there is no two-tone product")
+
+    # The keys name the lower and the upper tone in whichever order the tones were given.
+    lower, upper = sorted((low, high))
+    frequencies = {
+        "low": lower,
+        "high": upper,
+        "product_low": 2 * lower - upper,
+        "product_high": 2 * upper - lower,
+    }
+    if frequencies["product_low"] <= 0:
+        raise MeasureError(
+            f"the product 2 x {lower:g} - {upper:g} Hz falls at {frequencies['product_low']:g} Hz, "
+            "at or below zero"
+        )
+
+    amplitudes = {}
+    for key, frequency in frequencies.items():
+        try:
+            amplitudes[key] = abs(tone(time, value, frequency, start, stop))
+        except MeasureError as error:
+            raise MeasureError(f"{key.replace('_', ' ')} at {frequency:g} Hz: {error}") from None
+    return amplitudes
+
+
+def intercept(levels_dbm, fundamentals, products, slope_tolerance=SLOPE_TOLERANCE):
+    return intercept_detail(levels_dbm, fundamentals, products, slope_tolerance)["iip3_dbm"]
+
+
+def intercept_detail(levels_dbm, fundamentals, products, slope_tolerance=SLOPE_TOLERANCE):
+    levels = np.asarray(levels_dbm, dtype=float)
+    if levels.ndim != 1 or levels.size < 2:
+        raise MeasureError(f"the intercept needs two or more input levels, not {levels.size}")
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("an input level is not finite")
+    if not (math.isfinite(slope_tolerance) and slope_tolerance > 0):
+        raise MeasureError(f"the slope tolerance {slope_tolerance:g} dB/dB is not positive")
+
+    fundamental = amplitude_table(fundamentals, levels.size, "fundamentals")
+    product = amplitude_table(products, levels.size, "products")
+    if fundamental.shape != product.shape:
+        raise MeasureError(
+            f"{fundamental.shape[1]} fundamental and {product.shape[1]} product columns, "
+            "which do not pair up"
+        )
+    sides = INTERCEPT_SIDES if fundamental.shape[1] == 2 else ("tone",)
+
+    order = np.argsort(levels)
+    levels = levels[order]
+    steps = np.diff(levels)
+    if np.any(steps < MIN_LEVEL_STEP_DB):
+        index = int(np.argmax(steps < MIN_LEVEL_STEP_DB))
+        raise MeasureError(
+            f"the levels {levels[index]:g} and {levels[index + 1]:g} dBm are closer than "
+            f"{MIN_LEVEL_STEP_DB:g} dB, so their slope says little"
+        )
+    fundamental_db = 20 * np.log10(fundamental[order])
+    product_db = 20 * np.log10(product[order])
+
+    # slopes between neighbouring levels
+    slopes = {}
+    for name, table, order_expected in (("fundamental", fundamental_db, 1), ("product", product_db, 3)):
+        rise = np.diff(table, axis=0) / steps[:, None]
+        for column, side in enumerate(sides):
+            for index, slope in enumerate(rise[:, column]):
+                below, above = levels[index], levels[index + 1]
+                slopes[(name, side, below, above)] = slope
+                if abs(slope - order_expected) > slope_tolerance:
+                    raise MeasureError(
+                        f"the {name} of the {side} side rises {slope:.3f} dB/dB between "
+                        f"{below:g} and {above:g} dBm ({table[index, column]:.2f} to "
+                        f"{table[index + 1, column]:.2f} dB), not {order_expected} within "
+                        f"{slope_tolerance:g}: compressed, or at the numerical floor"
+                    )
+
+    # Each product is referred to the tone beside it, which gives a cubic the same intercept
+    # on both sides however unequal the tones are, when the level is the mean of the two
+    # tones' dBm. The row is a minimum, so the lower side is the figure.
+    sided = {
+        side: levels[0] + (fundamental_db[0, column] - product_db[0, column]) / 2
+        for column, side in enumerate(sides)
+    }
+    return {
+        "iip3_dbm": min(sided.values()),
+        "sides": sided,
+        "levels_dbm": levels,
+        "fundamental_db": {side: fundamental_db[:, column] for column, side in enumerate(sides)},
+        "product_db": {side: product_db[:, column] for column, side in enumerate(sides)},
+        "slopes": slopes,
+    }
+
+
+def amplitude_table(amplitudes, count, what):
+    try:
+        table = np.asarray(amplitudes, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"the {what} are not a table of numbers") from None
+    if table.ndim == 1:
+        table = table[:, None]
+    if table.ndim != 2 or table.shape[0] != count or table.shape[1] not in (1, 2):
+        raise MeasureError(
+            f"the {what} have the shape {table.shape}; expected one value, or a low and a high "
+            f"value, at each of {count} levels"
+        )
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise MeasureError(f"an amplitude among the {what} is zero, negative or not finite")
+    return table
+
+
+def iip3(arguments, directory):
+    cases = [parse_level(text) for text in arguments.case]
+    if len(cases) < 2:
+        raise MeasureError(f"iip3 needs at least two --case, got {len(cases)}")
+    levels = [level for level, _ in cases]
+    if len(set(levels)) != len(levels):
+        raise MeasureError("two cases have the same input level")
+
+    fundamentals = []
+    products = []
+    for level, name in cases:
+        path, record = load(directory, name, ["time", "vif"])
+        try:
+            amplitudes = two_tone(
+                record["time"], record["vif"], arguments.low, arguments.high,
+                arguments.start, arguments.stop,
+            )
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        fundamentals.append([amplitudes["low"], amplitudes["high"]])
+        products.append([amplitudes["product_low"], amplitudes["product_high"]])
+
+    detail = intercept_detail(levels, fundamentals, products, arguments.slope_tolerance)
+
+    figures = [("iip3_dbm", detail["iip3_dbm"])]
+    figures += [(f"iip3_{side}_dbm", value) for side, value in detail["sides"].items()]
+    for index, level in enumerate(detail["levels_dbm"]):
+        for side in INTERCEPT_SIDES:
+            figures.append((f"fundamental_{side}_{level_label(level)}_dbv",
+                            detail["fundamental_db"][side][index]))
+        for side in INTERCEPT_SIDES:
+            figures.append((f"product_{side}_{level_label(level)}_dbv",
+                            detail["product_db"][side][index]))
+    for (name, side, below, above), slope in detail["slopes"].items():
+        figures.append((f"slope_{name}_{side}_{level_label(below)}_{level_label(above)}", slope))
+    return figures
+
+
+def parse_level(text):
+    level, separator, name = text.partition(":")
+    if not separator or not name:
+        raise MeasureError(f"case {text!r} is not LEVEL_DBM:FILE")
+    try:
+        value = float(level)
+    except ValueError:
+        raise MeasureError(f"case {text!r}: cannot read {level!r} as a level in dBm") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"case {text!r}: the level is not finite")
+    return value, name
+
+
+def level_label(level):
+    return f"{level:g}".replace("-", "m").replace(".", "p")
+
+
 # COMMAND LINE
 
 def finite_number(text):
@@ -501,6 +681,18 @@ def build_parser():
                          help="LO frequency")
     command.add_argument("--file", default="iso.dat")
     command.set_defaults(measure=iso)
+
+    command = commands.add_parser("iip3", parents=[common], help="two-tone input intercept")
+    command.add_argument("--low", type=positive_number, required=True, metavar="HZ",
+                         help="one IF tone")
+    command.add_argument("--high", type=positive_number, required=True, metavar="HZ",
+                         help="the other IF tone")
+    command.add_argument("--case", action="append", default=[], metavar="LEVEL_DBM:FILE",
+                         help="available power of each tone and its record; "
+                              "write --case=-30:FILE for a negative level")
+    command.add_argument("--slope-tolerance", type=positive_number, default=SLOPE_TOLERANCE,
+                         metavar="DB_PER_DB")
+    command.set_defaults(measure=iip3)
 
     command = commands.add_parser("bias", parents=[common], help="bleed against tail current")
     command.add_argument("--fraction", type=positive_number, required=True,
