@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists layout picture conv iso-floor test signoff check crossings clean
+.PHONY: all netlists layout picture conv iso-floor twotone test signoff check crossings clean
 
 all: netlists
 
@@ -34,6 +34,15 @@ conv: netlists
 iso-floor: netlists
 	signoff sim bench/iso_floor.toml iso --corner typical --samples 2 -j 1 --out build/signoff/iso-floor-tight
 	signoff sim signoff/amrel.toml iso --corner typical --samples 2 -j 1 --out build/signoff/iso-floor-default
+
+# Two-tone IIP3 of the transistors at typical, outside CI since it runs for over half an
+# hour. The run's status is kept so that a failed run is still written up in doc/twotone.md.
+TWOTONE_RUN := build/signoff/twotone
+
+twotone: netlists layout
+	signoff sim bench/twotone.toml twotone --corner typical -j 1 --out $(TWOTONE_RUN) \
+		> build/twotone.log 2>&1; echo $$? > build/twotone.status
+	$(PYTHON) -m amrel.twotone --run $(TWOTONE_RUN) --log build/twotone.log --status build/twotone.status
 
 test:
 	$(PYTHON) -m pytest -q tests
