@@ -466,6 +466,11 @@ def two_tone(time, value, low, high, start, stop):
 
 
 def intercept(levels_dbm, fundamentals, products, slope_tolerance=SLOPE_TOLERANCE):
+    """IIP3 in dBm from output amplitudes at two or more input levels.
+
+    fundamentals and products hold one amplitude a level, or a pair a level in the order that
+    two_tone names them: (low, high) and (product_low, product_high).
+    """
     return intercept_detail(levels_dbm, fundamentals, products, slope_tolerance)["iip3_dbm"]
 
 
