@@ -317,33 +317,149 @@ def bias(arguments, directory):
     ]
 
 
+SOURCE_RESISTORS = ("rsource_p", "rsource_n")
+CONTRIBUTIONS_TITLE = "AMREL frozen noise contributions"
+PHASE_LINE = re.compile(r"phase (\d+)")
+ENTRY_LINE = re.compile(r"(\S.*?) = (\S+)")
+
+
 def noise(arguments, directory):
-    path, record = load(directory, arguments.conv_file, CONVERSION_COLUMNS)
-    gain_db, vrf_peak, _ = conversion(
-        path, record, arguments.rf, arguments.if_frequency, arguments.start, arguments.stop
-    )
-    phases_path, phases = load(directory, arguments.file, ["phase", "psd"])
-    psd = phases["psd"]
-    if psd.size != arguments.phases:
-        raise MeasureError(f"{phases_path}: {psd.size} phases, expected {arguments.phases}")
-    if np.any(psd <= 0):
-        raise MeasureError(f"{phases_path}: a noise density is not positive")
+    path = os.path.join(directory, arguments.file)
+    phases = read_contributions(path)
+    if len(phases) != arguments.phases:
+        raise MeasureError(f"{path}: {len(phases)} phases, expected {arguments.phases}")
 
-    # source noise at the output, both sidebands
-    available = 1e-3 * 10 ** (arguments.power / 10)
-    open_circuit_peak = math.sqrt(8 * SOURCE_OHMS * available)
-    port_ratio = vrf_peak / open_circuit_peak
-    gain = 10 ** (gain_db / 20)
-    source = 2 * 4 * BOLTZMANN * NOISE_REFERENCE_KELVIN * SOURCE_OHMS * port_ratio**2 * gain**2
+    resistors = arguments.source or SOURCE_RESISTORS
+    try:
+        bleed = re.compile(arguments.bleed)
+    except re.error as error:
+        raise MeasureError(
+            f"the bleed pattern {arguments.bleed!r} is no regular expression: {error}"
+        ) from None
+    circuits, sources, bleeds, flickers, signs = [], [], [], [], []
+    for index, phase in enumerate(phases):
+        where = f"{path}: phase {index}"
+        frequency = phase.scalar("frequency", where)
+        if abs(frequency / arguments.if_frequency - 1) > 1e-6:
+            raise MeasureError(
+                f"{where} runs at {frequency:g} Hz, not at the IF {arguments.if_frequency:g} Hz"
+            )
+        kelvin = phase.scalar("v(kelvin)", where)
+        if not kelvin > 0:
+            raise MeasureError(f"{where}: the circuit temperature {kelvin:g} K is not positive")
 
-    # white sources see the mean of the squared frozen transfers
-    circuit = float(np.mean(psd))
+        # the source's own noise at 290 K
+        source = sum(phase.power(f"onoise_{name}", where) for name in resistors)
+        sources.append(source * NOISE_REFERENCE_KELVIN / kelvin)
+        circuits.append(phase.power("onoise_spectrum", where) - source)
+
+        devices = phase.matching(bleed)
+        if not devices:
+            raise MeasureError(
+                f"{where}: no contribution matches the bleed devices {arguments.bleed}"
+            )
+        bleeds.append(sum(phase.power(name, where) for name in devices))
+        flickers.append(sum(phase.power(f"{name}_flicker", where) for name in devices))
+        signs.append(np.sign(phase.scalar("lob_p", where) - phase.scalar("lob_n", where)))
+
+    circuits, sources = np.array(circuits), np.array(sources)
+    bleeds, flickers = np.array(bleeds), np.array(flickers)
+    if np.any(sources <= 0) or np.any(circuits <= 0):
+        raise MeasureError(f"{path}: a noise density is not positive")
+    if np.any(flickers > bleeds):
+        raise MeasureError(f"{path}: the bleed flicker noise exceeds the bleed noise")
+    if not (min(signs) < 0 < max(signs)):
+        raise MeasureError(
+            f"{path}: the quad base levels never change sides, so no LO period is covered"
+        )
+
+    # The bleed noise that reaches the IF is what the bleed sources make near f_LO +- f_IF,
+    # and there only their channel and sense resistor noise is left. That part is white, so
+    # the frozen average carries it as the quad does. Their flicker noise at 100 MHz would
+    # be counted as if it were present at 60 GHz, so it is taken out. The drain capacitance
+    # that shunts part of the channel noise at 60 GHz is not modelled, so the share errs high.
+    circuit = float(np.mean(circuits - flickers))
+    source = float(np.mean(sources))
     figure = 10 * math.log10(1 + circuit / source)
+
+    # cross-check against the source noise that the transient's conversion gain implies
+    conv_path, record = load(directory, arguments.conv_file, CONVERSION_COLUMNS)
+    gain_db, vrf_peak, _ = conversion(
+        conv_path, record, arguments.rf, arguments.if_frequency, arguments.start, arguments.stop
+    )
+    available = 1e-3 * 10 ** (arguments.power / 10)
+    port_ratio = vrf_peak / math.sqrt(8 * SOURCE_OHMS * available)
+    converted = (
+        2 * 4 * BOLTZMANN * NOISE_REFERENCE_KELVIN * SOURCE_OHMS
+        * port_ratio**2 * 10 ** (gain_db / 10)
+    )
+
     return [
         ("nf_dsb_db", figure),
         ("noise_circuit_nv_rthz", 1e9 * math.sqrt(circuit)),
         ("noise_source_nv_rthz", 1e9 * math.sqrt(source)),
+        ("bleed_share_pct", 100 * float(np.mean(bleeds - flickers)) / circuit),
+        ("bleed_flicker_share_pct", 100 * float(np.mean(flickers)) / circuit),
+        ("source_frozen_over_converted_db", 10 * math.log10(source / converted)),
+        ("gain_db", gain_db),
     ]
+
+
+class Contributions:
+    def __init__(self):
+        self.values = {}
+
+    def add(self, name, value):
+        self.values.setdefault(name, []).append(value)
+
+    def scalar(self, name, where):
+        values = self.values.get(name)
+        if not values:
+            raise MeasureError(f"{where} has no {name}")
+        if len(values) > 1:
+            raise MeasureError(f"{where} gives {name} {len(values)} times")
+        return values[0]
+
+    # A device may list one part twice under one name (PSP's two flicker terms), so every
+    # density of a name is added in power.
+    def power(self, name, where):
+        values = self.values.get(name)
+        if not values:
+            raise MeasureError(f"{where} has no {name}")
+        return sum(value**2 for value in values)
+
+    def matching(self, pattern):
+        return sorted(name for name in self.values if pattern.fullmatch(name))
+
+
+def read_contributions(path):
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    numbered = [(number, line.strip()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered or not numbered[0][1].startswith(CONTRIBUTIONS_TITLE):
+        raise MeasureError(f"{path}: does not begin with '{CONTRIBUTIONS_TITLE}'")
+
+    phases = []
+    for number, line in numbered[1:]:
+        heading = PHASE_LINE.fullmatch(line)
+        if heading:
+            if int(heading.group(1)) != len(phases):
+                raise MeasureError(
+                    f"{path}: line {number} starts {line}, expected phase {len(phases)}"
+                )
+            phases.append(Contributions())
+            continue
+        entry = ENTRY_LINE.fullmatch(line)
+        if not entry:
+            raise MeasureError(f"{path}: line {number}: cannot read {line!r}")
+        if not phases:
+            raise MeasureError(f"{path}: line {number} comes before the first phase")
+        phases[-1].add(entry.group(1), parse_number(entry.group(2), path, number))
+    return phases
 
 
 def step_response(time, value, step_at, start, final, stop, expected):
@@ -534,8 +650,13 @@ def build_parser():
     command.add_argument("--power", type=finite_number, required=True, metavar="DBM",
                          help="available RF power of the gain run")
     command.add_argument("--phases", type=positive_count, default=16)
+    command.add_argument("--source", action="append", default=None, metavar="DEVICE",
+                         help="a resistor of the frozen copy's RF source, once for each leg")
+    command.add_argument("--bleed", default=r"onoise_n\.xfcore\.\w+\.nsg13_hv_pmos",
+                         metavar="REGEX",
+                         help="contributions of the bleed sources, the only MOS in the core")
     command.add_argument("--conv-file", default="noise_conv.dat")
-    command.add_argument("--file", default="noise_phases.dat")
+    command.add_argument("--file", default="noise_devices.txt")
     command.set_defaults(measure=noise)
 
     return parser

@@ -21,7 +21,6 @@ xfref vdd iref_f amrel_reference
 xfcore vdd 0 rf_fp rf_fn lob_fp lob_fn mix_fp mix_fn vb_ftail vb_frf vb_fquad vb_fbleed amrel_core
 xfif vdd 0 mix_fp mix_fn if_fp if_fn amrel_if_buffer
 xfbias vdd 0 iref_f vb_ftail vb_frf vb_fquad vb_flo vb_fbleed amrel_bias
-xfrf rf_fp rf_fn amrel_rf_source power=-1000 freq=60e9
 * the next stage's own noise is not the mixer's
 rfload if_fp if_fn 2k noisy=0
 cfload if_fp if_fn 0.5p
@@ -30,9 +29,35 @@ vln ln 0 dc 2.2
 rlp lp lob_fp {rout}
 rln ln lob_fn {rout}
 
+* RF PORT OF THE FROZEN COPY
+* Each leg sees the source's 60 GHz output impedance behind the core's coupling cap, so that
+* the termination and the Gm bases are loaded as in operation. rsource_p/n are the source and
+* its match at their own temperature. The inductors are set below so that, in series with
+* the coupling cap at 100 MHz, they give the reactance that the match and the coupling cap
+* show at 60 GHz. They are noiseless and exist only in this copy.
+rsource_p rf_fp sp 25
+rsource_n rf_fn sn 25
+lsource_p sp 0 1u
+lsource_n sn 0 1u
+
+* PORT IMPEDANCE REFERENCES
+* the fixture through its match, behind a copy of the core's coupling cap (CRP, CRN)
+xzsource zp zn amrel_rf_source power=-1000 freq=60e9
+xzcp zp zcp cap_cmim w=20u l=20u m=1
+xzcn zn zcn cap_cmim w=20u l=20u m=1
+izp 0 zcp dc 0 ac 0.5
+izn zcn 0 dc 0 ac 0.5
+* the coupling cap alone at the IF
+xzcap zc 0 cap_cmim w=20u l=20u m=1
+izc 0 zc dc 0 ac 1
+* circuit temperature, for the source's noise at 290 K
+bkelvin kelvin 0 v=temper+273.15
+rkelvin kelvin 0 1meg noisy=0
+
 .control
 set wr_singlescale
 set wr_vecnames
+set width=1000
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.lob_p) v(xdut.lob_n)
 save @q.xdut.xcore.xqq1.qnpn13g2[ic] @q.xdut.xcore.xqq2.qnpn13g2[ic]
 
@@ -58,28 +83,49 @@ destroy all
 * the save list would also hide the noise vectors
 delete all
 
+* PORT IMPEDANCE AT 60 GHZ
+ac lin 1 60e9 60e9
+let zport = v(zcp) - v(zcn)
+let resistance = real(zport)
+let reactance = imag(zport)
+set port60 = ( $&resistance $&reactance )
+destroy all
+ac lin 1 100e6 100e6
+let resistance = real(v(zc))
+let reactance = imag(v(zc))
+set cap100 = ( $&resistance $&reactance )
+destroy all
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+alter @izc[acmag] = 0
+let rport = $port60[1] - $cap100[1]
+let lport = ($port60[2] - $cap100[2]) / (2 * 3.14159265358979 * 100e6)
+echo source leg at 60 GHz behind the coupling cap $port60[1] $port60[2] ohm
+echo frozen port $&rport ohm and $&lport H
+alter rsource_p = $&rport
+alter rsource_n = $&rport
+alter lsource_p = $&lport
+alter lsource_n = $&lport
+
 * FROZEN NOISE RUNS
-set psdlist = ( )
-set phaselist = ( )
+* Every contribution of every phase goes to noise_devices.txt, and the post step sums them.
+echo AMREL frozen noise contributions at 100 MHz > noise_devices.txt
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let index = $k + 1
   set levelp = $plist[$&index]
   set leveln = $nlist[$&index]
   alter vlp dc = $levelp
   alter vln dc = $leveln
-  noise v(if_fp, if_fn) vlp lin 1 100e6 100e6
-  let psdk = onoise_spectrum * onoise_spectrum
-  set psdlist = ( $psdlist $&psdk )
+  noise v(if_fp, if_fn) vlp lin 1 100e6 100e6 1
+  setplot noise1
+  echo phase $k >> noise_devices.txt
+  echo lob_p = $levelp >> noise_devices.txt
+  echo lob_n = $leveln >> noise_devices.txt
+  print all >> noise_devices.txt
   op
+  print v(kelvin) >> noise_devices.txt
   echo frozen phase $k quad currents $&@q.xfcore.xqq1.qnpn13g2[ic] $&@q.xfcore.xqq2.qnpn13g2[ic]
-  set phaselist = ( $phaselist $k )
   destroy all
 end
-
-setplot new
-compose phase values $phaselist
-compose psd values $psdlist
-setscale phase
-wrdata noise_phases.dat psd
 .endc
 .end
