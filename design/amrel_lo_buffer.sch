@@ -27,7 +27,7 @@ when hot outweighs the lower pole} -740 -330 0 0 0.2 0.2 {}
 T {240 ohm load; the larger LO swing
 when hot outweighs the lower pole} -740 320 0 0 0.2 0.2 {}
 T {45 ohm common drop keeps the
-pair VCE under 1.6 V at 2.8 V} -430 -420 0 0 0.2 0.2 {}
+pair VCE under 1.6 V at 2.8 V} -410 -420 0 0 0.2 0.2 {}
 T {local supply decoupling} -310 -320 0 0 0.2 0.2 {}
 T {1 mA, 0.1 mA an emitter like
 the reference diode} -460 -40 0 0 0.2 0.2 {}
@@ -39,7 +39,7 @@ is down} -180 20 0 0 0.2 0.2 {}
 T {FOLLOWERS AND COUPLING TO THE QUAD BASES} -40 -560 0 0 0.4 0.4 {}
 T {2 mA, high fT keeps the output
 impedance low at 60 GHz} 160 -250 0 0 0.2 0.2 {}
-T {about 300 fF, 9 ohm at 60 GHz} 190 -95 0 0 0.2 0.2 {}
+T {about 300 fF, 9 ohm at 60 GHz} 190 -165 0 0 0.2 0.2 {}
 T {600 ohm follower load, 2 mA; no
 sink device to stand off vdd without
 the reference} 170 -90 0 0 0.2 0.2 {}
