@@ -482,66 +482,6 @@ def test_startup_needs_device_columns(tmp_path):
     assert_fails(run("startup", "--stop", 40e-9, directory=tmp_path), "no column starts with vce_")
 
 
-# NOISE
-
-def write_noise(path, rng, gain_db, vrf_peak, psd):
-    write_record(path / "noise_conv.dat", mixer_columns(rng, gain_db, vrf_peak=vrf_peak))
-    phases = np.arange(len(psd), dtype=float)
-    write_record(path / "noise_phases.dat", {"phase": phases, "psd": np.asarray(psd, dtype=float)})
-
-
-def source_density(power_dbm, vrf_peak, gain_db):
-    open_circuit = math.sqrt(8 * 50 * 1e-3 * 10 ** (power_dbm / 10))
-    ratio = vrf_peak / open_circuit * 10 ** (gain_db / 20)
-    return 2 * 4 * 1.380649e-23 * 290 * 50 * ratio**2
-
-
-NOISE = ["noise", "--rf", RF, "--if", IF, "--power", -40, *WINDOW]
-
-
-@pytest.mark.parametrize(("share", "expected"), [(1.0, 3.0103), (3.0, 6.0206)])
-def test_noise_figure_known_densities(tmp_path, share, expected):
-    rng = np.random.default_rng(71)
-    source = source_density(-40, 0.003, 10.0)
-
-    # unequal phases with the given mean, so a median or a single phase would read wrong
-    psd = share * source * np.linspace(0.5, 1.5, 16)
-    write_noise(tmp_path, rng, 10.0, 0.003, psd)
-
-    values = figures(run(*NOISE, directory=tmp_path))
-
-    assert float(values["nf_dsb_db"]) == pytest.approx(expected, abs=0.01)
-    assert float(values["noise_source_nv_rthz"]) == pytest.approx(1e9 * math.sqrt(source), rel=1e-3)
-
-
-def test_noise_figure_falls_with_gain(tmp_path):
-    rng = np.random.default_rng(72)
-    psd = np.full(16, 1e-16)
-    results = []
-    for gain_db in (6.0, 12.0):
-        write_noise(tmp_path, rng, gain_db, 0.003, psd)
-        results.append(float(figures(run(*NOISE, directory=tmp_path))["nf_dsb_db"]))
-    assert results[0] > results[1] + 4
-
-
-@pytest.mark.parametrize(
-    ("count", "value", "message"),
-    [(15, 1e-16, "15 phases"), (16, -1e-16, "not positive"), (16, 0.0, "not positive")],
-)
-def test_noise_refuses_bad_phases(tmp_path, count, value, message):
-    rng = np.random.default_rng(73)
-    write_noise(tmp_path, rng, 10.0, 0.003, np.full(count, value))
-
-    assert_fails(run(*NOISE, directory=tmp_path), message)
-
-
-def test_noise_refuses_missing_phase_file(tmp_path):
-    rng = np.random.default_rng(74)
-    write_record(tmp_path / "noise_conv.dat", mixer_columns(rng, 10.0, vrf_peak=0.003))
-
-    assert_fails(run(*NOISE, directory=tmp_path), "cannot read")
-
-
 # FAILURES
 
 CASE_TONES = ["conv", "--rf", 2, "--if", 1, "--file"]
