@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists layout model picture conv iso-floor twotone test signoff check crossings clean
+.PHONY: all netlists layout model picture conv iso-floor twotone friis test signoff check crossings clean
 
 all: netlists layout model
 
@@ -49,6 +49,10 @@ twotone: netlists layout
 	signoff sim bench/twotone.toml twotone --corner typical -j 1 --out $(TWOTONE_RUN) \
 		> build/twotone.log 2>&1; echo $$? > build/twotone.status
 	$(PYTHON) -m amrel.twotone --run $(TWOTONE_RUN) --log build/twotone.log --status build/twotone.status
+
+# LNA gain for a 6 dB receiver, from the last sign-off record of the whole circuit
+friis:
+	$(PYTHON) -m amrel.friis --record build/signoff/amrel
 
 test:
 	$(PYTHON) -m pytest -q tests
