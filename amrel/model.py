@@ -213,8 +213,48 @@ def fit_limiter(lo_records, where):
     return {"v_limit": limit, "v_knee": knee}, port, base, worst
 
 
+def switching_curve(text, where):
+    """Offsets of the quad bases and the RF transfer at each, from the gm run's log."""
+    points = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["switching"]:
+            if len(fields) != 4:
+                raise ModelError(f"{where}: cannot read the switching line {line.strip()!r}")
+            try:
+                offset, real, imaginary = (float(field) for field in fields[1:])
+            except ValueError:
+                raise ModelError(f"{where}: cannot read the switching line {line.strip()!r}") from None
+            points.append((offset, complex(real, imaginary)))
+    if len(points) < 8:
+        raise ModelError(f"{where}: the run gave {len(points)} switching points, fewer than 8")
+    offsets = np.array([offset for offset, _ in points])
+    transfer = np.array([value for _, value in points])
+    return offsets, transfer
+
+
+def fit_switching(offsets, transfer, where):
+    """Quad switching voltage from transfer = swing tanh((offset - centre) / v_switch)."""
+    # the transfer turns over at zero offset, so it is read along its largest value's phase
+    reference = transfer[np.argmax(np.abs(transfer))]
+    output = (transfer * np.conj(reference)).real / abs(reference)
+    output = output * np.sign(output[np.argmax(offsets)])
+
+    def error(parameters):
+        swing, v_switch, centre = parameters
+        return swing * np.tanh((offsets - centre) / v_switch) - output
+
+    start = [float(np.max(np.abs(output))), 0.05, 0.0]
+    result = optimize.least_squares(error, start, bounds=([0, 1e-4, -0.1], [np.inf, 1.0, 0.1]))
+    if not result.success:
+        raise ModelError(f"{where}: the switching fit did not converge: {result.message}")
+    swing, v_switch, _ = result.x
+    worst = float(np.max(np.abs(result.fun)) / swing)
+    return v_switch, worst
+
+
 def fit_quad(quad_records, a1, fit, where):
-    """Switching voltage from the small-signal conversion, odd terms from its compression."""
+    """Gm at the RF band while switching from the small-signal conversion, odd terms from its compression."""
     amplitudes, conversions, lo_peaks = [], [], []
     for _, record in sorted(quad_records.items()):
         time = record["time"]
@@ -226,22 +266,20 @@ def fit_quad(quad_records, a1, fit, where):
     amplitudes, conversions = np.array(amplitudes), np.array(conversions)
 
     # The IF current is the Gm current times the fundamental of the switching waveform, halved.
-    load = abs(1 / (1 / fit["r_load"] + 2j * math.pi * IF_FREQUENCY * fit["c_load"]))
-    wanted = 2 * conversions[0] / (load * a1)
-
     theta = (np.arange(512) + 0.5) * 2 * np.pi / 512
     quad_base = fit["v_limit"] * np.tanh(lo_peaks[0] * np.sin(theta) / fit["v_knee"])
+    switching = 2 * np.mean(np.tanh(quad_base / fit["v_switch"]) * np.sin(theta))
+    load = abs(1 / (1 / fit["r_load"] + 2j * math.pi * IF_FREQUENCY * fit["c_load"]))
 
-    def switching(v_switch):
-        return 2 * np.mean(np.tanh(quad_base / v_switch) * np.sin(theta)) - wanted
-
-    low, high = 1e-4, 10.0
-    if switching(low) * switching(high) > 0:
+    # The static quad's Norton current sets a1 at the RF band. The switching quad passes a
+    # little more or less of it, and that ratio is kept as the quad's gain.
+    quad_gain = 2 * conversions[0] / (load * a1 * switching)
+    if not 0.5 < quad_gain < 2:
         raise ModelError(
-            f"{where}: the quad's conversion needs a switching fundamental of {wanted:.4f}, "
-            f"outside what the fitted LO drive can give"
+            f"{where}: the switching quad passes {quad_gain:.3f} of the static Gm current, "
+            "outside 0.5 to 2, so the blocks do not fit together"
         )
-    v_switch = optimize.brentq(switching, low, high, xtol=1e-9)
+    a1_switching = a1 * quad_gain
 
     # describing function of the odd polynomial: a1 + 3/4 a3 A^2 + 5/8 a5 A^4
     ratios = conversions / conversions[0]
@@ -249,9 +287,9 @@ def fit_quad(quad_records, a1, fit, where):
     rows, right = [], []
     for amplitude, ratio in zip(amplitudes[1:], ratios[1:]):
         rows.append([0.75 * (amplitude**2 - ratio * first**2), 0.625 * (amplitude**4 - ratio * first**4)])
-        right.append(a1 * (ratio - 1))
+        right.append(a1_switching * (ratio - 1))
     a3, a5 = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)[0]
-    return {"v_switch": v_switch, "a3": a3, "a5": a5}, amplitudes, conversions
+    return {"a1": a1_switching, "quad_gain": quad_gain, "a3": a3, "a5": a5}, amplitudes, conversions
 
 
 # MODEL RUNS
@@ -330,13 +368,16 @@ def run_all(runner, osdi, arguments):
     # block runs and fits
     _, values = runner.run("ports", "bench/model/ports.spice")
     fit = fit_ports(values, "ports")
-    _, values = runner.run("gm", "bench/model/gm.spice")
-    fit["a1"] = fit_transconductor(values, "gm")
+    folder, values = runner.run("gm", "bench/model/gm.spice")
+    static_a1 = fit_transconductor(values, "gm")
+    with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as handle:
+        offsets, transfer = switching_curve(handle.read(), "gm")
+    fit["v_switch"], switching_error = fit_switching(offsets, transfer, "gm")
     folder, _ = runner.run("lo", "bench/model/lo.spice")
     limiter, _, _, limiter_error = fit_limiter(records(folder, "lo"), "lo")
     fit.update(limiter)
     folder, _ = runner.run("quad", "bench/model/quad.spice")
-    quad, _, _ = fit_quad(records(folder, "quad"), fit["a1"], fit, "quad")
+    quad, _, _ = fit_quad(records(folder, "quad"), static_a1, fit, "quad")
     fit.update(quad)
 
     # transistors and model in the conversion bench
@@ -352,6 +393,8 @@ def run_all(runner, osdi, arguments):
         ("transistor_gain_db", transistor_gain),
         ("rf_error_db", 20 * math.log10(model_rf / transistor_rf)),
         ("limiter_fit_error_db", 20 * math.log10(math.exp(limiter_error))),
+        ("switching_fit_error", switching_error),
+        ("static_a1", static_a1),
     ]
     figures += [(f"fit_{name}", fit[name]) for name in sorted(fit)]
 

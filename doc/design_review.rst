@@ -76,8 +76,12 @@ Findings of the first review
      - The model had no input admittance and no LO buffer, so its IIP3 was referred to
        another port.
      - serious
-     - Stays with the model, which is not built yet.
-     - Pending: iip3, model_agreement.
+     - The model has the RF and LO port admittances and an LO limiter fitted from block
+       runs at each corner, and runs in the same fixtures as the transistors. The model
+       bench prints the RF amplitude error at the port beside the gain error.
+     - model bench (signoff sim at each corner, extracted core): gain error 0.09 dB
+       (typical and slow), RF amplitude error 0.17 to 0.19 dB, IIP3 2.46 dBm at typical
+       against 1.85 dBm from the transistors' own two-tone run (make twotone).
    * - R9
      - .noise linearises at DC, where the LO coupling capacitors are open, so every frozen
        phase gave the same balanced quad.
@@ -178,11 +182,16 @@ Review of the first circuit
      - Every operating point needed gmin stepping, with 'singular matrix: check node iref'
        and an HBT self-heating NaN notice.
      - moderate
-     - The PMOS source gives the reference node its DC path, and the singular matrix is
-       gone.
+     - The PMOS source gives the reference node its DC path, and the singular matrix on
+       iref is gone.
      - The run logs still show gmin stepping and one NaN notice away from 27 C. A single
        diode-connected npn13G2 on a resistor does the same at 125 C, so it is the kit's
-       self-heating network in ngspice; the solution is unchanged. Not fixed in the design.
+       self-heating network in ngspice; the solution is unchanged. A few runs still print a
+       singular-matrix warning on a bias node (the reference diode's emitter, inner nodes
+       of the emitter rppd strings, or a tail base) before gmin stepping converges: one of
+       24 iso samples, one of 33 bias runs, the noise bench and one of six startup runs of
+       the sign-off, and the two-tone deck, whose reference is fed straight from vdd. Not
+       fixed in the design; the operating points converge and every row is met.
    * - V7
      - The bias lines were still settling inside the 5 to 15 ns window at slow and 125 C.
      - moderate
@@ -199,3 +208,16 @@ Review of the first circuit
        is reported as measured. The 0.4 ps time step was not varied. Isolation is 93.6 dB
        at the worst of 24 samples (fast).
 
+   * - V9
+     - The noise estimate ran .noise at 100 MHz with the RF port open behind the coupling
+       caps, so the termination's noise reached the Gm bases unloaded and the bleed
+       sources' low-frequency noise was counted at full weight.
+     - moderate
+     - The frozen copy's RF port presents the match's 60 GHz source impedance, the source's
+       own noise is counted there, and the bleed sources' flicker part is left out, since
+       the quad chops it away from the IF.
+     - noise at typical (signoff sim, extracted core): 13.75 dB DSB against 15.93 dB
+       before, still an estimate and still above the 13 dB stretch row. The frozen source
+       part is 1.7 dB above what the 60 GHz conversion implies, so the figure is optimistic
+       by about 0.6 dB by hand estimate. The bleed sweep runs the same estimate from b = 0
+       to 0.25.

@@ -94,7 +94,7 @@ def test_limiter_fit_tells_swing_from_knee_either_way():
 
 # QUAD AND TRANSCONDUCTOR
 
-def synthetic_quad(a1, a3, a5, v_switch, fit, amplitudes, lo_peak):
+def synthetic_quad(a1, a3, a5, v_switch, quad_gain, fit, amplitudes, lo_peak):
     """IF amplitude at the load for a cubic Gm times a tanh quad, from the describing function."""
     time = np.arange(0, model.CONV_WINDOW[1] + 1e-12, 0.25e-12)
     theta = (np.arange(512) + 0.5) * 2 * np.pi / 512
@@ -103,7 +103,7 @@ def synthetic_quad(a1, a3, a5, v_switch, fit, amplitudes, lo_peak):
     load = abs(1 / (1 / fit["r_load"] + 1j * OMEGA_IF * fit["c_load"]))
     records = {}
     for amplitude in amplitudes:
-        describing = a1 + 0.75 * a3 * amplitude**2 + 0.625 * a5 * amplitude**4
+        describing = quad_gain * a1 + 0.75 * a3 * amplitude**2 + 0.625 * a5 * amplitude**4
         mix = load * describing * amplitude * switching / 2
         records[amplitude] = {
             "time": time,
@@ -114,27 +114,67 @@ def synthetic_quad(a1, a3, a5, v_switch, fit, amplitudes, lo_peak):
     return records
 
 
-FIT = {"v_limit": 0.25, "v_knee": 0.27, "r_load": 630, "c_load": 0.67e-12}
+FIT = {"v_limit": 0.25, "v_knee": 0.27, "r_load": 630, "c_load": 0.67e-12, "v_switch": 0.14}
+AMPLITUDES = [5e-3, 70e-3, 140e-3]
 
 
-def test_quad_fit_finds_switching_voltage_and_odd_terms():
-    records = synthetic_quad(9e-3, -0.05, 0.4, 0.15, FIT, [5e-3, 70e-3, 140e-3], 1.0)
+def test_quad_fit_finds_quad_gain_and_odd_terms():
+    records = synthetic_quad(9e-3, -0.05, 0.4, 0.14, 1.05, FIT, AMPLITUDES, 1.0)
     quad, _, _ = model.fit_quad(records, 9e-3, FIT, "case")
-    assert quad["v_switch"] == pytest.approx(0.15, rel=1e-3)
-    assert quad["a3"] == pytest.approx(-0.05, rel=1e-3)
-    assert quad["a5"] == pytest.approx(0.4, rel=1e-2)
+    assert quad["quad_gain"] == pytest.approx(1.05, rel=1e-3)
+    assert quad["a1"] == pytest.approx(1.05 * 9e-3, rel=1e-3)
+    assert quad["a3"] == pytest.approx(-0.05, rel=1e-2)
+    assert quad["a5"] == pytest.approx(0.4, rel=5e-2)
 
 
-def test_quad_fit_catches_a_factor_of_two_in_gm():
-    records = synthetic_quad(9e-3, -0.05, 0.0, 0.15, FIT, [5e-3, 70e-3, 140e-3], 1.0)
-    quad, _, _ = model.fit_quad(records, 18e-3, FIT, "case")
-    assert quad["v_switch"] > 2 * 0.15
+def test_quad_fit_refuses_a_factor_of_two_in_gm():
+    records = synthetic_quad(9e-3, -0.05, 0.0, 0.14, 1.0, FIT, AMPLITUDES, 1.0)
+    with pytest.raises(ModelError, match="static Gm current"):
+        model.fit_quad(records, 18e-3, FIT, "case")
+    with pytest.raises(ModelError, match="static Gm current"):
+        model.fit_quad(records, 4e-3, FIT, "case")
 
 
-def test_quad_fit_refuses_more_conversion_than_switching_can_give():
-    records = synthetic_quad(9e-3, 0.0, 0.0, 0.15, FIT, [5e-3, 70e-3, 140e-3], 1.0)
-    with pytest.raises(ModelError, match="switching fundamental"):
-        model.fit_quad(records, 4.5e-3, FIT, "case")
+def test_quad_fit_sign_of_the_cubic_term_follows_compression():
+    compressing = synthetic_quad(9e-3, -0.05, 0.0, 0.14, 1.0, FIT, AMPLITUDES, 1.0)
+    expanding = synthetic_quad(9e-3, 0.05, 0.0, 0.14, 1.0, FIT, AMPLITUDES, 1.0)
+    assert model.fit_quad(compressing, 9e-3, FIT, "case")[0]["a3"] < 0
+    assert model.fit_quad(expanding, 9e-3, FIT, "case")[0]["a3"] > 0
+
+
+# SWITCHING CURVE
+
+def switching_log(swing, v_switch, phase, offsets):
+    lines = ["Doing analysis at TEMP = 27.000000"]
+    for offset in offsets:
+        value = swing * math.tanh(offset / v_switch) * np.exp(1j * phase)
+        lines.append(f"switching {offset:.6e} {value.real:.9e} {value.imag:.9e}")
+    return "\n".join(lines)
+
+
+OFFSETS = np.linspace(-0.3, 0.3, 31)
+
+
+@pytest.mark.parametrize("phase", [0.3, 2.9, -1.2])
+def test_switching_fit_finds_known_voltage_at_any_phase(phase):
+    offsets, transfer = model.switching_curve(switching_log(0.036, 0.14, phase, OFFSETS), "case")
+    v_switch, worst = model.fit_switching(offsets, transfer, "case")
+    assert v_switch == pytest.approx(0.14, rel=1e-4)
+    assert worst < 1e-4
+
+
+def test_switching_fit_reads_either_sign_of_the_curve():
+    rising = model.fit_switching(*model.switching_curve(switching_log(0.036, 0.05, 0.0, OFFSETS), "case"), "case")
+    falling = model.fit_switching(*model.switching_curve(switching_log(-0.036, 0.05, 0.0, OFFSETS), "case"), "case")
+    assert rising[0] == pytest.approx(0.05, rel=1e-4)
+    assert falling[0] == pytest.approx(0.05, rel=1e-4)
+
+
+def test_switching_curve_refuses_garbled_and_short_logs():
+    with pytest.raises(ModelError, match="cannot read"):
+        model.switching_curve("switching 0.1 2.0e-3 nan-ish", "case")
+    with pytest.raises(ModelError, match="fewer than 8"):
+        model.switching_curve(switching_log(0.036, 0.14, 0.0, OFFSETS[:5]), "case")
 
 
 def test_transconductor_is_the_norton_current():

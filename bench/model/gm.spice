@@ -9,12 +9,11 @@ xload if_p if_n amrel_if_load
 rlop lo_p 0 1g
 rlon lo_n 0 1g
 
-* The quad bases are held 0.25 V either side of their own bias, so one device of each
+* The quad bases are held vquad apart about their own bias. At 0.5 V one device of each
 * pair carries its side's whole current and the quad passes the Gm current straight on.
-ebp hold_p 0 xdut.vb_quad 0 1
-ebn hold_n 0 xdut.vb_quad 0 1
-vqp hold_p xdut.lob_p dc -0.25
-vqn hold_n xdut.lob_n dc 0.25
+vquad quad 0 dc 0.5
+bqp xdut.lob_p 0 v = v(xdut.vb_quad) + v(quad) / 2
+bqn xdut.lob_n 0 v = v(xdut.vb_quad) - v(quad) / 2
 
 vrp rf_p 0 dc 0 ac 0.5
 vrn rf_n 0 dc 0 ac 0.5 180
@@ -23,9 +22,21 @@ imix xdut.mix_n xdut.mix_p dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let hold_pn = v(xdut.lob_p) - v(xdut.lob_n)
-print hold_pn
+* SWITCHING CURVE
+* The quad's DC output stays balanced whatever the LO does, so the curve is taken from the
+* RF transfer at each static offset of the quad bases.
+let offset = -0.3
+while offset < 0.301
+  alter vquad dc = $&offset
+  ac lin 1 60e9 60e9
+  let steered = v(xdut.mix_p) - v(xdut.mix_n)
+  let steered_re = real(steered)
+  let steered_im = imag(steered)
+  echo switching $&offset $&steered_re $&steered_im
+  destroy
+  let offset = offset + 0.02
+end
+alter vquad dc = 0.5
 
 * output with the RF port driven, then the output impedance with the port shorted
 ac lin 1 60e9 60e9

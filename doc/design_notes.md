@@ -136,3 +136,19 @@ At fast transistors with wcs resistors and capacitors, 2.7 V and -40 C, the IF f
 Cause: its VCE is the load drop plus a cold base-emitter voltage plus the IF swing, and all three are largest there with the 310 ohm loads.
 
 Fix: the two followers share a 125 ohm rppd from vdd to their collectors, which takes 0.15 V off. The same crossing now gives 1.54 V.
+
+## Noise estimate with an open RF port
+
+The frozen copy of the noise bench ran .noise at 100 MHz, where the core's coupling caps leave the RF port open. The termination's noise reached the Gm bases unloaded, the bleed sources' flicker noise was counted at full weight, and the estimate read 15.9 dB DSB.
+
+Cause: a small-signal run at the IF sees none of the 60 GHz source impedance that the match presents, and the quad's chopping of low-frequency noise is invisible at DC bias points.
+
+Fix: the frozen port now presents the match's 60 GHz source impedance (21.7 + j7.4 ohm a leg behind the coupling cap, found at run time from the fixture), the source's own noise is counted there, and the bleed sources' flicker part is left out. The estimate is 13.75 dB (`signoff sim signoff/amrel.toml noise --corner typical`, extracted core). It is optimistic for the noise added after the Gm, because the frozen source part is 1.7 dB above what the 60 GHz conversion gain implies. Correcting only that part by hand gives about 14.4 dB.
+
+## Degeneration and the intercept
+
+Drawing the Gm rsil a tenth as long (the short_degeneration fault) was expected to fail the IIP3 row. The model's intercept falls from 2.46 to -1.52 dBm at typical, which still meets -3 dBm.
+
+Cause: each Gm emitter sees the rsil (about 16 ohm a side) in series with re and the kit's emitter resistance, about 18 ohm together. A tenth of the rsil takes the total from about 34 to 20 ohm. The model bench fits 47% more transconductance and a cubic term 3.9 times larger, so the intercept falls by 4 dB.
+
+Fix: none in the design, since the IIP3 row is met with margin and weakening the circuit so that the fault fails is not allowed. The fault is kept against both IIP3 rows. It fails the stretch row (0 dBm) and is listed in signoff/pending as not caught by the binding row.
