@@ -91,6 +91,14 @@ def floor_bins(directory, arguments):
     return floors
 
 
+def output_count(path, text):
+    return times(path.read_text(errors="replace").count(text))
+
+
+def times(count):
+    return {0: "never", 1: "once", 2: "twice"}.get(count, f"{count} times")
+
+
 def unjudged_levels(directory, arguments):
     lines = [
         "## Levels, unjudged",
@@ -178,8 +186,8 @@ def write(root, run, log, status):
     ]
     if schematic_cells and "amrel_core" not in schematic_cells:
         lines += [
-            "The figures come from the extracted layout of amrel_core (capacitance only), with the "
-            f"schematic netlists of {schematic_cells} and the kit's models.",
+            "The figures come from the extracted layout of amrel_core (capacitance only) and the "
+            f"schematic netlists of {schematic_cells}, with the kit's models.",
             "",
         ]
     elif schematic_cells:
@@ -203,6 +211,10 @@ def write(root, run, log, status):
             f"| IIP3 | {figures['iip3_dbm']:.2f} |",
             f"| Lower side (90 MHz product) | {figures['iip3_low_dbm']:.2f} |",
             f"| Upper side (120 MHz product) | {figures['iip3_high_dbm']:.2f} |",
+            "",
+            f"The transistors' IIP3 of {figures['iip3_dbm']:.2f} dBm is "
+            f"{'above' if figures['iip3_dbm'] >= 0 else 'below'} the 0 dBm stretch level and "
+            f"{'above' if figures['iip3_dbm'] >= -3 else 'below'} the -3 dBm row.",
             "",
         ]
         levels = sorted(parse_level(text)[0] for text in arguments.case)
@@ -301,6 +313,23 @@ def write(root, run, log, status):
         f"{log.relative_to(root)}.",
         "",
     ]
+
+    # notices
+    warnings = []
+    if run_log.exists():
+        warnings = [line.strip() for line in run_log.read_text(errors="replace").splitlines()
+                    if line.startswith("Warning:") or "received NaN" in line]
+    if warnings:
+        lines += [
+            "## Notices",
+            "",
+            "ngspice printed these notices while it searched for the operating points, and gmin "
+            f"stepping completed {output_count(run_log, 'Dynamic gmin stepping completed')}:",
+            "",
+        ]
+        lines += [f"- `{' '.join(text.split())}` ({times(warnings.count(text))})"
+                  for text in dict.fromkeys(warnings)]
+        lines.append("")
 
     # failures
     lines += ["## Failures", ""]
