@@ -48,12 +48,14 @@ Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff 
 | bleed_mismatch (project row) | at most 10% | 5.05% | fast, sample 4 of 8 | extracted core with mismatch | bias |
 | bias_loop | at most 20% | 0.026% | fast, -40 C | extracted core | stability |
 | startup | at most 1.6 V | 1.47 V | fast, -40 C | extracted core | startup |
-| iip3 | at least -3 dBm | not built |  | model | not run, listed in signoff/pending |
-| model_agreement | at most 1 dB | not built |  | model against extracted core | not run, listed in signoff/pending |
-| noise_figure (stretch) | at most 13 dB | 15.9 dB, missed | typical | extracted core, estimate | noise |
-| iip3_stretch (stretch) | at least 0 dBm | not built |  | model | not run, listed in signoff/pending |
+| iip3 | at least -3 dBm | 2.55 dBm | typical | model fitted on the extracted core | model |
+| model_agreement | at most 1 dB | 0.12 dB | fast | model against extracted core | model |
+| noise_figure (stretch) | at most 13 dB | 13.75 dB, missed | typical | extracted core, estimate | noise |
+| iip3_stretch (stretch) | at least 0 dBm | 2.55 dBm | typical | model fitted on the extracted core | model |
 
-The noise figure is an estimate from .noise at 16 frozen LO phases. It averages the squared frozen transfers, which holds for white sources but counts the termination's noise as if the source were not in parallel at RF, so it reads high.
+The noise figure is an estimate from .noise at 16 frozen LO phases. The frozen copy's RF port presents the source impedance that the match gives at 60 GHz, and the source's own noise is counted there. It is optimistic by about 0.6 dB for the noise added after the Gm, by hand estimate (doc/design_notes.md).
+
+The model's rows come from the model bench, which fits the Verilog-A model at each corner from block runs of the extracted core and the schematic blocks and then runs it beside the transistors. Its IIP3 at typical is 2.55 dBm against 1.85 dBm from a two-tone run of the transistors (`make twotone`, doc/twotone.md). doc/datasheet.md gives the figures by corner, the curves and the bleed sweep.
 
 The IF output's DC offset over the isolation samples is -24.8 to +34.1 mV (differential, iso bench, no row). Outside CI, `make crossings` runs conv, compress, bias, startup and stability once at the crossings of the specification's ranges and writes doc/crossings.md. The least gain there is 4.78 dB (slow transistors with bcs passives at 125 C).
 
@@ -67,6 +69,17 @@ The tests and the sign-off of every configuration in signoff/ run with:
 
     make check
 
-`make layout` writes build/gds/amrel_core.gds, `make crossings` writes doc/crossings.md and `make iso-floor` repeats two isolation samples at reltol 1e-5 beside the default, to show that the figure is not a numerical floor.
+`make layout` writes build/gds/amrel_core.gds and `make model` compiles model/amrel.va with OpenVAF into build/model/amrel.osdi. Longer runs stay outside CI and write their results into doc/:
 
-This needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, KLayout with its Python module, Magic and netgen, and the Python packages in requirements.txt. It also needs `signoff`, the project's sign-off tool, which judges every row of the specification over the corners and the planted faults. Only SIGNOFF PASS is signed off. .ci/run installs the packages, checks the tools and runs `make check`.
+| Target | Writes | What it runs |
+|---|---|---|
+| `make crossings` | doc/crossings.md | the short benches at the crossings of the specification's ranges |
+| `make twotone` | doc/twotone.md | a two-tone IIP3 of the transistors at typical, about 40 minutes |
+| `make bleed-sweep` | doc/bleed_sweep.md | gain, compression, noise estimate and model IIP3 for b from 0 to 0.25 at typical |
+| `make curves` | doc/curves/ | the datasheet's curves of gain against RF frequency, input power and temperature |
+| `make iso-floor` | build/signoff/ | two isolation samples at reltol 1e-5 beside the default, to show that the figure is not a numerical floor |
+| `make friis` | standard output | the LNA gain of the receiver budget, from the last sign-off record |
+
+The Friis budget takes AMREL's conversion gain and DSB noise figure from a sign-off record and prints the LNA gain that a 6 dB receiver noise figure needs behind a 4 dB LNA. The receiver wants one sideband, so the budget uses the SSB noise figure, which is the DSB figure plus 3.01 dB when both sidebands have equal conversion gain. With the noise estimate of 13.75 dB DSB (extracted core, typical) the LNA needs 14.99 dB of gain. The conversion gain is printed with the inputs but does not enter a budget of two stages.
+
+This needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, OpenVAF, xschem, KLayout with its Python module, Magic and netgen, and the Python packages in requirements.txt. It also needs `signoff`, the project's sign-off tool, which judges every row of the specification over the corners and the planted faults. Only SIGNOFF PASS is signed off. .ci/run installs the packages, checks the tools and runs `make check`.
