@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists layout model picture conv iso-floor twotone test signoff check crossings clean
+.PHONY: all netlists layout model picture conv iso-floor twotone curves curves-plot test signoff check crossings clean
 
 all: netlists layout model
 
@@ -49,6 +49,24 @@ twotone: netlists layout
 	signoff sim bench/twotone.toml twotone --corner typical -j 1 --out $(TWOTONE_RUN) \
 		> build/twotone.log 2>&1; echo $$? > build/twotone.status
 	$(PYTHON) -m amrel.twotone --run $(TWOTONE_RUN) --log build/twotone.log --status build/twotone.status
+
+# The datasheet's curves, outside CI: gain over RF frequency and input power at typical, and
+# the conv bench at each corner and temperature. The two signoff runs go one after the other so
+# that no more than two simulations run at once. Each run's status is kept, and the plotting
+# step fails on a failed run or a missing record.
+CURVES_SWEEPS := build/signoff/curves-sweeps
+CURVES_TEMPERATURE := build/signoff/curves-temperature
+
+curves: netlists layout
+	signoff sim bench/curves.toml frequency power --corner typical -j 2 --out $(CURVES_SWEEPS) \
+		> $(CURVES_SWEEPS).log 2>&1; echo $$? > $(CURVES_SWEEPS).status
+	signoff sim signoff/amrel.toml conv --corner typical,slow,fast --at temp=-40,27,125 -j 2 \
+		--out $(CURVES_TEMPERATURE) > $(CURVES_TEMPERATURE).log 2>&1; echo $$? > $(CURVES_TEMPERATURE).status
+	$(PYTHON) -m amrel.curves --sweeps $(CURVES_SWEEPS) --temperature $(CURVES_TEMPERATURE)
+
+# redraws doc/curves from the run folders that exist
+curves-plot:
+	$(PYTHON) -m amrel.curves --sweeps $(CURVES_SWEEPS) --temperature $(CURVES_TEMPERATURE)
 
 test:
 	$(PYTHON) -m pytest -q tests
