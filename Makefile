@@ -51,7 +51,7 @@ twotone: netlists layout
 	$(PYTHON) -m amrel.twotone --run $(TWOTONE_RUN) --log build/twotone.log --status build/twotone.status
 
 # The datasheet's curves, outside CI: gain over RF frequency and input power at typical, and
-# the conv bench at each corner and temperature. The two signoff runs go one after the other so
+# the conversion deck at each corner and temperature. The two signoff runs go one after the other so
 # that no more than two simulations run at once. Each run's status is kept, and the plotting
 # step fails on a failed run or a missing record.
 CURVES_SWEEPS := build/signoff/curves-sweeps
@@ -60,7 +60,7 @@ CURVES_TEMPERATURE := build/signoff/curves-temperature
 curves: netlists layout
 	signoff sim bench/curves.toml frequency power --corner typical -j 2 --out $(CURVES_SWEEPS) \
 		> $(CURVES_SWEEPS).log 2>&1; echo $$? > $(CURVES_SWEEPS).status
-	signoff sim signoff/amrel.toml conv --corner typical,slow,fast --at temp=-40,27,125 -j 2 \
+	signoff sim bench/curves.toml temperature --corner typical,slow,fast --at temp=-40,27,125 -j 2 \
 		--out $(CURVES_TEMPERATURE) > $(CURVES_TEMPERATURE).log 2>&1; echo $$? > $(CURVES_TEMPERATURE).status
 	$(PYTHON) -m amrel.curves --sweeps $(CURVES_SWEEPS) --temperature $(CURVES_TEMPERATURE)
 

@@ -123,7 +123,7 @@ def conditions(folder):
 
 
 def temperature_folders(run):
-    bench = Path(run) / "spec" / "conv"
+    bench = Path(run) / "spec" / "temperature"
     if not bench.is_dir():
         raise MeasureError(f"no run folder {bench}")
 
@@ -506,7 +506,7 @@ def temperature_section(doc, run, status):
     return [
         "![Conversion gain against temperature at each corner](gain_temperature.png)",
         "",
-        "This is the conv bench of the sign-off (bench/conv.spice, 60 GHz RF at -40 dBm, LO at "
+        "This is the sign-off's conversion deck (bench/conv.spice, 60 GHz RF at -40 dBm, LO at "
         "59.9 GHz and 7 dBm) at each corner's process and supply, with the temperature set to -40, 27 "
         f"and 125 C. {capitalized(sources.pop())}. The dashed line is the specification's 3 dB minimum "
         "at every corner.",
@@ -591,8 +591,8 @@ def write(doc, sweeps, temperature, bleed):
         f"The decks, circuit and measurement are those of commit {commit()}. `{COMMAND}` runs:",
         "",
         f"    signoff sim bench/curves.toml frequency power --corner typical -j 2 --out {relative(sweeps)}",
-        f"    signoff sim signoff/amrel.toml conv --corner typical,slow,fast --at temp=-40,27,125 "
-        f"-j 2 --out {relative(temperature)}",
+        f"    signoff sim bench/curves.toml temperature --corner typical,slow,fast "
+        f"--at temp=-40,27,125 -j 2 --out {relative(temperature)}",
         "    python3 -m amrel.curves",
         "",
     ]

@@ -52,7 +52,7 @@ def frequency_run(root, gains):
 
 
 def temperature_run(root, gains):
-    bench = root / "spec" / "conv"
+    bench = root / "spec" / "temperature"
     for (corner, temperature), gain in gains.items():
         name = corner if temperature is None else f"{corner}_temp_{temperature}"
         folder = bench / name
