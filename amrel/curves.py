@@ -478,7 +478,7 @@ def power_section(doc, run, status):
         "",
         "| RF power (dBm) | Gain (dB) | Change (dB) |",
         "|---|---|---|",
-        *[f"| {dbm} | {gain:.2f} | {gain - gains[0][1]:+.2f} |" for dbm, gain in gains],
+        *[f"| {dbm} | {gain:.2f} | {round(gain - gains[0][1], 2) + 0.0:+.2f} |" for dbm, gain in gains],
         "",
         f"{summary} {run_sentence(folder, status)}",
         "",
@@ -582,8 +582,9 @@ def write(doc, sweeps, temperature, bleed):
             lines += build()
         except MeasureError as error:
             (doc / image).unlink(missing_ok=True)
-            failures.append(f"{title}: {error}")
-            lines += [f"No figure was drawn: {error}", ""]
+            reason = str(error).replace(f"{ROOT}/", "")
+            failures.append(f"{title}: {reason}")
+            lines += [f"No figure was drawn, because {reason}.", ""]
 
     lines += [
         "## Runs",
