@@ -50,6 +50,10 @@ izn zcn 0 dc 0 ac 0.5
 * the coupling cap alone at the IF
 xzcap zc 0 cap_cmim w=20u l=20u m=1
 izc 0 zc dc 0 ac 1
+* DC paths for the nodes that only the test currents and caps reach
+rzcp zcp 0 1g noisy=0
+rzcn zcn 0 1g noisy=0
+rzc zc 0 1g noisy=0
 * circuit temperature, for the source's noise at 290 K
 bkelvin kelvin 0 v=temper+273.15
 rkelvin kelvin 0 1meg noisy=0

@@ -151,4 +151,4 @@ Drawing the Gm rsil a tenth as long (the short_degeneration fault) was expected 
 
 Cause: each Gm emitter sees the rsil (about 16 ohm a side) in series with re and the kit's emitter resistance, about 18 ohm together. A tenth of the rsil takes the total from about 34 to 20 ohm. The model bench fits 47% more transconductance and a cubic term 3.9 times larger, so the intercept falls by 4 dB.
 
-Fix: none in the design, since the IIP3 row is met with margin and weakening the circuit so that the fault fails is not allowed. The fault is kept against both IIP3 rows. It fails the stretch row (0 dBm) and is listed in signoff/pending as not caught by the binding row.
+Fix: none in the design, since the IIP3 row is met with margin and weakening the circuit so that the fault fails is not allowed. The fault stays in signoff/amrel.toml against the IIP3 row and is listed in signoff/pending as not caught. Its -1.52 dBm would miss the 0 dBm stretch level, but signoff judges no stretch row under a fault, so that cannot stand in for it.
