@@ -1,11 +1,13 @@
 * AMREL top level
 
 * BLEED FRACTION
-* b = I_bleed / I_tail, 0 to 0.25. The tail stays the mirror of the reference and only the MB
-* diode's share of the QM1 current moves. Below 0.25 the diode MBD beside MB takes 1 - 4b of that
-* current, and the core's sources copy MB five to one. At 0 the bleed line is strapped to vdd,
-* which turns the sources off, and QM1 draws its current from vdd through its cascode.
+* b = I_bleed / I_tail, from 0 to 0.25. The core's bleed sources copy the PMOS diode MB in
+* amrel_bias, which carries the QM1 current and is sized here, 5u/b wide in 5u fingers (20u by 4
+* at 0.25), so the bleed follows b while the tail stays the mirror of the reference. At 0 the
+* bleed line is strapped to vdd, which turns the sources off, and QM1 draws its current from vdd
+* through its cascode.
 .param b=0.25
+.param bleed_diode_w={20u*0.25/max(b, 0.001)} bleed_diode_ng={nint(1/max(b, 0.001))}
 
 .subckt amrel vdd vss rf_p rf_n lo_p lo_n if_p if_n iref
 .if (b != 0)
@@ -22,20 +24,17 @@ xbias vdd vss iref vb_tail vb_rf vb_quad vb_lo vb_bleed amrel_bias
 xwlp lob_p vss cparasitic C=6f
 xwln lob_n vss cparasitic C=6f
 
-* BLEED SHARE AND STRAP
-* ngspice draws mismatch for the lines of a branch that is not taken, so these branches come
-* last to keep the draws of the circuit at b = 0.25 in their order.
-.if ((b > 0) && (b < 0.25))
-xmbd vb_bleed vb_bleed vdd vdd sg13_hv_pmos w={5u/b - 20u} l=1u ng={max(1, nint(1/b - 4))} m=1
-.endif
+* STRAP AT b = 0
+* ngspice expands a branch that is not taken too, which moves the mismatch draws of every
+* later device, so these copies come last.
 .if (b == 0)
 xcore vdd vss rf_p rf_n lob_p lob_n mix_p mix_n vb_tail vb_rf vb_quad vdd amrel_core
 xbias vdd vss iref vb_tail vb_rf vb_quad vb_lo vdd amrel_bias
 .endif
 
 * RANGE CHECK
-* A b outside 0 to 0.25 would give the circuit at 0.25 without a word, so this line names a
-* model that does not exist and the run stops.
+* A b outside 0 to 0.25 would run without a word, so this line names a model that does not
+* exist and the run stops.
 .if ((b < 0) || (b > 0.25))
 qrange vss vss vss bleed_fraction_outside_0_to_0.25
 .endif
