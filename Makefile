@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists layout picture conv iso-floor test signoff check crossings clean
+.PHONY: all netlists layout picture conv iso-floor test signoff check crossings bleed-sweep clean
 
 all: netlists
 
@@ -49,6 +49,10 @@ check: test signoff
 # once by hand, not in CI: writes doc/crossings.md
 crossings: netlists
 	$(PYTHON) -m amrel.crossings
+
+# once by hand, not in CI: writes doc/bleed_sweep.md from the extracted core
+bleed-sweep: netlists layout
+	$(PYTHON) -m amrel.bleed_sweep
 
 clean:
 	rm -rf build
