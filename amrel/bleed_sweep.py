@@ -29,6 +29,9 @@ NEEDED = {
 }
 
 
+BENCHES = list(NEEDED)
+
+
 class SweepError(ValueError):
     pass
 
@@ -154,7 +157,7 @@ def read_run(text, returncode, fraction, bench, cells):
     for name, (status, words) in run.verdicts.items():
         if status.startswith("missed"):
             run.missed.append(name)
-        elif not status.startswith(("met", "measured")):
+        elif not status.startswith(("met", "measured")) and not broken:
             run.failures.append(f"row {name} {status}: {words}")
 
     # exit status
@@ -195,16 +198,26 @@ def cell(run, column):
         return "no set fraction"
     if run.failures:
         return "failed: " + "; ".join(text.replace("|", "/") for text in run.failures)
-    text = f"{column.value(run):.{column.digits}f}"
+    value = column.value(run)
+    text = f"{value:.1e}" if 0 < abs(value) < 10 ** -column.digits else f"{value:.{column.digits}f}"
     if run.missed:
         text += f" (row {', '.join(run.missed)} missed)"
     return text
 
 
+def in_order(netlists, cells):
+    # signoff lists the schematic cells in no fixed order
+    if not netlists.startswith("Schematic of "):
+        return netlists
+    schematic = netlists.removeprefix("Schematic of ").split(", ")
+    order = {name: index for index, name in enumerate(cells)}
+    return "Schematic of " + ", ".join(sorted(schematic, key=lambda name: order.get(name, len(cells))))
+
+
 def render(results, cells, elapsed_s, revision):
-    runs = list(results.values())
+    runs = sorted(results.values(), key=lambda run: (run.fraction, BENCHES.index(run.bench)))
     failed = [run for run in runs if run.failures]
-    sources = {describe_netlists(run.netlists, cells) for run in runs if run.netlists}
+    sources = {describe_netlists(in_order(run.netlists, cells), cells) for run in runs if run.netlists}
     source = " or ".join(sorted(sources)) if sources else "no netlist that signoff named"
 
     lines = [

@@ -2,10 +2,11 @@
 
 * BLEED FRACTION
 * b = I_bleed / I_tail, from 0 to 0.25. The core's bleed sources copy the PMOS diode MB in
-* amrel_bias, which carries the QM1 current and is sized here, 5u/b wide in 5u fingers (20u by 4
-* at 0.25), so the bleed follows b while the tail stays the mirror of the reference. At 0 the
-* bleed line is strapped to vdd, which turns the sources off, and QM1 draws its current from vdd
-* through its cascode.
+* amrel_bias, which carries the QM1 current and is sized here, 5u/b wide in fingers near 5u (20u
+* by 4 at 0.25), so the bleed follows b while the tail stays the mirror of the reference. At 0
+* the bleed line is strapped to vdd, which turns the sources off, and QM1 draws its current from
+* vdd through its cascode. amrel_bias reads bleed_diode_w and bleed_diode_ng, so a deck that
+* places it must include this file.
 .param b=0.25
 .param bleed_diode_w={20u*0.25/max(b, 0.001)} bleed_diode_ng={nint(1/max(b, 0.001))}
 

@@ -50,6 +50,7 @@ def test_missing_figure_fails():
 def test_crashed_run_fails():
     run = read_case("bleed_sweep_noise_crashed.txt", 1, bench="noise")
     assert run.figures == {}
+    assert len(run.failures) == 1
     assert run.failures[0].startswith("the run failed: ngspice stopped: doAnalyses")
 
 
@@ -126,9 +127,17 @@ def test_document_gives_every_figure_and_each_failure_with_its_reason():
     assert cells[5].startswith("failed: signoff stopped: there is no bench model;")
     assert cells[6:] == ["0.1001", "0.10"]
     zero = next(line for line in text.splitlines() if line.startswith("| 0.00 |"))
-    assert zero.endswith("| 0.0000 | no set fraction |")
+    assert zero.endswith("| 8.9e-10 | no set fraction |")
     assert "6 of the 30 runs failed" in text
     assert "- model at b = 0.25" in text
+
+
+def test_document_names_one_source_whatever_the_order_of_the_cells():
+    results = sweep()
+    results[(0.1, "conv")].netlists = "Schematic of amrel_if_buffer, amrel_bias, amrel_lo_buffer"
+    text = render(results, CELLS, 600.0, "")
+    assert ("Every figure comes from the extracted layout of amrel_core, with the schematic netlists of "
+            "amrel_lo_buffer, amrel_if_buffer and amrel_bias with the kit's models") in text
 
 
 def test_document_without_failures_says_so():
