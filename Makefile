@@ -88,7 +88,7 @@ crossings: netlists
 	$(PYTHON) -m amrel.crossings
 
 # once by hand, not in CI: writes doc/bleed_sweep.md from the extracted core
-bleed-sweep: netlists layout
+bleed-sweep: netlists layout model
 	$(PYTHON) -m amrel.bleed_sweep
 
 clean:

@@ -63,6 +63,14 @@ class Runner:
                 composed.append(f".include {target}")
             else:
                 composed.append(line)
+
+        # The header's parameters are repeated last, as signoff does in its own decks, so that
+        # a parameter of the run (b, say) overrides the default in the top level.
+        with open(self.header, encoding="utf-8") as handle:
+            parameters = [line for line in handle.read().splitlines() if line.lower().startswith(".param")]
+        ends = [index for index, line in enumerate(composed) if line.strip().lower() == ".end"]
+        at = ends[-1] if ends else len(composed)
+        composed[at:at] = parameters
         return "\n".join(composed) + "\n"
 
     def run(self, name, deck, card=None, osdi=None):
