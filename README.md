@@ -16,7 +16,7 @@ Its technique is current bleeding. Two sg13_hv_pmos sources feed a quarter of th
  iref --> amrel_bias --> vb_tail vb_rf vb_quad vb_lo vb_bleed
 ```
 
-The four leaf cells are xschem schematics in design/, and the top level design/amrel.spice is hand-written SPICE. The core is drawn by layout/amrel_core.py, a KLayout script with a common-centroid cross-quad (doc/amrel_core_layout.png), and every row is judged with the core extracted. The benches in bench/ are plain ngspice decks; their waveforms are reduced by amrel/measure.py. doc/design_notes.md keeps the design failures met so far, doc/design_review.rst the review cases with the runs that cover them, and doc/crossings.md the runs at the crossings of the specification's ranges.
+The four leaf cells are xschem schematics in design/, and the top level design/amrel.spice is hand-written SPICE. The core is drawn by layout/amrel_core.py, a KLayout script with a common-centroid cross-quad (doc/amrel_core_layout.png), and every row is judged with the core extracted. The bleed fraction b is a parameter of the top level, 0.25 as built and down to 0 with the bleed sources off. The benches in bench/ are plain ngspice decks, and their waveforms are reduced by amrel/measure.py. model/amrel.va is the Verilog-A model, which amrel/model.py fits at each corner from block runs and runs beside the transistors. doc/datasheet.md is the datasheet, doc/design_notes.md keeps the design failures met so far, doc/design_review.rst the review cases with the runs that cover them, and doc/crossings.md the runs at the crossings of the specification's ranges.
 
 ## Ports
 
@@ -31,7 +31,7 @@ The four leaf cells are xschem schematics in design/, and the top level design/a
 
 ## Results
 
-Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff run signoff/amrel_core.toml` for the drawn core. The core's verdict is SIGNOFF PASS (DRC clean, LVS matched, core_gain met, the quad_strap fault caught). The whole circuit's verdict is SIGNOFF OPEN: every row that is run holds, and signoff/pending lists what is not built yet. The figures below come from the sign-off run of `.ci/run` in a fresh clone, with the core drawn and extracted and the other three blocks as schematic netlists, with the kit's models. The worst value over the corners, temperatures and samples that the row names is given.
+Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff run signoff/amrel_core.toml` for the drawn core. The core's verdict is SIGNOFF PASS (DRC clean, LVS matched, core_gain met, the quad_strap fault caught). The whole circuit's verdict is SIGNOFF OPEN: every binding row holds, the bleed_mirror fault is caught, and signoff/pending lists the one planted fault that its row does not catch (short_degeneration, doc/design_notes.md). The figures below come from the sign-off run of `.ci/run` in a fresh clone, with the core drawn and extracted and the other three blocks as schematic netlists, with the kit's models. The worst value over the corners, temperatures and samples that the row names is given.
 
 | Row | Limit | Value | Corner | Source | Bench |
 |---|---|---|---|---|---|

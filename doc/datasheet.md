@@ -58,19 +58,77 @@ The highest supply is set by the 1.6 V collector-emitter rating. An LO buffer fo
 
 ## Results by corner
 
-RESULTS
+Every figure is the worst over the temperatures and samples that its row names at that corner: typical (tt, 2.5 V), slow (ss with wcs passives and HBTs, 2.3 V) and fast (ff with bcs passives and HBTs, 2.7 V). The transistor figures come from the sign-off run of `.ci/run`, with amrel_core extracted from its layout (capacitance only) and the other three blocks as schematic netlists, with the kit's models. The model figures come from the model bench, which fits the model at each corner from its own block runs of the same netlists. A dash marks a row that the specification sets at typical only.
+
+| Row | Limit | Typical | Slow | Fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Conversion gain, 60 GHz, 27 C | at least 6 dB | 10.09 dB | - | - | extracted core | conv |
+| Conversion gain, -40 and 125 C | at least 3 dB | 7.42 dB | 4.94 dB | 8.58 dB | extracted core | conv |
+| Gain spread, 57 to 64 GHz | at most 3 dB | 0.44 dB | - | - | extracted core | spread |
+| Gain change at -12 dBm | at most 1 dB | 0.45 dB | 0.48 dB | 0.50 dB | extracted core | compress |
+| LO-to-IF isolation, 8 samples | at least 30 dB | 95.8 dB | 98.8 dB | 93.6 dB | extracted core with mismatch | iso |
+| Supply power, 2.5 V, 27 C | at most 32 mW | 29.45 mW | - | - | extracted core | conv |
+| Largest VCE at any instant | at most 1.6 V | 1.49 V | 1.45 V | 1.53 V | extracted core | compress |
+| Largest VCE at 2.8 V | at most 1.6 V | 1.55 V | 1.55 V | 1.54 V | extracted core | compress |
+| Bleed against b, -40 to 125 C | at most 10% | 0.55% | 0.80% | 0.26% | extracted core | bias |
+| Bleed against b, 8 samples | at most 10% | 4.34% | 3.93% | 5.05% | extracted core with mismatch | bias |
+| Tail overshoot after a reference step | at most 20% | 0.015% | 0.0021% | 0.026% | extracted core | stability |
+| Largest VCE during start-up | at most 1.6 V | 1.44 V | 1.42 V | 1.48 V | extracted core | startup |
+| IIP3 | at least -3 dBm | 2.55 dBm | - | - | model | model |
+| Model gain against transistors | at most 1 dB | 0.10 dB | 0.09 dB | 0.12 dB | model against extracted core | model |
+| DSB noise figure (stretch, estimate) | at most 13 dB | 13.75 dB | - | - | extracted core, estimate | noise |
+
+The plan puts most of the loss at 125 C on the rsil degeneration, which rises by about 31% from 27 to 125 C. The slow corner at 125 C is the one that sets the gain margin, with 1.9 dB over its row. The IF output's DC offset over the isolation samples is -24.8 to +34.1 mV, differential. The smallest quad pair current at -12 dBm is 0.037 mA (fast, -40 C), so the quad pairs stay on over the RF swing.
 
 ## Curves
 
-CURVES
+The curves come from `make curves` (doc/curves/curves.md names each run folder), with the core extracted and the other blocks as schematics.
+
+Gain against RF frequency at typical, -40 dBm, with the LO 100 MHz below the RF. The gain falls from 10.27 dB at 57 GHz to 9.82 dB at 64 GHz.
+
+![Gain against RF frequency](curves/gain_frequency.png)
+
+Gain against RF input power at typical, 60 GHz. The input 1 dB compression point is -7.5 dBm. At -12 dBm, the top of the specification's range, the gain is 0.33 dB below its small-signal value.
+
+![Gain against input power](curves/gain_power.png)
+
+Gain over temperature at each corner. Fast and typical stay above 7.4 dB, and slow at 125 C is the lowest point at 4.94 dB.
+
+![Gain over temperature](curves/gain_temperature.png)
 
 ## Model
 
-MODEL
+model/amrel.va is a Verilog-A model of the whole mixer, compiled by OpenVAF (`make model`), with the same nine pins as the circuit, so that it runs in the same fixtures. It reads as follows, with v_rf and v_lo the differential port voltages.
+
+| Part | Equation | Fitted from |
+|---|---|---|
+| RF port | i = g_rf v_rf + c_rf dv_rf/dt | AC run of the whole circuit at 60 GHz |
+| LO port | i = g_lo v_lo + c_lo dv_lo/dt | AC run of the whole circuit at 59.9 GHz |
+| LO limiter | v_q = v_limit tanh(v_lo / v_knee) | quad base swing at LO powers of 1, 4, 7 and 10 dBm |
+| Transconductor | i_gm = a1 v_rf + a3 v_rf^3 + a5 v_rf^5 | a1 from the RF transfer through a static quad, a3 and a5 from the conversion at 5, 70 and 140 mV peak |
+| Quad | i_if = i_gm tanh(v_q / v_switch) | v_switch from the RF transfer against static quad base offsets |
+| Load and IF filter | r_load in parallel with c_load, differential | AC run at the quad collectors at 100 MHz, IF buffer attached |
+| IF followers | gain_follower into r_out | AC runs at 100 MHz with and without the next stage |
+
+The model bench (`signoff sim signoff/amrel.toml model --corner NAME`) makes these block runs at each corner through the sign-off's netlists, fits the parameters with numpy and scipy, and then runs the model in bench/conv.spice beside the transistors, in the same deck. The static quad passes a little less of the Gm current than the switching one (3.9% at typical, 4.8% at fast), and a1 keeps that ratio. At typical the fit gives a1 = 9.61 mA/V, a3 = -68.4 mA/V^3, v_switch = 136 mV and v_limit = 254 mV.
+
+| Corner | Model gain | Transistor gain | Gain error | RF amplitude error | Model IIP3 |
+|---|---|---|---|---|---|
+| typical | 9.99 dB | 10.09 dB | 0.10 dB | 0.17 dB | 2.55 dBm |
+| slow | 10.23 dB | 10.33 dB | 0.09 dB | 0.19 dB | 0.88 dBm |
+| fast | 8.46 dB | 8.58 dB | 0.12 dB | 0.11 dB | 3.77 dBm |
+
+The model's IIP3 comes from two tones at 60.00 and 60.01 GHz through the 50 ohm source, at -25 and -20 dBm of available power a tone, with the slopes checked. The transistors' own two-tone run at typical (`make twotone`, doc/twotone.md, about 40 minutes) gives 1.85 dBm, so the model reads 0.7 dB high. Both are above the -3 dBm row and the 0 dBm stretch level.
+
+The short_degeneration fault draws the Gm rsil a tenth as long. The model then fits 47% more transconductance and a cubic term 3.9 times larger, and its IIP3 falls to about -1.5 dBm at typical, which still meets -3 dBm. The fault is therefore listed as not caught (doc/design_notes.md).
 
 ## Noise and the receiver budget
 
-NOISE
+ngspice has no periodic noise analysis, so the noise figure is an estimate. The noise bench freezes the circuit at 16 phases of the LO, drives the quad bases of a frozen copy with the levels that its own transient shows, and runs .noise at 100 MHz at each phase. The frozen copy's RF port presents the source impedance that the match gives at 60 GHz (21.7 + j7.4 ohm a leg behind the coupling cap), and the source's own noise there is the reference for the noise figure. The bleed sources' flicker noise is left out, since the quad chops it away from the IF, and their white noise is counted as the frozen phases carry it.
+
+At typical the estimate is 13.75 dB DSB (`signoff sim signoff/amrel.toml noise --corner typical`, extracted core), against the 13 dB stretch level. The Gm pair makes about 32% of the circuit's output noise, the quad 20%, the degeneration 18% and the loads 16%. The frozen source part is 1.7 dB above what the 60 GHz conversion gain implies, because a 100 MHz frozen run sees none of the loss in the Gm and at the quad emitters at 60 GHz. The estimate is therefore optimistic for the noise added after the Gm, by about 0.6 dB by hand, which puts it near 14.4 dB.
+
+The receiver wants one sideband, so its budget uses the SSB noise figure, 3.01 dB above the DSB one for equal sideband gains. With 13.75 dB DSB (16.76 dB SSB), a 4 dB LNA needs 14.99 dB of gain for the receiver to reach 6 dB (`make friis`, amrel/friis.py, from the sign-off record).
 
 ## Bleed sweep
 

@@ -6,7 +6,7 @@ Each entry is a design failure met while sizing the first circuit, with its caus
 
 The circuit keeps the plan's blocks, ports and sense scheme. It departs in these points, each for a reason given in the entries below it:
 
-- The bleed is a quarter of the tail current (b = 0.25), the top of the planned range, since it helps the slow corner at 125 C. b is set by sizes (the bleed sources are five times the bias diode); a top-level parameter that also reaches zero comes with the bleed sweep.
+- The bleed is a quarter of the tail current (b = 0.25), the top of the planned range, since it helps the slow corner at 125 C. b is a parameter of the top level, from 0 to 0.25. It sizes the bias PMOS diode that the bleed sources copy five to one, and at b = 0 the bleed line is strapped to vdd so that the sources are off with every core size unchanged.
 - 16 ohm of rsil a side and 310 ohm loads, against 22 and 220 ohm.
 - An Nx = 1 quad, an LO pair with a 2 mA tail, and 2 mA LO followers; the IF followers run at 0.6 mA.
 - The LO termination is tapped, so the LO pair sees half of the 0.5 V a side, and a common drop feeds the LO loads and followers.
@@ -152,3 +152,35 @@ Drawing the Gm rsil a tenth as long (the short_degeneration fault) was expected 
 Cause: each Gm emitter sees the rsil (about 16 ohm a side) in series with re and the kit's emitter resistance, about 18 ohm together. A tenth of the rsil takes the total from about 34 to 20 ohm. The model bench fits 47% more transconductance and a cubic term 3.9 times larger, so the intercept falls by 4 dB.
 
 Fix: none in the design, since the IIP3 row is met with margin and weakening the circuit so that the fault fails is not allowed. The fault stays in signoff/amrel.toml against the IIP3 row and is listed in signoff/pending as not caught. Its -1.52 dBm would miss the 0 dBm stretch level, but signoff judges no stretch row under a fault, so that cannot stand in for it.
+
+## Mismatch draws moved by the b = 0 copies
+
+With b as a top-level parameter, the bleed_mismatch samples at b = 0.25 changed (worst 4.34% became 4.97%) although the circuit was the same.
+
+Cause: ngspice expands the instances of an .if branch even when it is not taken, so the b = 0 copies of the core and bias instances, placed ahead of the LO and IF buffers, shifted every later device's mismatch draw.
+
+Fix: the landed instances keep their places, and the b = 0 copies come after every other instance. The bias bench at b = 0.25 now prints the rows of the landed circuit.
+
+## Conditional devices inside the bias cell
+
+An .if block inside amrel_bias placed its devices at every b under signoff, and the range check stopped every run.
+
+Cause: the cell netlists that signoff writes move every dot line ahead of the devices, so the condition no longer encloses them.
+
+Fix: b reaches amrel_bias only through the sizes of MB. The b = 0 strap and the range check sit in the top level.
+
+## Floating nodes in the noise bench
+
+After the frozen port was added, the sign-off noted that an operating point of the noise bench converged only by ngspice's transient fallback.
+
+Cause: the impedance probes of the frozen port (a copy of the coupling cap fed by an AC test current) left three nodes with no DC path.
+
+Fix: 1 Gohm noiseless resistors to ground on those nodes. The estimate moved from 13.752 to 13.745 dB and the operating points now converge by gmin stepping alone.
+
+## Noise estimate at b = 0
+
+The bleed sweep's noise run at b = 0 stops at frozen phase 8, where one device of each quad pair is fully off: 'Transient op failed, timestep too small', with NaNs from the HBT self-heating network.
+
+Cause: the kit's HBT self-heating stalls near zero current. The frozen copy places the core and bias cells itself, so the top-level strap does not reach it, and at b = 0 it runs with 0.1% of the tail bleeding.
+
+Fix: none yet. The sweep records the run as failed with its reason.
