@@ -4,6 +4,8 @@ import math
 import sys
 from pathlib import Path
 
+from amrel.measure import finite_number
+
 GAIN_ROW = "gain_typical"
 NOISE_ROW = "noise_figure"
 CORNER = "typical"
@@ -108,22 +110,12 @@ def lna_gain_db(mixer_nf_db, lna_nf_db=LNA_NF_DB, receiver_nf_db=RECEIVER_NF_DB)
 
 # COMMAND LINE
 
-def finite(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"{text} is not finite")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m amrel.friis")
     parser.add_argument("--record", action="append", required=True, metavar="PATH",
                         help="a sign-off run folder or its spec/values.csv; give one for each run")
-    parser.add_argument("--receiver-nf", type=finite, default=RECEIVER_NF_DB, metavar="DB")
-    parser.add_argument("--lna-nf", type=finite, default=LNA_NF_DB, metavar="DB")
+    parser.add_argument("--receiver-nf", type=finite_number, default=RECEIVER_NF_DB, metavar="DB")
+    parser.add_argument("--lna-nf", type=finite_number, default=LNA_NF_DB, metavar="DB")
     arguments = parser.parse_args(argv)
 
     try:
