@@ -305,6 +305,10 @@ def read_bleed_table(path):
             row = {}
             for key, index in columns.items():
                 where = f"{path}: line {number}, column {split_row(header)[index]}"
+                # a run that the sweep records as failed leaves its point out of the plot
+                if key != "b" and cells[index].lower().startswith("failed"):
+                    row[key] = None
+                    continue
                 row[key] = table_value(cells[index], where, optional=key == "iip3")
             rows.append(row)
 
@@ -383,9 +387,9 @@ def plot_temperature(gains, path):
 
 def plot_bleed(rows, path):
     pyplot, fig, axes = figure()
-    fractions = [row["b"] for row in rows]
-    axes.plot(fractions, [row["gain"] for row in rows], "o-", label="gain (dB)")
-    axes.plot(fractions, [row["noise figure"] for row in rows], "s-", label="noise figure (dB)")
+    for key, style, label in (("gain", "o-", "gain (dB)"), ("noise figure", "s-", "noise figure (dB)")):
+        points = [(row["b"], row[key]) for row in rows if row[key] is not None]
+        axes.plot([b for b, _ in points], [value for _, value in points], style, label=label)
     handles, labels = axes.get_legend_handles_labels()
     intercepts = [(row["b"], row["iip3"]) for row in rows if row.get("iip3") is not None]
     if intercepts:
@@ -527,9 +531,10 @@ def bleed_section(doc, path):
     header = "| b | Gain (dB) | Noise figure (dB) |" + (" Model IIP3 (dBm) |" if has_iip3 else "")
     lines = [header, "|---|---|---|" + ("---|" if has_iip3 else "")]
     for row in rows:
-        line = f"| {row['b']:g} | {row['gain']:.2f} | {row['noise figure']:.2f} |"
+        shown = {key: "failed" if row[key] is None else f"{row[key]:.2f}" for key in ("gain", "noise figure")}
+        line = f"| {row['b']:g} | {shown['gain']} | {shown['noise figure']} |"
         if has_iip3:
-            line += f" {row['iip3']:.2f} |" if row.get("iip3") is not None else " not given |"
+            line += f" {row['iip3']:.2f} |" if row.get("iip3") is not None else " failed or not given |"
         lines.append(line)
     return [
         "![Gain, noise figure and model IIP3 against the bleed fraction](bleed_sweep.png)",

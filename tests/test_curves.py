@@ -233,6 +233,12 @@ def test_bleed_table_without_iip3():
                     {"b": 0.25, "gain": 10.09, "noise figure": 15.9}]
 
 
+def test_bleed_table_leaves_out_a_failed_run():
+    rows = read_bleed_table(CASES / "curves_bleed_failed_noise.md")
+    assert rows == [{"b": 0.0, "gain": 8.10, "noise figure": None},
+                    {"b": 0.25, "gain": 10.09, "noise figure": 15.9}]
+
+
 @pytest.mark.parametrize(
     "name, message",
     [
