@@ -10,29 +10,22 @@ Every figure comes from the extracted layout of amrel_core, with the schematic n
 
 The noise figure is an estimate from .noise at 16 frozen LO phases, as the noise bench makes it, and not a periodic noise analysis. The frozen copy in that bench places amrel_bias itself, so at b = 0 its bleed diode takes the size of b = 0.001 (a bleed of 0.1% of the tail), since the strap to vdd is in the top level.
 
-The 30 runs took 25.5 minutes, 2 at a time with one ngspice thread each, from commit d3c61bd. Each run's command, output and time are kept in build/bleed_sweep/bB/BENCH.log, and its files in build/bleed_sweep/bB/BENCH.
+The 30 runs took 52.9 minutes, 2 at a time with one ngspice thread each, from commit 429d893. Each run's command, output and time are kept in build/bleed_sweep/bB/BENCH.log, and its files in build/bleed_sweep/bB/BENCH.
 
 ## Results
 
 | b | Gain (dB) | Gain at -12 dBm (dB) | Compression (dB) | DSB noise figure, estimate (dB) | IIP3, model (dBm) | Bleed fraction | Bleed error (%) |
 |---|---|---|---|---|---|---|---|
-| 0.00 | 10.18 | 9.58 | 0.61 | failed: the run failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 16 more; see build/bleed_sweep/b0.00/noise/spec/noise/typical_b_0.0_temp_27.0_vdd_2.5/run.log | failed: signoff stopped: there is no bench model; there are: conv, compress, spread, iso, bias, stability, startup, noise, bleed, bleed_off; signoff printed no result for the run; signoff sim exited with 2 | 8.9e-10 | no set fraction |
-| 0.05 | 10.18 | 9.72 | 0.46 | 15.82 (row noise_figure missed) | failed: signoff stopped: there is no bench model; there are: conv, compress, spread, iso, bias, stability, startup, noise, bleed, bleed_off; signoff printed no result for the run; signoff sim exited with 2 | 0.0501 | 0.28 |
-| 0.10 | 10.18 | 9.79 | 0.39 | failed: the run failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 7 more; see build/bleed_sweep/b0.10/noise/spec/noise/typical_b_0.1_temp_27.0_vdd_2.5/run.log | failed: signoff stopped: there is no bench model; there are: conv, compress, spread, iso, bias, stability, startup, noise, bleed, bleed_off; signoff printed no result for the run; signoff sim exited with 2 | 0.1001 | 0.10 |
-| 0.15 | 10.16 | 9.81 | 0.35 | 15.84 (row noise_figure missed) | failed: signoff stopped: there is no bench model; there are: conv, compress, spread, iso, bias, stability, startup, noise, bleed, bleed_off; signoff printed no result for the run; signoff sim exited with 2 | 0.1498 | 0.16 |
-| 0.20 | 10.13 | 9.80 | 0.33 | 15.88 (row noise_figure missed) | failed: signoff stopped: there is no bench model; there are: conv, compress, spread, iso, bias, stability, startup, noise, bleed, bleed_off; signoff printed no result for the run; signoff sim exited with 2 | 0.1997 | 0.16 |
-| 0.25 | 10.09 | 9.76 | 0.33 | 15.93 (row noise_figure missed) | failed: signoff stopped: there is no bench model; there are: conv, compress, spread, iso, bias, stability, startup, noise, bleed, bleed_off; signoff printed no result for the run; signoff sim exited with 2 | 0.2493 | 0.29 |
+| 0.00 | 10.18 | 9.58 | 0.61 | failed: the run failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 7 more; see build/bleed_sweep/b0.00/noise/spec/noise/typical_b_0.0_temp_27.0_vdd_2.5/run.log | -0.11 (row iip3_stretch missed) | 8.9e-10 | no set fraction |
+| 0.05 | 10.18 | 9.72 | 0.46 | 14.18 (row noise_figure missed) | 1.41 | 0.0501 | 0.28 |
+| 0.10 | 10.18 | 9.79 | 0.39 | 14.07 (row noise_figure missed) | 2.20 | 0.1001 | 0.10 |
+| 0.15 | 10.16 | 9.81 | 0.35 | 13.96 (row noise_figure missed) | 2.71 | 0.1498 | 0.16 |
+| 0.20 | 10.13 | 9.80 | 0.33 | 13.85 (row noise_figure missed) | 2.61 | 0.1997 | 0.16 |
+| 0.25 | 10.09 | 9.76 | 0.33 | 13.74 (row noise_figure missed) | 2.55 | 0.2493 | 0.29 |
 
 ## Failures
 
-8 of the 30 runs failed, and each failed figure gives its reason in the table. The failed runs are:
+1 of the 30 runs failed, and each failed figure gives its reason in the table. The failed runs are:
 
 - noise at b = 0.00
-- model at b = 0.00
-- model at b = 0.05
-- noise at b = 0.10
-- model at b = 0.10
-- model at b = 0.15
-- model at b = 0.20
-- model at b = 0.25
 

@@ -132,7 +132,20 @@ The receiver wants one sideband, so its budget uses the SSB noise figure, 3.01 d
 
 ## Bleed sweep
 
-BLEED
+The bleed fraction b is a parameter of the top level. `make bleed-sweep` runs conv, compress, noise, the model bench and the bias bench at b = 0, 0.05, 0.10, 0.15, 0.20 and 0.25, at typical with the core extracted, and writes doc/bleed_sweep.md, which names every run.
+
+| b | Gain (dB) | Gain at -12 dBm (dB) | Compression (dB) | DSB NF, estimate (dB) | Model IIP3 (dBm) |
+|---|---|---|---|---|---|
+| 0 | 10.18 | 9.58 | 0.61 | failed | -0.11 |
+| 0.05 | 10.18 | 9.72 | 0.46 | 14.18 | 1.41 |
+| 0.10 | 10.18 | 9.79 | 0.39 | 14.07 | 2.20 |
+| 0.15 | 10.16 | 9.81 | 0.35 | 13.96 | 2.71 |
+| 0.20 | 10.13 | 9.80 | 0.33 | 13.85 | 2.61 |
+| 0.25 | 10.09 | 9.76 | 0.33 | 13.74 | 2.55 |
+
+The small-signal gain hardly moves with b (10.18 to 10.09 dB). What the bleed buys is large-signal behaviour: the compression at -12 dBm falls from 0.61 to 0.33 dB and the model's intercept rises by 2.7 dB up to b = 0.15, while the noise estimate falls by 0.4 dB. The noise run at b = 0 stops at one frozen phase ('timestep too small', with the HBT self-heating near zero current), and the sweep records it as failed.
+
+![Bleed sweep](curves/bleed_sweep.png)
 
 ## Layout
 

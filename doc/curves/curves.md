@@ -21,7 +21,7 @@ The RF tone is at -40 dBm, and the LO is 100 MHz below it at 7 dBm. Typical corn
 | 63 | 62.9 | 9.89 |
 | 64 | 63.9 | 9.82 |
 
-The gain spans 9.82 to 10.27 dB, a spread of 0.44 dB. Run folder build/signoff/curves-sweeps/spec/frequency/typical, 8 transients, 300,088 time points, 8.3 minutes, signoff sim exit status 0.
+The gain spans 9.82 to 10.27 dB, a spread of 0.44 dB. Run folder build/signoff/curves-sweeps/spec/frequency/typical, 8 transients, 300,088 time points, 9.6 minutes, signoff sim exit status 0.
 
 ## Gain over RF input power
 
@@ -42,7 +42,7 @@ The RF tone is at 60 GHz and the LO at 59.9 GHz and 7 dBm. Power is the availabl
 | -4 | 7.80 | -2.29 |
 | -3 | 7.23 | -2.86 |
 
-The input 1 dB compression point is -7.5 dBm, interpolated in dB between neighbouring levels and referred to the gain at -40 dBm. Run folder build/signoff/curves-sweeps/spec/power/typical, 10 transients, 375,110 time points, 10.6 minutes, signoff sim exit status 0.
+The input 1 dB compression point is -7.5 dBm, interpolated in dB between neighbouring levels and referred to the gain at -40 dBm. Run folder build/signoff/curves-sweeps/spec/power/typical, 10 transients, 375,110 time points, 13.3 minutes, signoff sim exit status 0.
 
 ## Gain over temperature
 
@@ -56,20 +56,29 @@ This is the sign-off's conversion deck (bench/conv.spice, 60 GHz RF at -40 dBm, 
 | slow | 2.3 | 10.33 | 8.20 | 4.94 | 4.94 to 10.33 |
 | fast | 2.7 | 13.07 | 11.09 | 8.58 | 8.58 to 13.07 |
 
-Run folder build/signoff/curves-temperature, 9 runs, 10.4 minutes of simulation in all, signoff sim exit status 0.
+Run folder build/signoff/curves-temperature, 9 runs, 15.3 minutes of simulation in all, signoff sim exit status 0.
 
 ## Bleed sweep
 
-No figure was drawn, because doc/bleed_sweep.md does not exist, so there is no bleed sweep to plot.
+![Gain, noise figure and model IIP3 against the bleed fraction](bleed_sweep.png)
+
+The points are read from the table in doc/bleed_sweep.md, whose columns are found by their headers. That file names the runs and sources behind each column, and its noise figure is an estimate from .noise.
+
+| b | Gain (dB) | Noise figure (dB) | Model IIP3 (dBm) |
+|---|---|---|---|
+| 0 | 10.18 | failed | -0.11 |
+| 0.05 | 10.18 | 14.18 | 1.41 |
+| 0.1 | 10.18 | 14.07 | 2.20 |
+| 0.15 | 10.16 | 13.96 | 2.71 |
+| 0.2 | 10.13 | 13.85 | 2.61 |
+| 0.25 | 10.09 | 13.74 | 2.55 |
 
 ## Runs
 
-The decks, circuit and measurement are those of commit b0d40db. `make curves` runs:
+The decks, circuit and measurement are those of commit df424c9. `make curves` runs:
 
     signoff sim bench/curves.toml frequency power --corner typical -j 2 --out build/signoff/curves-sweeps
     signoff sim bench/curves.toml temperature --corner typical,slow,fast --at temp=-40,27,125 -j 2 --out build/signoff/curves-temperature
     python3 -m amrel.curves
 
-Figures that failed:
-
-- Bleed sweep: doc/bleed_sweep.md does not exist, so there is no bleed sweep to plot
+Every figure was drawn.
