@@ -205,7 +205,7 @@ Review of the first circuit
      - The floor was checked with reltol 1e-5.
      - make iso-floor, typical, two samples: 101.61 dB at reltol 1e-5 against 101.45 dB
        at the default, and 110.86 against 111.07 dB, so the figure is not a reltol floor and
-       is reported as measured. The 0.4 ps time step was not varied. Isolation is 93.6 dB
+       is reported as measured. The 0.4 ps time step was not varied. Isolation is 93.4 dB
        at the worst of 24 samples (fast).
 
    * - V9

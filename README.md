@@ -40,7 +40,7 @@ Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff 
 | core_gain | at least 3 dB | 4.94 dB | slow, 125 C | extracted core | conv |
 | gain_spread | at most 3 dB | 0.44 dB | typical | extracted core | spread |
 | compression | at most 1 dB | 0.50 dB | fast, -40 C | extracted core | compress |
-| isolation | at least 30 dB | 93.6 dB | fast, sample 4 of 8 | extracted core with mismatch | iso |
+| isolation | at least 30 dB | 93.4 dB | fast, sample 4 of 8 | extracted core with mismatch | iso |
 | power | at most 32 mW | 29.45 mW | typical | extracted core | conv |
 | vce | at most 1.6 V | 1.53 V | fast, -40 C | extracted core | compress |
 | vce_2v8 (project row) | at most 1.6 V | 1.55 V | slow, -40 C, 2.8 V | extracted core | compress |
@@ -57,7 +57,7 @@ The noise figure is an estimate from .noise at 16 frozen LO phases. The frozen c
 
 The model's rows come from the model bench, which fits the Verilog-A model at each corner from block runs of the extracted core and the schematic blocks and then runs it beside the transistors. Its IIP3 at typical is 2.55 dBm against 1.85 dBm from a two-tone run of the transistors (`make twotone`, doc/twotone.md). doc/datasheet.md gives the figures by corner, the curves and the bleed sweep.
 
-The IF output's DC offset over the isolation samples is -24.8 to +34.1 mV (differential, iso bench, no row). Outside CI, `make crossings` runs conv, compress, bias, startup and stability once at the crossings of the specification's ranges and writes doc/crossings.md. The least gain there is 4.78 dB (slow transistors with bcs passives at 125 C).
+The IF output's DC offset over the isolation samples is -35.3 to +30.6 mV (differential, iso bench, no row). Outside CI, `make crossings` runs conv, compress, bias, startup and stability once at the crossings of the specification's ranges and writes doc/crossings.md. The least gain there is 4.78 dB (slow transistors with bcs passives at 125 C).
 
 ## Use
 

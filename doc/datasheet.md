@@ -66,7 +66,7 @@ Every figure is the worst over the temperatures and samples that its row names a
 | Conversion gain, -40 and 125 C | at least 3 dB | 7.42 dB | 4.94 dB | 8.58 dB | extracted core | conv |
 | Gain spread, 57 to 64 GHz | at most 3 dB | 0.44 dB | - | - | extracted core | spread |
 | Gain change at -12 dBm | at most 1 dB | 0.45 dB | 0.48 dB | 0.50 dB | extracted core | compress |
-| LO-to-IF isolation, 8 samples | at least 30 dB | 95.8 dB | 98.8 dB | 93.6 dB | extracted core with mismatch | iso |
+| LO-to-IF isolation, 8 samples | at least 30 dB | 95.5 dB | 98.2 dB | 93.4 dB | extracted core with mismatch | iso |
 | Supply power, 2.5 V, 27 C | at most 32 mW | 29.45 mW | - | - | extracted core | conv |
 | Largest VCE at any instant | at most 1.6 V | 1.49 V | 1.45 V | 1.53 V | extracted core | compress |
 | Largest VCE at 2.8 V | at most 1.6 V | 1.55 V | 1.55 V | 1.54 V | extracted core | compress |
@@ -78,7 +78,7 @@ Every figure is the worst over the temperatures and samples that its row names a
 | Model gain against transistors | at most 1 dB | 0.10 dB | 0.09 dB | 0.12 dB | model against extracted core | model |
 | DSB noise figure (stretch, estimate) | at most 13 dB | 13.75 dB | - | - | extracted core, estimate | noise |
 
-The plan puts most of the loss at 125 C on the rsil degeneration, which rises by about 31% from 27 to 125 C. The slow corner at 125 C is the one that sets the gain margin, with 1.9 dB over its row. The IF output's DC offset over the isolation samples is -24.8 to +34.1 mV, differential. The smallest quad pair current at -12 dBm is 0.037 mA (fast, -40 C), so the quad pairs stay on over the RF swing.
+The plan puts most of the loss at 125 C on the rsil degeneration, which rises by about 31% from 27 to 125 C. The slow corner at 125 C is the one that sets the gain margin, with 1.9 dB over its row. The IF output's DC offset over the isolation samples is -35.3 to +30.6 mV, differential. The smallest quad pair current at -12 dBm is 0.037 mA (fast, -40 C), so the quad pairs stay on over the RF swing.
 
 ## Curves
 

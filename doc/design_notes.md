@@ -184,3 +184,11 @@ The bleed sweep's noise run at b = 0 stops at frozen phase 8, where one device o
 Cause: the kit's HBT self-heating stalls near zero current. The frozen copy places the core and bias cells itself, so the top-level strap does not reach it, and at b = 0 it runs with 0.1% of the tail bleeding.
 
 Fix: none yet. The sweep records the run as failed with its reason.
+
+## Mismatch draws moved by the redrawn buffer schematics
+
+After the LO and IF buffer schematics were redrawn, the isolation samples moved by up to 1.8 dB (worst 93.57 dB became 93.40 dB, fast, sample 4) and the IF offsets over the same samples changed, although the netlists hold the same devices, nets and sizes.
+
+Cause: xschem writes the devices in the order of the drawing, and the redrawn cells list them in another order, so the fixed seeds give each device another draw. The samples are new samples of the same circuit.
+
+Fix: none needed. The figures in the README, the datasheet and the review table are those of the new draws.
