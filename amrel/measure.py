@@ -11,6 +11,7 @@ PERIOD_TOLERANCE = 1e-3
 CONVERSION_COLUMNS = ["time", "vif", "vrf"]
 STILL_SHARE = 1e-3
 SETTLED_SHARE = 0.1
+CUT_OFF_SHARE = 0.1
 STEP_RATIO_RANGE = (0.5, 2.0)
 
 BOLTZMANN = 1.380649e-23
@@ -196,8 +197,9 @@ def conv(arguments, directory):
 
 
 def compress(arguments, directory):
-    window = (arguments.rf, arguments.if_frequency, arguments.start, arguments.stop)
-    small_path, small = load(directory, arguments.small, CONVERSION_COLUMNS)
+    start, stop = arguments.start, arguments.stop
+    window = (arguments.rf, arguments.if_frequency, start, stop)
+    small_path, small = load(directory, arguments.small, CONVERSION_COLUMNS + ["vlob"])
     large_path, large = load(directory, arguments.large, CONVERSION_COLUMNS)
     gain_small, _, _ = conversion(small_path, small, *window)
     gain_large, _, _ = conversion(large_path, large, *window)
@@ -206,13 +208,32 @@ def compress(arguments, directory):
     vce = prefixed(large, "vce_", large_path)
     vbe = prefixed(large, "vbe_", large_path)
     quad = prefixed(large, "iq_", large_path)
+    followers = prefixed(small, "ifol_", small_path)
 
     # A stale device probe holds one value, so a current that never moves is refused.
-    check_moves(large["time"], quad, arguments.start, arguments.stop, large_path)
+    check_moves(large["time"], quad, start, stop, large_path)
+    check_moves(small["time"], followers, start, stop, small_path)
 
     vce_column = max(vce, key=lambda name: np.max(vce[name]))
     vbe_column = max(vbe, key=lambda name: -np.min(vbe[name]))
     quad_column = min(quad, key=lambda name: np.min(quad[name]))
+
+    # LO drive
+    lo_base = abs(tone(small["time"], small["vlob"], arguments.lo, start, stop))
+    cut = {
+        name: cut_off_share(small["time"], values, start, stop, f"{small_path}: {name}")
+        for name, values in followers.items()
+    }
+    cut_column = max(cut, key=cut.get)
+
+    # quad margin over the Gm swing, side by side
+    margin = {}
+    for name, values in quad.items():
+        swing_name = "igm_" + name[len("iq_"):]
+        if swing_name not in large:
+            raise MeasureError(f"{large_path}: no column {swing_name} beside {name}")
+        margin[name] = quad_margin(large["time"], values, large[swing_name], start, stop, f"{large_path}: {name}")
+    margin_column = min(margin, key=margin.get)
 
     return [
         ("gain_small_db", gain_small),
@@ -224,7 +245,48 @@ def compress(arguments, directory):
         ("vbe_reverse_max_at", vbe_column),
         ("quad_current_min_ma", 1e3 * np.min(quad[quad_column])),
         ("quad_current_min_at", quad_column),
+        ("quad_margin_pct", margin[margin_column]),
+        ("quad_margin_at", margin_column),
+        ("lo_quad_base_v", lo_base),
+        ("follower_cut_pct", 100 * cut[cut_column]),
+        ("follower_cut_at", cut_column),
     ]
+
+
+def window_samples(time, value, start, stop):
+    check_record(time, value)
+    check_window(time, 0, start, stop)
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, value)
+    return (
+        np.concatenate(([start], time[inside], [stop])),
+        np.concatenate(([edges[0]], value[inside], [edges[1]])),
+    )
+
+
+def cut_off_share(time, current, start, stop, what):
+    """Share of the window in which a current is below CUT_OFF_SHARE of its mean there."""
+    t, v = window_samples(time, current, start, stop)
+    standing = tone(time, current, 0, start, stop).real
+    if not standing > 0:
+        raise MeasureError(f"{what}: the mean current {standing:g} A is not positive")
+    threshold = CUT_OFF_SHARE * standing
+
+    # piecewise linear between samples
+    low, high = np.minimum(v[:-1], v[1:]), np.maximum(v[:-1], v[1:])
+    span = np.where(high > low, high - low, 1.0)
+    below = np.where(high <= threshold, 1.0, np.where(low >= threshold, 0.0, (threshold - low) / span))
+    return float(np.sum(below * np.diff(t)) / (stop - start))
+
+
+def quad_margin(time, quad, swing, start, stop, what):
+    """Mean quad side current over the largest Gm swing about its mean, less one, in percent."""
+    standing = tone(time, quad, 0, start, stop).real
+    _, values = window_samples(time, swing, start, stop)
+    largest = np.max(np.abs(values - tone(time, swing, 0, start, stop).real))
+    if largest == 0:
+        raise MeasureError(f"{what}: the Gm current does not swing in the window")
+    return 100 * (standing / largest - 1)
 
 
 def prefixed(record, prefix, path):
@@ -789,6 +851,8 @@ def build_parser():
     command.set_defaults(measure=conv)
 
     command = commands.add_parser("compress", parents=[common, tones], help="gain compression")
+    command.add_argument("--lo", type=positive_number, required=True, metavar="HZ",
+                         help="LO frequency, for its fundamental at the quad bases")
     command.add_argument("--small", default="small.dat")
     command.add_argument("--large", default="large.dat")
     command.set_defaults(measure=compress)

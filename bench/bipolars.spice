@@ -24,5 +24,6 @@ set bipolars = (
 + if_qf2 xdut.xif.ifvdd xdut.mix_n if_n
 + bias_qr xdut.xbias.qrc xdut.vb_tail xdut.xbias.re1
 + bias_qm1 xdut.xbias.mc xdut.vb_tail xdut.xbias.me1
++ bias_qmq xdut.xbias.qc xdut.vb_tail xdut.xbias.mq1
 + bias_qd1 xdut.xbias.rb xdut.xbias.rb vss
 + )

@@ -40,11 +40,19 @@ while index <= $#bipolars
   let index = index + 4
 end
 
+* LO DRIVE
+* The follower currents are read in this first run only, because device probes stay stale
+* after reset. The LO drive is the same in both runs.
+save v(xdut.lob_p) v(xdut.lob_n) @q.xdut.xlo.xqf1.qnpn13g2[ic] @q.xdut.xlo.xqf2.qnpn13g2[ic]
+
 * SMALL SIGNAL
 tran 0.4p 15n 0 0.4p
 let vif = v(if_p) - v(if_n)
 let vrf = v(rf_p) - v(rf_n)
-wrdata small.dat vif vrf
+let vlob = v(xdut.lob_p) - v(xdut.lob_n)
+let ifol_p = @q.xdut.xlo.xqf1.qnpn13g2[ic]
+let ifol_n = @q.xdut.xlo.xqf2.qnpn13g2[ic]
+wrdata small.dat vif vrf vlob ifol_p ifol_n
 
 * -12 DBM
 alterparam prf=-12
@@ -73,10 +81,10 @@ end
 * sense drops. Device current probes are not used, because they stay stale after reset.
 let rd = mean(v(replica_rsil)) / 100u
 let rb = mean(v(replica_sense)) / 100u
-let iq_p = (v(xdut.xcore.ge1) - v(xdut.xcore.tail)) / rd + (v(xdut.xcore.ge2) - v(xdut.xcore.tail)) / rd
-+ - (v(xdut.xcore.bleed_p) - v(xdut.xcore.qe_p)) / rb
-let iq_n = (v(xdut.xcore.ge3) - v(xdut.xcore.tail)) / rd + (v(xdut.xcore.ge4) - v(xdut.xcore.tail)) / rd
-+ - (v(xdut.xcore.bleed_n) - v(xdut.xcore.qe_n)) / rb
-wrdata large.dat vif vrf $columns iq_p iq_n
+let igm_p = (v(xdut.xcore.ge1) - v(xdut.xcore.tail)) / rd + (v(xdut.xcore.ge2) - v(xdut.xcore.tail)) / rd
+let igm_n = (v(xdut.xcore.ge3) - v(xdut.xcore.tail)) / rd + (v(xdut.xcore.ge4) - v(xdut.xcore.tail)) / rd
+let iq_p = igm_p - (v(xdut.xcore.bleed_p) - v(xdut.xcore.qe_p)) / rb
+let iq_n = igm_n - (v(xdut.xcore.bleed_n) - v(xdut.xcore.qe_n)) / rb
+wrdata large.dat vif vrf $columns iq_p iq_n igm_p igm_n
 .endc
 .end

@@ -7,11 +7,11 @@ E {}
 C {iopin.sym} -200 -320 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -40 -100 0 0 {name=p3 lab=iref}
-C {opin.sym} 3000 -100 0 0 {name=p4 lab=vb_tail}
-C {opin.sym} 3000 -60 0 0 {name=p5 lab=vb_rf}
-C {opin.sym} 3000 -20 0 0 {name=p6 lab=vb_quad}
-C {opin.sym} 3000 20 0 0 {name=p7 lab=vb_lo}
-C {opin.sym} 3000 60 0 0 {name=p8 lab=vb_bleed}
+C {opin.sym} 3700 -100 0 0 {name=p4 lab=vb_tail}
+C {opin.sym} 3700 -60 0 0 {name=p5 lab=vb_rf}
+C {opin.sym} 3700 -20 0 0 {name=p6 lab=vb_quad}
+C {opin.sym} 3700 20 0 0 {name=p7 lab=vb_lo}
+C {opin.sym} 3700 60 0 0 {name=p8 lab=vb_bleed}
 T {TAIL REFERENCE} -40 -240 0 0 0.4 0.4 {}
 N -40 -100 100 -100 {lab=iref}
 N 100 -100 100 -70 {lab=iref}
@@ -170,10 +170,11 @@ T {tracks the Gm base-emitter
 voltage} 1920 140 0 0 0.2 0.2 {}
 N 1850 190 1850 220 {lab=vss}
 C {lab_pin.sym} 1850 220 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {QUAD AND LO PAIR BASE BIAS} 2200 -240 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 2300 -40 0 0 {name=RD1 w=0.5u l=2.75u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {1.5 kohm, quad bases at 0.87 vdd;
-the line settles in under 1 ns} 2340 -60 0 0 0.2 0.2 {}
+T {QUAD BASE BIAS} 2200 -240 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 2300 -40 0 0 {name=RQB w=0.5u l=5.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.9 kohm, the mirrored 0.1 mA puts
+the quad bases 0.29 V under vdd and
+tracks the load drop} 2340 -60 0 0 0.2 0.2 {}
 N 2300 -70 2300 -110 {lab=vdd}
 C {lab_pin.sym} 2300 -110 0 1 {name=l34 sig_type=std_logic lab=vdd}
 N 2300 -10 2300 10 {lab=vb_quad}
@@ -186,16 +187,57 @@ N 2650 -10 2650 10 {lab=vb_quad}
 N 2650 10 2760 10 {lab=vb_quad}
 C {lab_pin.sym} 2760 10 0 1 {name=l36 sig_type=std_logic lab=vb_quad}
 T {decouples the quad base line} 2690 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 70 0 0 {name=RD2 w=0.5u l=4.65u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {2.5 kohm, LO pair bases at
-0.67 vdd} 2340 50 0 0 0.2 0.2 {}
-N 2300 100 2300 125 {lab=vb_lo}
-N 2300 125 2300 150 {lab=vb_lo}
-N 2300 125 2760 125 {lab=vb_lo}
-C {lab_pin.sym} 2760 125 0 1 {name=l37 sig_type=std_logic lab=vb_lo}
-C {sg13g2_pr/rppd.sym} 2300 180 0 0 {name=RD3 w=0.5u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {8.5 kohm; a divider keeps the
-stack split without the
-reference} 2340 160 0 0 0.2 0.2 {}
-N 2300 210 2300 230 {lab=vss}
-C {lab_pin.sym} 2300 230 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 70 0 0 {name=MQC l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2300 70 2330 70 {lab=vss}
+C {lab_pin.sym} 2330 70 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 70 0 0 {name=l40 sig_type=std_logic lab=vb_lo}
+T {cascode holds QMQ under 1.6 V
+while the reference is absent,
+when the quad line rises to vdd} 2370 50 0 0 0.2 0.2 {}
+N 2300 100 2300 115 {lab=qc}
+N 2300 115 2300 130 {lab=qc}
+C {lab_pin.sym} 2300 115 0 0 {name=l41 sig_type=std_logic lab=qc}
+C {sg13g2_pr/npn13G2.sym} 2280 160 0 0 {name=QMQ model=npn13G2 spiceprefix=X Nx=1}
+N 2300 160 2330 160 {lab=vss}
+C {lab_pin.sym} 2330 160 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 160 0 0 {name=l44 sig_type=std_logic lab=vb_tail}
+T {0.1 mA, a copy of the reference
+diode as QM1 is} 2370 140 0 0 0.2 0.2 {}
+N 2300 190 2300 205 {lab=mq1}
+N 2300 205 2300 220 {lab=mq1}
+C {lab_pin.sym} 2300 205 0 0 {name=l45 sig_type=std_logic lab=mq1}
+C {sg13g2_pr/rppd.sym} 2300 250 0 0 {name=RQ1 w=2u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {unit, as the tail sense} 2340 230 0 0 0.2 0.2 {}
+N 2300 280 2300 295 {lab=mq2}
+N 2300 295 2300 310 {lab=mq2}
+C {lab_pin.sym} 2300 295 0 0 {name=l46 sig_type=std_logic lab=mq2}
+C {sg13g2_pr/rppd.sym} 2300 340 0 0 {name=RQ2 w=2u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {unit} 2340 320 0 0 0.2 0.2 {}
+N 2300 370 2300 385 {lab=mq3}
+N 2300 385 2300 400 {lab=mq3}
+C {lab_pin.sym} 2300 385 0 0 {name=l47 sig_type=std_logic lab=mq3}
+C {sg13g2_pr/rppd.sym} 2300 430 0 0 {name=RQ3 w=2u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {unit} 2340 410 0 0 0.2 0.2 {}
+N 2300 460 2300 475 {lab=mq4}
+N 2300 475 2300 490 {lab=mq4}
+C {lab_pin.sym} 2300 475 0 0 {name=l48 sig_type=std_logic lab=mq4}
+C {sg13g2_pr/rppd.sym} 2300 520 0 0 {name=RQ4 w=2u l=2.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {unit} 2340 500 0 0 0.2 0.2 {}
+N 2300 550 2300 570 {lab=vss}
+C {lab_pin.sym} 2300 570 0 1 {name=l49 sig_type=std_logic lab=vss}
+T {LO PAIR BASE BIAS} 3100 -240 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 3200 -40 0 0 {name=RL1 w=0.5u l=14.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {8 kohm, LO pair bases at
+0.68 vdd} 3240 -60 0 0 0.2 0.2 {}
+N 3200 -70 3200 -110 {lab=vdd}
+C {lab_pin.sym} 3200 -110 0 1 {name=l50 sig_type=std_logic lab=vdd}
+N 3200 -10 3200 10 {lab=vb_lo}
+N 3200 10 3200 40 {lab=vb_lo}
+N 3200 10 3420 10 {lab=vb_lo}
+C {lab_pin.sym} 3420 10 0 1 {name=l37 sig_type=std_logic lab=vb_lo}
+C {sg13g2_pr/rppd.sym} 3200 70 0 0 {name=RL2 w=0.5u l=33u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {17 kohm; the divider keeps the
+LO stack and both cascodes split
+without the reference} 3240 50 0 0 0.2 0.2 {}
+N 3200 100 3200 130 {lab=vss}
+C {lab_pin.sym} 3200 130 0 1 {name=l38 sig_type=std_logic lab=vss}

@@ -37,18 +37,20 @@ T {5 kohm keeps the pair conducting
 and the tail VCE low when vb_tail
 is down} -180 20 0 0 0.2 0.2 {}
 T {FOLLOWERS AND COUPLING TO THE QUAD BASES} -40 -560 0 0 0.4 0.4 {}
-T {2 mA, high fT keeps the output
+T {2.5 mA, high fT keeps the output
 impedance low at 60 GHz} 160 -250 0 0 0.2 0.2 {}
 T {about 300 fF, 9 ohm at 60 GHz} 190 -165 0 0 0.2 0.2 {}
-T {600 ohm follower load, 2 mA; no
-sink device to stand off vdd without
-the reference} 170 -90 0 0 0.2 0.2 {}
-T {2 mA, high fT keeps the output
+T {470 ohm pull-down, 2.5 mA, most of
+the quad-base charge current at
+60 GHz; a resistor stands off vdd
+without the reference} 170 -90 0 0 0.2 0.2 {}
+T {2.5 mA, high fT keeps the output
 impedance low at 60 GHz} 160 220 0 0 0.2 0.2 {}
 T {about 300 fF, 9 ohm at 60 GHz} 190 145 0 0 0.2 0.2 {}
-T {600 ohm follower load, 2 mA; no
-sink device to stand off vdd without
-the reference} 170 30 0 0 0.2 0.2 {}
+T {470 ohm pull-down, 2.5 mA, most of
+the quad-base charge current at
+60 GHz; a resistor stands off vdd
+without the reference} 170 30 0 0 0.2 0.2 {}
 T {ESTIMATED WIRE LOADS} -1260 460 0 0 0.4 0.4 {}
 T {pair collector wiring} -1260 600 0 0 0.2 0.2 {}
 T {pair collector wiring} -1080 600 0 0 0.2 0.2 {}
@@ -182,13 +184,13 @@ C {sg13g2_pr/npn13G2.sym} 100 -200 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=
 C {lab_pin.sym} 150 -200 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 220 -120 3 0 {name=CON model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 160 -120 0 1 {name=l24 sig_type=std_logic lab=fo_n}
-C {sg13g2_pr/rppd.sym} 120 -60 0 0 {name=RSF2 w=2u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 -60 0 0 {name=RSF2 w=2u l=2.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 -30 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 100 200 2 1 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 150 200 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 220 120 3 0 {name=COP model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 160 120 0 1 {name=l27 sig_type=std_logic lab=fo_p}
-C {sg13g2_pr/rppd.sym} 120 60 2 0 {name=RSF1 w=2u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 120 60 2 0 {name=RSF1 w=2u l=2.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 30 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -1240 560 0 0 {name=WCP model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} -1240 530 0 1 {name=l29 sig_type=std_logic lab=lc_p}

@@ -215,6 +215,7 @@ def device_columns(time, vce_worst, vbe_worst, quad_worst):
         columns[f"vce_{device}"] = 1.0 + 0.1 * index + cosine(0.2, RF, time)
         columns[f"vbe_{device}"] = np.full_like(time, 0.82 + 0.02 * index)
         columns[f"iq_{device}"] = 2e-3 + cosine(0.5e-3, IF, time)
+        columns[f"igm_{device}"] = 2.4e-3 + cosine(0.5e-3, IF, time)
 
     # Place each extreme outside the window, so that a search held to the window misses it.
     if vce_worst:
@@ -223,6 +224,14 @@ def device_columns(time, vce_worst, vbe_worst, quad_worst):
         columns[f"vbe_{vbe_worst}"][np.abs(time - 12.5e-9) < 0.1e-9] = -0.45
     if quad_worst:
         columns[f"iq_{quad_worst}"][np.abs(time - 0.6e-9) < 0.1e-9] = 0.4e-3
+    return columns
+
+
+def with_lo_drive(columns, lo_peak=0.3, swing_p=1.5e-3, swing_n=1.5e-3, standing=2e-3):
+    time = columns["time"]
+    columns["vlob"] = cosine(lo_peak, LO, time, 0.3) + cosine(0.2 * lo_peak, 2 * LO, time) + 0.02
+    columns["ifol_p"] = standing + cosine(swing_p, LO, time, 0.3)
+    columns["ifol_n"] = standing + cosine(swing_n, LO, time, 0.3 + np.pi)
     return columns
 
 
@@ -236,12 +245,12 @@ def device_columns(time, vce_worst, vbe_worst, quad_worst):
 )
 def test_compress_change_and_device_extremes(tmp_path, change, worst, expected):
     rng = np.random.default_rng(31)
-    write_record(tmp_path / "small.dat", mixer_columns(rng, 8.0))
+    write_record(tmp_path / "small.dat", with_lo_drive(mixer_columns(rng, 8.0)))
     large = mixer_columns(rng, 8.0 + change, vrf_peak=0.25)
     large.update(device_columns(large["time"], *worst))
     write_record(tmp_path / "large.dat", large)
 
-    values = figures(run("compress", "--rf", RF, "--if", IF, *WINDOW, directory=tmp_path))
+    values = figures(run("compress", "--rf", RF, "--lo", LO, "--if", IF, *WINDOW, directory=tmp_path))
 
     assert float(values["gain_small_db"]) == pytest.approx(8.0, abs=0.01)
     assert float(values["gain_large_db"]) == pytest.approx(8.0 + change, abs=0.01)
@@ -255,24 +264,25 @@ def test_compress_change_and_device_extremes(tmp_path, change, worst, expected):
     assert values["quad_current_min_at"] == quad_at
 
 
-@pytest.mark.parametrize("prefix", ["vce_", "vbe_", "iq_"])
+@pytest.mark.parametrize("prefix", ["vce_", "vbe_", "iq_", "igm_"])
 def test_compress_needs_device_columns(tmp_path, prefix):
     rng = np.random.default_rng(32)
     columns = mixer_columns(rng, 8.0)
-    write_record(tmp_path / "small.dat", columns)
+    write_record(tmp_path / "small.dat", with_lo_drive(dict(columns)))
     columns.update(device_columns(columns["time"], "q1", "q2", "q3"))
     kept = {name: values for name, values in columns.items() if not name.startswith(prefix)}
     write_record(tmp_path / "large.dat", kept)
 
-    result = run("compress", "--rf", RF, "--if", IF, *WINDOW, directory=tmp_path)
+    result = run("compress", "--rf", RF, "--lo", LO, "--if", IF, *WINDOW, directory=tmp_path)
 
-    assert_fails(result, f"no column starts with {prefix}")
+    message = "no column igm_q1 beside iq_q1" if prefix == "igm_" else f"no column starts with {prefix}"
+    assert_fails(result, message)
 
 
 @pytest.mark.parametrize("flat", ["iq_q1", "iq_q3"])
 def test_compress_refuses_still_quad_current(tmp_path, flat):
     rng = np.random.default_rng(33)
-    write_record(tmp_path / "small.dat", mixer_columns(rng, 8.0))
+    write_record(tmp_path / "small.dat", with_lo_drive(mixer_columns(rng, 8.0)))
     large = mixer_columns(rng, 7.6, vrf_peak=0.25)
     large.update(device_columns(large["time"], "q1", "q2", None))
 
@@ -280,9 +290,89 @@ def test_compress_refuses_still_quad_current(tmp_path, flat):
     large[flat] = np.full_like(large["time"], 0.836e-3)
     write_record(tmp_path / "large.dat", large)
 
-    result = run("compress", "--rf", RF, "--if", IF, *WINDOW, directory=tmp_path)
+    result = run("compress", "--rf", RF, "--lo", LO, "--if", IF, *WINDOW, directory=tmp_path)
 
     assert_fails(result, f"{flat} holds 0.000836")
+
+
+# The share of a cosine I0 + A cos below I0 / 10 is acos(0.9 I0 / A) / pi.
+@pytest.mark.parametrize(
+    ("swing_p", "swing_n", "cut_pct", "cut_at"),
+    [
+        (2.5e-3, 1.5e-3, 100 * math.acos(0.72) / math.pi, "ifol_p"),
+        (1.5e-3, 2.5e-3, 100 * math.acos(0.72) / math.pi, "ifol_n"),
+        (1.2e-3, 1.5e-3, 0.0, "ifol_p"),
+    ],
+)
+def test_compress_lo_drive_and_follower_cut(tmp_path, swing_p, swing_n, cut_pct, cut_at):
+    rng = np.random.default_rng(34)
+    write_record(tmp_path / "small.dat", with_lo_drive(mixer_columns(rng, 8.0), 0.23, swing_p, swing_n))
+    large = mixer_columns(rng, 7.8, vrf_peak=0.25)
+    large.update(device_columns(large["time"], "q1", "q2", "q3"))
+    write_record(tmp_path / "large.dat", large)
+
+    values = figures(run("compress", "--rf", RF, "--lo", LO, "--if", IF, *WINDOW, directory=tmp_path))
+
+    assert float(values["lo_quad_base_v"]) == pytest.approx(0.23, rel=1e-3)
+    assert float(values["follower_cut_pct"]) == pytest.approx(cut_pct, abs=0.2)
+    if cut_pct > 0:
+        assert values["follower_cut_at"] == cut_at
+
+
+# margin = mean quad current over the largest Gm swing, less one
+@pytest.mark.parametrize(
+    ("swing_1", "swing_2", "margin", "margin_at"),
+    [
+        (1.25e-3, 1.0e-3, 20.0, "iq_q1"),
+        (1.0e-3, 1.25e-3, 20.0, "iq_q2"),
+        (1.0e-3, 3.0e-3, -50.0, "iq_q2"),
+    ],
+)
+def test_compress_quad_margin_takes_worse_side(tmp_path, swing_1, swing_2, margin, margin_at):
+    rng = np.random.default_rng(35)
+    write_record(tmp_path / "small.dat", with_lo_drive(mixer_columns(rng, 8.0)))
+    large = mixer_columns(rng, 7.8, vrf_peak=0.25)
+    large.update(device_columns(large["time"], "q1", "q2", "q3"))
+    time = large["time"]
+    for device, swing in (("q1", swing_1), ("q2", swing_2), ("q3", 0.5e-3)):
+        large[f"iq_{device}"] = 1.5e-3 + cosine(0.3e-3, IF, time)
+        large[f"igm_{device}"] = 2.0e-3 + cosine(swing, IF, time, 0.4)
+    write_record(tmp_path / "large.dat", large)
+
+    values = figures(run("compress", "--rf", RF, "--lo", LO, "--if", IF, *WINDOW, directory=tmp_path))
+
+    assert float(values["quad_margin_pct"]) == pytest.approx(margin, abs=0.2)
+    assert values["quad_margin_at"] == margin_at
+
+
+@pytest.mark.parametrize(
+    ("change", "message"),
+    [
+        ("stale", "ifol_n holds 0.002"),
+        ("negative", "is not positive"),
+        ("no_lob", "no column vlob"),
+        ("truncated", "before the window ends"),
+    ],
+)
+def test_compress_refuses_bad_lo_drive(tmp_path, change, message):
+    rng = np.random.default_rng(36)
+    small = with_lo_drive(mixer_columns(rng, 8.0))
+    if change == "stale":
+        small["ifol_n"] = np.full_like(small["time"], 2e-3)
+    elif change == "negative":
+        small["ifol_p"] = -small["ifol_p"]
+    elif change == "no_lob":
+        del small["vlob"]
+    elif change == "truncated":
+        small = {name: values[small["time"] < 0.8 * STOP] for name, values in small.items()}
+    write_record(tmp_path / "small.dat", small)
+    large = mixer_columns(rng, 7.8, vrf_peak=0.25)
+    large.update(device_columns(large["time"], "q1", "q2", "q3"))
+    write_record(tmp_path / "large.dat", large)
+
+    result = run("compress", "--rf", RF, "--lo", LO, "--if", IF, *WINDOW, directory=tmp_path)
+
+    assert_fails(result, message)
 
 
 # SPREAD
