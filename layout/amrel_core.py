@@ -5,15 +5,16 @@ import pya
 
 # SIZES (um)
 NPN_PITCH = 6.6      # merged substrate rings upset the deck, so the kit cells keep apart
-QUAD_X = 3.8
-QUAD_PITCH = 7.45    # pSD rings of stacked cells must clear 0.31
+QUAD_X = 4.6
+QUAD_PITCH = 7.0     # base sides face each other; pSD rings of stacked cells must clear 0.31
 TAIL_PITCH = 7.7
 EMITTER_OFFSET = 2.2
 STUB = 0.6           # vertical Metal4 stubs
 BAR = 0.6            # horizontal Metal3 bars
 TAIL_BAR = 0.5
+LO_LINE = 0.9        # as tall as a base pad
 GM_ORDER = [1, 3, 2, 4, 4, 2, 3, 1, 3, 1, 4, 2, 2, 4, 1, 3]
-RSIL_ORDER = [1, 2, 4, 3]
+RSIL_ORDER = [(1, 3), (4, 2)]  # upper and lower row, left and right
 TAIL_ROWS, TAIL_COLUMNS = 4, 10
 
 RPPD_SENSE = {"w": "2u", "l": "2.6u"}
@@ -87,11 +88,11 @@ def label(net, level, x, y):
     top.shapes(pin).insert(pya.DText(net, x, y))
 
 
-def pcell(name, params, x, y):
+def pcell(name, params, x, y, rotation=pya.DTrans.R0):
     cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
         raise RuntimeError(f"the kit has no PCell {name}")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, x, y)))
 
 
 # KIT NPN CELL
@@ -101,57 +102,101 @@ npn = layout.create_cell("npn13G2")
 npn.copy_tree(kit.cell("npn13G2"))
 
 
-def bipolar(x, y, toward):
+def bipolar(x, y, toward, flipped=False):
     """The kit's npn13G2 with narrow stacks to Metal4; the emitter leaves on Metal2 toward x + toward.
 
     The stacks keep their Metal2 clear of the kit's emitter plate, since every overlap there
-    is collector or base capacitance on a 60 GHz node."""
-    top.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(x, y)))
-    shape("m1", x - 0.3, y + 1.01, x + 0.3, y + 1.5)
-    stack(x - 0.3, y + 1.5, x + 0.3, y + 2.4, "m1", "m4")
-    shape("m1", x - 0.3, y - 1.6, x + 0.3, y - 1.02)
-    stack(x - 0.3, y - 2.5, x + 0.3, y - 1.6, "m1", "m4")
+    is collector or base capacitance on a 60 GHz node. A flipped cell has its collector below."""
+    turn = -1 if flipped else 1
+    top.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(pya.DTrans.M0 if flipped else pya.DTrans.R0, x, y)))
+    shape("m1", x - 0.3, y + turn * 1.01, x + 0.3, y + turn * 1.5)
+    stack(x - 0.3, y + turn * 1.5, x + 0.3, y + turn * 2.4, "m1", "m4")
+    shape("m1", x - 0.3, y - turn * 1.6, x + 0.3, y - turn * 1.02)
+    stack(x - 0.3, y - turn * 2.5, x + 0.3, y - turn * 1.6, "m1", "m4")
     ex = x + toward
     shape("m2", x + math.copysign(0.9, toward), y - 0.45, ex + math.copysign(STUB / 2, toward), y + 0.45)
     stack(ex - STUB / 2, y - 0.45, ex + STUB / 2, y + 0.45, "m2", "m4")
-    return {"c": (x, y + 2.4), "b": (x, y - 2.5), "e": ex}
+    return {"c": (x, y + turn * 2.4), "b": (x, y - turn * 2.5), "e": ex}
 
 
 def inward(x):
     return EMITTER_OFFSET if x < 0 else -EMITTER_OFFSET
 
 
+# CHANNELS
+# The bars of each differential pair swap levels at x = 0, so each net runs half its length on
+# each level and the left half of the cell mirrors the right half with p and n exchanged.
+QUAD_LOW = 12.5
+QUAD_HIGH = QUAD_LOW + QUAD_PITCH
+PAIRS = [  # net on the upper level left of x = 0, its partner, upper and lower level
+    ("mix_n", "mix_p", QUAD_LOW - 2.6, QUAD_LOW - 5.3),
+    ("qe_p", "qe_n", 5.7, 3.0),
+    ("gn", "gp", -3.3, -6.3),
+    ("ge1", "ge3", -8.6, -11.6),
+    ("ge2", "ge4", -12.6, -15.6),
+]
+CROSS_OUTER, CROSS_INNER = 1.3, 0.45  # Metal4 jogs of the two nets at each crossover
+LEVELS = {}
+for upper, lower, high, low in PAIRS:
+    LEVELS[upper] = (high, low)
+    LEVELS[lower] = (low, high)
+taps = {net: [] for net in LEVELS}
+
+
+def level(net, x):
+    return LEVELS[net][0 if x < 0 else 1]
+
+
 # GM PAIR
-# Units of QG1 to QG4 in one common-centroid row, mirrored across x = 0 with p and n exchanged
+# Units of QG1 to QG4 in one common-centroid row, mirrored across x = 0 with p and n exchanged.
+# The two middle units turn their emitters outward, which leaves x = 0 to the crossovers.
 GM_Y = 0.0
-GM_BARS = {"qe_p": 3.0, "qe_n": 6.6, "gn": -3.3, "gp": -6.3, "ge1": -8.6, "ge2": -9.7, "ge3": -10.8, "ge4": -11.9}
-taps = {net: [] for net in GM_BARS}
 for i, device in enumerate(GM_ORDER):
     x = (i - 7.5) * NPN_PITCH
-    pins = bipolar(x, GM_Y, inward(x))
+    pins = bipolar(x, GM_Y, -inward(x) if abs(x) < NPN_PITCH else inward(x))
     collector, base = ("qe_p", "gp") if device in (1, 2) else ("qe_n", "gn")
     emitter = f"ge{device}"
-    vbar("m4", x, pins["c"][1], GM_BARS[collector] + BAR / 2)
-    vbar("m4", x, GM_BARS[base] - BAR / 2, pins["b"][1])
-    vbar("m4", pins["e"], GM_BARS[emitter] - BAR / 2, GM_Y)
+    vbar("m4", x, pins["c"][1], level(collector, x) + BAR / 2)
+    vbar("m4", x, level(base, x) - BAR / 2, pins["b"][1])
+    vbar("m4", pins["e"], level(emitter, pins["e"]) - BAR / 2, GM_Y)
     taps[collector].append(x)
     taps[base].append(x)
     taps[emitter].append(pins["e"])
 
 # DEGENERATION
-RSIL_X = [-12.1, -5.5, 5.5, 12.1]
-RSIL_Y = -21.1
-for x, device in zip(RSIL_X, RSIL_ORDER):
-    pcell("rsil", RSIL_DEGENERATION, x - 1.0, RSIL_Y)
-    stack(x - 0.98, RSIL_Y + 7.97, x + 0.98, RSIL_Y + 8.6, "m1", "m4")
-    vbar("m4", x, RSIL_Y + 8.0, GM_BARS[f"ge{device}"] + BAR / 2)
-    taps[f"ge{device}"].append(x)
-    stack(x - 0.98, RSIL_Y - 0.7, x + 0.98, RSIL_Y - 0.07, "m1", "m4")
+# Two rows of two drawn along x, each side's pair on a diagonal. The ge contacts face outward
+# and the tail contacts face each other across x = 0, where one stub a side takes both rows.
+RSIL_WIDTH = float(RSIL_DEGENERATION["w"].rstrip("u"))
+RSIL_LENGTH = float(RSIL_DEGENERATION["l"].rstrip("u"))
+RSIL_OUTER = 9.5
+RSIL_ROWS = [-19.2, -22.6]  # lower edges of the bodies
+RSIL_JOG = 1.3              # the lower row's ge stubs pass outside the upper row's contacts
+TAIL_TOP = -27.1
+for row, (y, devices) in enumerate(zip(RSIL_ROWS, RSIL_ORDER)):
+    for sign, device in zip((-1, 1), devices):
+        if sign < 0:
+            pcell("rsil", RSIL_DEGENERATION, -RSIL_OUTER, y + RSIL_WIDTH, pya.DTrans.R270)
+        else:
+            pcell("rsil", RSIL_DEGENERATION, RSIL_OUTER, y, pya.DTrans.R90)
+        outer = sign * RSIL_OUTER
+        inner = sign * (RSIL_OUTER - RSIL_LENGTH)
+        stack(outer + sign * 0.07, y + 0.02, outer + sign * 0.7, y + RSIL_WIDTH - 0.02, "m1", "m4")
+        stack(inner - sign * 0.07, y + 0.02, inner - sign * 0.7, y + RSIL_WIDTH - 0.02, "m1", "m4")
+        net = f"ge{device}"
+        if row == 0:
+            stub = outer + sign * 0.385
+            vbar("m4", stub, y + 0.02, level(net, stub) + BAR / 2)
+        else:
+            stub = outer + sign * RSIL_JOG
+            hbar("m3", outer + sign * 0.07, stub + sign * STUB / 2, y + RSIL_WIDTH / 2)
+            tap(stub, y + RSIL_WIDTH / 2)
+            vbar("m4", stub, y + RSIL_WIDTH / 2 - BAR / 2, level(net, stub) + BAR / 2)
+        taps[net].append(stub)
 
 # TAIL
 # Each row's collectors meet a bar above it, and its bases and emitters two bars below it.
 # Spines at both ends join the rows.
-TAIL_Y = [RSIL_Y - 4.8 - TAIL_PITCH * (TAIL_ROWS - 1 - row) for row in range(TAIL_ROWS)]
+TAIL_Y = [TAIL_TOP - TAIL_PITCH * (TAIL_ROWS - 1 - row) for row in range(TAIL_ROWS)]
 TAIL_BARS = {"tail": 2.9, "vb_tail": -4.05, "sense_tail": -3.1}
 SPINES = {"tail": 34.2, "vb_tail": 35.4, "sense_tail": 36.6}
 for y in TAIL_Y:
@@ -159,79 +204,99 @@ for y in TAIL_Y:
         x = (j - 4.5) * NPN_PITCH
         pins = bipolar(x, y, inward(x))
         for net, stub, start in (("tail", x, pins["c"][1]), ("vb_tail", x, pins["b"][1]), ("sense_tail", pins["e"], y)):
-            level = y + TAIL_BARS[net]
-            vbar("m4", stub, start, level + math.copysign(TAIL_BAR / 2, level - start))
-            tap(stub, level, TAIL_BAR)
+            level_y = y + TAIL_BARS[net]
+            vbar("m4", stub, start, level_y + math.copysign(TAIL_BAR / 2, level_y - start))
+            tap(stub, level_y, TAIL_BAR)
 for net, x in SPINES.items():
     levels = [y + TAIL_BARS[net] for y in TAIL_Y]
-    for level in levels:
-        hbar("m3", -x - STUB / 2, x + STUB / 2, level, TAIL_BAR)
-        tap(-x, level, TAIL_BAR)
-        tap(x, level, TAIL_BAR)
+    for level_y in levels:
+        hbar("m3", -x - STUB / 2, x + STUB / 2, level_y, TAIL_BAR)
+        tap(-x, level_y, TAIL_BAR)
+        tap(x, level_y, TAIL_BAR)
     vbar("m4", -x, min(levels) - TAIL_BAR / 2, max(levels) + TAIL_BAR / 2)
     vbar("m4", x, min(levels) - TAIL_BAR / 2, max(levels) + TAIL_BAR / 2)
-for x in RSIL_X:
-    level = TAIL_Y[-1] + TAIL_BARS["tail"]
-    vbar("m4", x, level - TAIL_BAR / 2, RSIL_Y - 0.07)
-    tap(x, level, TAIL_BAR)
+for sign in (-1, 1):
+    x = sign * (RSIL_OUTER - RSIL_LENGTH - 0.385)
+    level_y = TAIL_Y[-1] + TAIL_BARS["tail"]
+    vbar("m4", x, level_y - TAIL_BAR / 2, RSIL_ROWS[0] + RSIL_WIDTH - 0.02)
+    tap(x, level_y, TAIL_BAR)
 
 # TAIL DRAIN
-# Right of the spines; its top crosses them on Metal5 to the tail spine.
-DRAIN_X, DRAIN_Y = 42.0, -57.0
+# Right of the spines; its top meets the second row's tail bar, carried across the spines on Metal3.
+DRAIN_X = 42.0
+DRAIN_LEVEL = TAIL_Y[1] + TAIL_BARS["tail"]
+DRAIN_Y = DRAIN_LEVEL - 18.465
 pcell("rppd", RPPD_DRAIN, DRAIN_X - 0.25, DRAIN_Y)
-stack(DRAIN_X - 0.23, DRAIN_Y + 18.13, DRAIN_X + 0.23, DRAIN_Y + 18.8, "m1", "m5")
-shape("m5", SPINES["tail"] - STUB / 2, DRAIN_Y + 18.13, DRAIN_X + 0.23, DRAIN_Y + 18.8)
-via_array("v4", SPINES["tail"] - STUB / 2, DRAIN_Y + 18.13, SPINES["tail"] + STUB / 2, DRAIN_Y + 18.8)
+stack(DRAIN_X - 0.23, DRAIN_Y + 18.13, DRAIN_X + 0.23, DRAIN_Y + 18.8, "m1", "m3")
+hbar("m3", SPINES["tail"], DRAIN_X + 0.23, DRAIN_LEVEL, TAIL_BAR)
 
 # SENSE SEGMENTS
 SENSE_Y = TAIL_Y[0] - 8.3
 RING_BOTTOM = SENSE_Y - 2.2
 for j in range(TAIL_COLUMNS):
     x = (j - 4.5) * NPN_PITCH - inward((j - 4.5) * NPN_PITCH)  # between the stubs of the lowest row
-    level = TAIL_Y[0] + TAIL_BARS["sense_tail"]
+    level_y = TAIL_Y[0] + TAIL_BARS["sense_tail"]
     pcell("rppd", RPPD_SENSE, x - 1.0, SENSE_Y)
     stack(x - 0.98, SENSE_Y + 2.73, x + 0.98, SENSE_Y + 3.4, "m1", "m4")
-    vbar("m4", x, SENSE_Y + 3.0, level + TAIL_BAR / 2)
-    tap(x, level, TAIL_BAR)
+    vbar("m4", x, SENSE_Y + 3.0, level_y + TAIL_BAR / 2)
+    tap(x, level_y, TAIL_BAR)
     shape("m1", x - 0.98, RING_BOTTOM + 0.5, x + 0.98, SENSE_Y - 0.13)
 
 # SWITCHING QUAD
-# Cross-quad: each pair sharing an emitter sits on a diagonal, the bases of a column
-# share an LO line, and the collectors of a row share a load.
-QUAD_LOW = 10.0
-QUAD_HIGH = QUAD_LOW + QUAD_PITCH
-LO_TRACKS = {"lob_p": -8.0, "lob_n": 8.0}
-QUAD = [  # device, x, y, emitter, base, emitter stub offset
-    ("QQ1", -QUAD_X, QUAD_HIGH, "qe_p", "lob_p", EMITTER_OFFSET),
-    ("QQ3", QUAD_X, QUAD_HIGH, "qe_n", "lob_n", -EMITTER_OFFSET),
-    ("QQ4", -QUAD_X, QUAD_LOW, "qe_n", "lob_p", -EMITTER_OFFSET),
-    ("QQ2", QUAD_X, QUAD_LOW, "qe_p", "lob_n", EMITTER_OFFSET),
+# Cross-quad: each IF output's pair sits on a diagonal, each qe pair in a column and each LO
+# line's pair in a row. The lower row is flipped, so both rows turn their bases to the LO lines
+# between them. The emitters leave outward and the devices of a column share one stub; the IF
+# stubs rise between the columns, away from them.
+QUAD = [  # device, column, row, emitter, base, collector
+    ("QQ1", -1, QUAD_HIGH, "qe_p", "lob_p", "mix_p"),
+    ("QQ4", 1, QUAD_HIGH, "qe_n", "lob_p", "mix_n"),
+    ("QQ2", -1, QUAD_LOW, "qe_p", "lob_n", "mix_n"),
+    ("QQ3", 1, QUAD_LOW, "qe_n", "lob_n", "mix_p"),
 ]
-for device, x, y, emitter, base, offset in QUAD:
-    pins = bipolar(x, y, offset)
-    vbar("m4", pins["e"], GM_BARS[emitter] - BAR / 2, y)
+LO_LINES = {"lob_p": QUAD_HIGH - 2.05, "lob_n": QUAD_LOW + 2.05}
+FEED_X = {"lob_p": -10.25, "lob_n": 10.25}
+LO_REACH = QUAD_X + EMITTER_OFFSET + STUB / 2 + 0.3  # each LO line crosses all four stubs
+MIX_X = QUAD_X - EMITTER_OFFSET
+LOAD_X = 5.0
+LOAD_Y = 25.5
+for device, column, y, emitter, base, collector in QUAD:
+    x = column * QUAD_X
+    flipped = y == QUAD_LOW
+    pins = bipolar(x, y, column * EMITTER_OFFSET, flipped)
+    vbar("m4", pins["e"], level(emitter, pins["e"]) - BAR / 2, y)
     taps[emitter].append(pins["e"])
-    track = LO_TRACKS[base]
-    shape("m3", x, y - 2.5, track + math.copysign(STUB / 2, track - x), y - 1.6)
-    via_array("v3", track - STUB / 2, y - 2.5, track + STUB / 2, y - 1.6)
-for y in (QUAD_LOW, QUAD_HIGH):
-    shape("m3", -QUAD_X - 0.3, y + 1.5, QUAD_X + 0.3, y + 2.4)
-for x in LO_TRACKS.values():
-    vbar("m4", x, QUAD_LOW - 2.5, QUAD_HIGH - 1.6)
+    pad = y + (2.05 if flipped else -2.05)
+    if abs(pad - LO_LINES[base]) > 1e-6:
+        vbar("m4", x, pad, LO_LINES[base])
+        tap(x, LO_LINES[base], LO_LINE)
+    if flipped:
+        vbar("m4", x, level(collector, x) - BAR / 2, pins["c"][1])
+        taps[collector].append(x)
+    else:
+        vbar("m4", x, pins["c"][1], LOAD_Y - 0.5)
+for net, y in LO_LINES.items():
+    feed = FEED_X[net]
+    hbar("m3", feed + math.copysign(0.3, feed), -math.copysign(LO_REACH, feed), y, LO_LINE)
+
+# the lower row's IF pair meets its stubs through the channel crossover below it
+for net, x in (("mix_p", -MIX_X), ("mix_n", MIX_X)):
+    vbar("m4", x, level(net, x) - BAR / 2, LOAD_Y - 0.5)
+    taps[net].append(x)
 
 # QUAD BASE FEEDS
-VB_QUAD_Y, VB_BLEED_Y = 21.0, 22.2
-for x, net in ((-10.25, "lob_p"), (10.25, "lob_n")):
-    pcell("rppd", RPPD_QUAD, x - 0.25, 10.5)
-    stack(x - 0.23, 9.7, x + 0.23, 10.37, "m1", "m4")
-    shape("m4", x, 9.7, LO_TRACKS[net], 10.37)
-    stack(x - 0.23, 14.13, x + 0.23, 14.8, "m1", "m4")
-    vbar("m4", x, 14.13, VB_QUAD_Y + BAR / 2, 0.46)
+# Each LO line meets its feed at its outer end; the feeds' upper ends share the vb_quad bar.
+VB_QUAD_Y, VB_BLEED_Y = 22.5, 23.7
+for net, x in FEED_X.items():
+    y = LO_LINES[net] + 0.15
+    pcell("rppd", RPPD_QUAD, x - 0.25, y)
+    stack(x - 0.23, LO_LINES[net] - LO_LINE / 2, x + 0.23, y - 0.13, "m1", "m3")
+    stack(x - 0.23, y + 3.63, x + 0.23, y + 4.3, "m1", "m4")
+    vbar("m4", x, y + 3.63, VB_QUAD_Y + BAR / 2, 0.46)
     via_array("v3", x - 0.23, VB_QUAD_Y - BAR / 2, x + 0.23, VB_QUAD_Y + BAR / 2)
 hbar("m3", -10.48, 10.48, VB_QUAD_Y)
 
 # BLEED SOURCES AND THEIR SENSE SEGMENTS
-BLEED_Y, VDD_Y = 11.0, 31.2
+BLEED_Y, VDD_Y = 11.0, LOAD_Y + 7.2
 for sign, sense_net in ((-1, "qe_p"), (1, "qe_n")):
     left = -43.5 if sign < 0 else 15.6
     pcell("pmosHV", PMOS_BLEED, left, BLEED_Y)
@@ -270,35 +335,28 @@ for sign, sense_net in ((-1, "qe_p"), (1, "qe_n")):
     stack(sense - 0.98, BLEED_Y + 1.73, sense + 0.98, BLEED_Y + 2.4, "m1", "m2")
     shape("m2", left + (26.0 if sign < 0 else 1.5), BLEED_Y + 1.0, sense + sign * 0.98, BLEED_Y + 2.4)
     stack(sense - 0.98, BLEED_Y - 1.8, sense + 0.98, BLEED_Y - 1.13, "m1", "m4")
-    vbar("m4", sense, GM_BARS[sense_net] - BAR / 2, BLEED_Y - 1.13)
+    vbar("m4", sense, level(sense_net, sense) - BAR / 2, BLEED_Y - 1.13)
     taps[sense_net].append(sense)
 hbar("m3", -30.3, 30.3, VB_BLEED_Y)
 
 # LOADS AND IF FILTER
-LOAD_Y = 24.0
-MIX_STUBS = {"mix_p": -6.0, "mix_n": 6.0}
-hbar("m3", MIX_STUBS["mix_p"] - STUB / 2, QUAD_X, QUAD_HIGH + 1.95, 0.9)
-tap(MIX_STUBS["mix_p"], QUAD_HIGH + 1.95, 0.9)
-vbar("m4", MIX_STUBS["mix_p"], QUAD_HIGH + 1.5, LOAD_Y - 0.8)
-tap(0.0, QUAD_LOW + 1.95, 0.9)
-vbar("m4", 0.0, QUAD_LOW + 1.5, 22.9)
-shape("m4", -STUB / 2, 22.3, MIX_STUBS["mix_n"] + STUB / 2, 22.9)
-vbar("m4", MIX_STUBS["mix_n"], 22.3, LOAD_Y - 0.8)
-for sign, stub in ((-1, MIX_STUBS["mix_p"]), (1, MIX_STUBS["mix_n"])):
-    pcell("rppd", RPPD_LOAD, sign * 6.0 - 3.0, LOAD_Y)
-    stack(stub - 0.9, LOAD_Y - 0.8, stub + 0.9, LOAD_Y - 0.13, "m1", "m4")
-    stack(sign * 6.0 - 2.98, LOAD_Y + 7.43, sign * 6.0 + 2.98, LOAD_Y + 8.1, "m1", "m3")
+# Each load's contact takes its upper-row collector and its stub from the lower row.
+RING_TOP = LOAD_Y + 30.0
+for sign in (-1, 1):
+    pcell("rppd", RPPD_LOAD, sign * LOAD_X - 3.0, LOAD_Y)
+    stack(sign * (MIX_X - STUB / 2), LOAD_Y - 0.8, sign * (QUAD_X + 0.3), LOAD_Y - 0.13, "m1", "m4")
+    stack(sign * LOAD_X - 2.98, LOAD_Y + 7.43, sign * LOAD_X + 2.98, LOAD_Y + 8.1, "m1", "m3")
 
     # the top plate comes down through TopVia1 beside the load, clear of the bottom plate
-    pcell("cmim", CMIM_FILTER, -41.0 if sign < 0 else 12.0, 23.0)
+    pcell("cmim", CMIM_FILTER, -41.0 if sign < 0 else 12.0, LOAD_Y - 1.0)
     drop = sign * 9.9
-    shape("tm1", sign * 13.0, 23.2, sign * 9.0, 24.84)
-    stack(drop - 0.5, 23.6, drop + 0.5, 24.6, "m4", "tm1")
-    shape("m4", drop, 23.6, stub + sign * 0.9, 24.6)
+    shape("tm1", sign * 13.0, LOAD_Y - 0.8, sign * 9.0, LOAD_Y + 0.84)
+    stack(drop - 0.5, LOAD_Y - 0.4, drop + 0.5, LOAD_Y + 0.6, "m4", "tm1")
+    shape("m4", drop, LOAD_Y - 0.4, sign * (QUAD_X + 0.3), LOAD_Y + 0.6)
 
     # bottom plate to the ring
-    shape("m5", sign * 30.0, 52.0, sign * 24.0, 55.0)
-    stack(sign * 30.0, 54.0, sign * 24.0, 55.0, "m1", "m5")
+    shape("m5", sign * 30.0, RING_TOP - 2.0, sign * 24.0, RING_TOP + 1.0)
+    stack(sign * 30.0, RING_TOP, sign * 24.0, RING_TOP + 1.0, "m1", "m5")
 hbar("m3", -40.5, 40.5, VDD_Y, 1.0)
 
 # RF COUPLING, TERMINATION AND ITS DECOUPLING
@@ -309,7 +367,7 @@ for sign, net in ((-1, "gp"), (1, "gn")):
     drop = sign * 51.0
     shape("tm1", sign * 52.0, -13.5, sign * 50.0, -9.9)
     stack(drop - 0.5, -11.2, drop + 0.5, -10.2, "m4", "tm1")
-    vbar("m4", drop, -11.2, GM_BARS[net] + BAR / 2)
+    vbar("m4", drop, -11.2, level(net, drop) + BAR / 2)
     taps[net].append(drop)
 
     pcell("rppd", RPPD_TERMINATION, -59.5 if sign < 0 else 49.5, -10.0)
@@ -322,14 +380,21 @@ for sign, net in ((-1, "gp"), (1, "gn")):
 hbar("m5", -RF_TRACK - STUB / 2, RF_TRACK + STUB / 2, VB_RF_Y)
 
 # vb_rf decoupling
-pcell("cmim", CMIM_RF, -59.4, -55.9)
-shape("tm1", -58.0, -47.0, -RF_TRACK - 0.9, -45.36)
-stack(-RF_TRACK - STUB / 2 - 0.2, -46.7, -RF_TRACK + STUB / 2 + 0.2, -45.7, "m4", "tm1")
-shape("m5", -56.0, RING_BOTTOM, -44.0, -56.0)
-stack(-56.0, RING_BOTTOM, -44.0, RING_BOTTOM + 1.0, "m1", "m5")
+# The capacitor sits under the gp coupling capacitor. Its plates are copied under the gn one,
+# without the MIM, so that both RF lines see the same vb_rf and vss plates beside them.
+DECAP_Y = RING_BOTTOM + 3.6
+for sign in (-1, 1):
+    if sign < 0:
+        pcell("cmim", CMIM_RF, -59.4, DECAP_Y)
+    else:
+        shape("m5", 38.8, DECAP_Y - 0.6, 60.0, DECAP_Y + 20.6)
+        shape("tm1", 39.95, DECAP_Y + 0.55, 58.85, DECAP_Y + 19.45)
+    shape("tm1", sign * 58.0, DECAP_Y + 8.9, sign * (RF_TRACK + 0.9), DECAP_Y + 10.54)
+    stack(sign * RF_TRACK - STUB / 2 - 0.2, DECAP_Y + 9.2, sign * RF_TRACK + STUB / 2 + 0.2, DECAP_Y + 10.2, "m4", "tm1")
+    shape("m5", sign * 56.0, RING_BOTTOM, sign * 44.0, DECAP_Y)
+    stack(sign * 56.0, RING_BOTTOM, sign * 44.0, RING_BOTTOM + 1.0, "m1", "m5")
 
 # SUBSTRATE TIES
-RING_TOP = 54.0
 pcell("ptap1", {"w": "132u", "l": "1u"}, -66.0, RING_BOTTOM)
 pcell("ptap1", {"w": "132u", "l": "1u"}, -66.0, RING_TOP)
 length = f"{RING_TOP - RING_BOTTOM - 1.8:.2f}u"  # the side strips keep clear of the others' contacts
@@ -341,21 +406,30 @@ for y in (RING_BOTTOM, RING_TOP):
     shape("m1", -65.92, y + 0.08, 65.92, y + 0.92)
 shape("m1", DRAIN_X - 0.23, RING_BOTTOM + 0.5, DRAIN_X + 0.23, DRAIN_Y - 0.13)
 
-# GM CHANNEL BARS
-for net, xs in taps.items():
-    hbar("m3", min(xs) - STUB / 2, max(xs) + STUB / 2, GM_BARS[net])
-    for x in xs:
-        tap(x, GM_BARS[net])
+# CHANNEL BARS
+# At each crossover the net from the upper level takes the outer jogs and a run two thirds up,
+# its partner the inner jogs and a run one third up, so both have the same lengths and vias.
+for upper, lower, high, low in PAIRS:
+    step = (high - low) / 3
+    for net, jog, run in ((upper, CROSS_OUTER, low + 2 * step), (lower, CROSS_INNER, low + step)):
+        left, right = LEVELS[net]
+        hbar("m3", min(taps[net]) - STUB / 2, -jog + STUB / 2, left)
+        hbar("m3", jog - STUB / 2, max(taps[net]) + STUB / 2, right)
+        hbar("m3", -jog - STUB / 2, jog + STUB / 2, run)
+        vbar("m4", -jog, min(left, run) - BAR / 2, max(left, run) + BAR / 2)
+        vbar("m4", jog, min(right, run) - BAR / 2, max(right, run) + BAR / 2)
+        for x, y in ((-jog, left), (-jog, run), (jog, run), (jog, right)):
+            tap(x, y)
+        for x in sorted(set(taps[net])):
+            tap(x, level(net, x))
 
 # LABELS
 label("vdd", "m3", 0.0, VDD_Y)
 label("vss", "m1", 0.0, RING_BOTTOM + 0.5)
 label("rf_p", "m5", -49.4, -22.4)
 label("rf_n", "m5", 49.4, -22.4)
-label("lob_p", "m4", LO_TRACKS["lob_p"], 11.0)
-label("lob_n", "m4", LO_TRACKS["lob_n"], 11.0)
-label("mix_p", "m3", -2.0, QUAD_HIGH + 1.95)
-label("mix_n", "m4", 0.0, 19.5)
+label("lob_p", "m3", -8.0, LO_LINES["lob_p"])
+label("lob_n", "m3", 8.0, LO_LINES["lob_n"])
 label("vb_tail", "m4", -SPINES["vb_tail"], TAIL_Y[1])
 label("vb_rf", "m4", -RF_TRACK, -30.0)
 label("vb_quad", "m3", 0.0, VB_QUAD_Y)
@@ -364,8 +438,8 @@ label("sense_tail", "m4", -SPINES["sense_tail"], TAIL_Y[1])
 label("tail", "m4", -SPINES["tail"], TAIL_Y[1])
 label("bleed_p", "m2", -20.0, BLEED_Y + 1.0)
 label("bleed_n", "m2", 20.0, BLEED_Y + 1.0)
-for net in GM_BARS:
-    label(net, "m3", min(taps[net]) + 0.5, GM_BARS[net])
+for net in LEVELS:
+    label(net, "m3", min(taps[net]) + 0.5, LEVELS[net][0])
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/amrel_core.gds")
