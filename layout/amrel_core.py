@@ -6,7 +6,7 @@ import pya
 # SIZES (um)
 NPN_PITCH = 6.6      # merged substrate rings upset the deck, so the kit cells keep apart
 QUAD_X = 4.6
-QUAD_PITCH = 7.0     # base sides face each other; pSD rings of stacked cells must clear 0.31
+QUAD_PITCH = 7.0     # the rows' pSD rings must clear 0.31 with their base sides facing
 TAIL_PITCH = 7.7
 EMITTER_OFFSET = 2.2
 STUB = 0.6           # vertical Metal4 stubs
@@ -245,8 +245,8 @@ for j in range(TAIL_COLUMNS):
 # SWITCHING QUAD
 # Cross-quad: each IF output's pair sits on a diagonal, each qe pair in a column and each LO
 # line's pair in a row. The lower row is flipped, so both rows turn their bases to the LO lines
-# between them. The emitters leave outward and the devices of a column share one stub; the IF
-# stubs rise between the columns, away from them.
+# between them. The emitters leave outward and the devices of a column share one stub, so the
+# IF stubs rise between the columns, away from them.
 QUAD = [  # device, column, row, emitter, base, collector
     ("QQ1", -1, QUAD_HIGH, "qe_p", "lob_p", "mix_p"),
     ("QQ4", 1, QUAD_HIGH, "qe_n", "lob_p", "mix_n"),
@@ -284,7 +284,7 @@ for net, x in (("mix_p", -MIX_X), ("mix_n", MIX_X)):
     taps[net].append(x)
 
 # QUAD BASE FEEDS
-# Each LO line meets its feed at its outer end; the feeds' upper ends share the vb_quad bar.
+# Each LO line meets its feed at its outer end, and the feeds' upper ends share the vb_quad bar.
 VB_QUAD_Y, VB_BLEED_Y = 22.5, 23.7
 for net, x in FEED_X.items():
     y = LO_LINES[net] + 0.15
