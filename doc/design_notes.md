@@ -8,10 +8,10 @@ The circuit keeps the plan's blocks, ports and sense scheme. It departs in these
 
 - The bleed is a quarter of the tail current (b = 0.25), the top of the planned range, since it helps the slow corner at 125 C. b is a parameter of the top level, from 0 to 0.25. It sizes the bias PMOS diode that the bleed sources copy five to one, and at b = 0 the bleed line is strapped to vdd so that the sources are off with every core size unchanged.
 - 16 ohm of rsil a side and 310 ohm loads, against 22 and 220 ohm.
-- An Nx = 1 quad, an LO pair with a 2 mA tail, and 2 mA LO followers; the IF followers run at 0.6 mA.
+- An Nx = 1 quad, an LO pair with a 2 mA tail, and 2.5 mA LO followers; the IF followers run at 0.35 mA.
 - The LO termination is tapped, so the LO pair sees half of the 0.5 V a side, and a common drop feeds the LO loads and followers.
 - There is one npn bias line, vb_tail. The follower loads are rppd resistors rather than npn sinks, and the bleed reference is an npn copy of the tail on vb_tail with an hv NMOS cascode, so vb_sink is gone.
-- The quad, LO pair and Gm base lines come from rppd dividers on vdd rather than from mirrors of the reference, so the stack stays divided when the reference is absent.
+- The quad base line is a mirrored copy of the reference in an rppd from vdd. The LO pair and Gm base lines come from rppd dividers on vdd rather than from mirrors of the reference, so the stack stays divided when the reference is absent.
 - The reference current is 100 uA, and the reference diode's base current comes from an sg13_hv_nmos helper rather than an npn.
 - The noise bench leaves out the LO buffer's own noise. With the two quad pairs carrying equal DC currents it cancels to first order at the IF, and at 100 MHz the coupling capacitors keep it off the quad bases.
 
@@ -192,3 +192,54 @@ After the LO and IF buffer schematics were redrawn, the isolation samples moved 
 Cause: xschem writes the devices in the order of the drawing, and the redrawn cells list them in another order, so the fixed seeds give each device another draw. The samples are new samples of the same circuit.
 
 Fix: none needed. The figures in the README, the datasheet and the review table are those of the new draws.
+
+## LO followers cut off on the falling edge
+
+Each LO follower drives about 37 fF at its emitter (the coupling capacitor in series with two quad bases, and the wiring). The 555 ohm pull-downs sank only about their standing current of 1.9 mA, while the falling edge of the LO needs 2.4 mA below the mean at typical and 3.0 mA at fast and -40 C. The followers carried less than a tenth of their standing current for 22% of the LO cycle at typical and 19% at slow and 125 C, and the LO fundamental at the quad bases fell to 0.21 to 0.22 V peak differential there, which set the gain where its row is tightest.
+
+Cause: a resistor pull-down alone has to carry the whole falling-edge charge current, and its current falls with the follower's DC level at low supply and when cold.
+
+Fix: 2u by 2.7u rppd pull-downs, about 2.5 mA at typical, paid for by running the IF followers at 0.35 mA instead of 0.6 mA. Power at typical is 31.4 mW. At slow and 125 C the follower is now cut off for 2.4% of the cycle, the quad bases see 0.25 V peak differential and the gain rose from 4.94 to 5.25 dB (compress, core drawn). When cold the followers are still cut off for 7 to 22% of the cycle, because a pull-down that covers the edge at slow and -40 C would need about 4 mA at typical, well past the power row. A resistor stays, because it stands off vdd while the reference is absent and an npn sink does not. The attempts are in doc/attempts/lo_follower_cut.md, and the cold corners stay in signoff/pending.
+
+## Quad base level from the reference
+
+The quad base line came from an rppd divider on vdd (0.88 vdd), so the quad's collector-emitter voltage followed the supply, while the loads' drop follows the reference current.
+
+Fix: an hv NMOS cascode and a copy of the reference diode (QMQ, 0.1 mA on vb_tail with four sense units) pull 0.1 mA through a 2.9 kohm rppd from vdd, which puts vb_quad 0.30 V under vdd at typical (2.20 V). The load and the quad line's resistor are both rppd carrying currents that follow the reference, so the quad's VCE no longer moves with vdd or the sheet resistance. In operation the mirror alone sets the level. The LO pair line vb_lo keeps its own divider (8 and 17 kohm, 0.68 vdd), which also holds both cascode gates, because the LO stack must stay divided while the reference is absent. Without the reference the quad line rises to vdd, and the stack stays divided by the Gm base line and the LO divider: at typical and 2.5 V the Gm pair then sees 1.08 V and the quad mirror 1.28 V behind its cascode (operating point with the reference at zero).
+
+## Matching of the drawn core
+
+The first drawing put both mix_p quad devices in the upper row and both mix_n devices in the lower row, 7.45 um apart, so a vertical gradient entered the IF offset and the 2 f_LO term twice. The four rsil stood in one row with both p-side units on the left, which is mirror symmetry rather than a common centroid, and the mirrored nets of the extraction differed by up to 2 fF.
+
+Cause: the quad's rows held the IF outputs and its diagonals the qe pairs. Each Gm channel bar ran at one level across the whole row, so each net kept its own level's neighbours, and the vb_rf decoupling capacitor sat beside the gp coupling capacitor only.
+
+Fix: each IF output's pair sits on a diagonal of the quad, each qe pair in a column and each LO line's pair in a row, with the lower row flipped so that both rows face the LO lines. The rsil form two rows of two with each side's pair on a diagonal. Each pair of channel bars swaps levels at the axis in a crossover that gives both nets the same lengths and vias, so the halves of the cell mirror each other with p and n exchanged. The vb_rf decoupling plates are repeated without the MIM under the gn coupling capacitor, which adds 21 fF between vb_rf and vss. The LO feeds are placed by a half turn about the quad's centre rather than by the mirror, which leaves lob_p at 0.15 fF to vb_quad against 0.03 fF for lob_n, while each LO line's total differs by 0.01 fF. The capacitance between the two nets of each pair grew, because the crossovers and the facing LO lines bring them closer.
+
+Extracted capacitance in fF, before from `signoff extract` of the first drawing and after from the core's sign-off run:
+
+| Capacitance | Before, p | Before, n | After, p | After, n |
+|---|---|---|---|---|
+| qe_p, qe_n total | 17.70 | 19.66 | 18.33 | 18.34 |
+| qe_p, qe_n to vss | 8.69 | 9.82 | 9.27 | 9.26 |
+| lob_p, lob_n total | 3.21 | 3.21 | 3.21 | 3.22 |
+| lob_p, lob_n to vss | 1.48 | 1.49 | 1.34 | 1.40 |
+| mix_p, mix_n total | 11.84 | 13.10 | 14.47 | 14.44 |
+| mix_p, mix_n to vss | 9.07 | 9.49 | 9.71 | 9.72 |
+| gp, gn total | 23.17 | 21.05 | 22.84 | 22.81 |
+| gp, gn to vss | 10.05 | 10.78 | 10.27 | 10.26 |
+| ge1, ge3 total | 19.26 | 22.84 | 20.47 | 20.49 |
+| ge2, ge4 total | 20.35 | 17.70 | 18.50 | 18.51 |
+| qe_p to gn, qe_n to gp | 0.48 | 0.00 | 0.01 | 0.02 |
+| qe_p to mix_p, qe_n to mix_n | 0.27 | 0.79 | 0.51 | 0.49 |
+| qe_p to mix_n, qe_n to mix_p | 0.72 | 0.26 | 0.32 | 0.33 |
+| qe_p to lob_n, qe_n to lob_p | 0.56 | 0.92 | 0.41 | 0.41 |
+| mix_p, mix_n to vb_quad | 0.70 | 0.19 | 0.38 | 0.38 |
+| gp, gn to vb_rf | 1.10 | 0.48 | 0.98 | 0.98 |
+| gp to ge1, gn to ge3 | 3.98 | 1.80 | 2.89 | 2.87 |
+| qe_p to qe_n | 3.97 | | 4.34 | |
+| gp to gn | 2.78 | | 3.54 | |
+| lob_p to lob_n | 0.03 | | 0.38 | |
+| mix_p to mix_n | 0.28 | | 1.73 | |
+
+The core passes DRC and LVS, quad_strap is still caught by LVS, and core_gain on the extracted core is 4.99 dB at slow and 125 C against 4.94 dB with the first drawing (the core's own sign-off run, with the first LO buffer).
+
