@@ -5,8 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-from amrel.crossings import (FIGURE, NETLISTS_LINE, NO_FIGURE, ROW_LINE, SUMMARY, TRUNCATED, CrossingsError,
-                             describe_netlists, read_number, revision_words, same_number, with_includes)
+from amrel.crossings import CrossingsError, describe_netlists, revision_words, with_includes
+from amrel.signoff_output import exit_failure, read_printed
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("bench/bleed_sweep.toml")
@@ -108,37 +108,10 @@ def simulate(fraction, bench, cells, config=CONFIG, runs=RUNS, root=ROOT):
 
 
 def read_run(text, returncode, fraction, bench, cells):
-    run = Run(fraction, bench)
-    summaries, broken = [], True
-
-    # printed lines
-    for line in text.splitlines():
-        line = line.strip()
-        if not line:
-            continue
-        if line.startswith("SIGNOFF ERROR:"):
-            run.failures.append(f"signoff stopped: {line.removeprefix('SIGNOFF ERROR:').strip()}")
-        elif match := ROW_LINE.fullmatch(line):
-            run.verdicts[match["name"]] = (match["status"].strip(), match["text"].strip())
-        elif match := NETLISTS_LINE.fullmatch(line):
-            run.netlists = match["netlists"]
-        elif (match := SUMMARY.fullmatch(line)) and match["bench"] == bench and match["corner"] == CORNER:
-            summaries.append(match)
-        else:
-            run.failures.append(f"signoff printed a line that was not read: {line!r}")
-
-    # the one run at this b
-    if not summaries:
-        run.failures.append("signoff printed no result for the run")
-    elif len(summaries) > 1:
-        run.failures.append(f"signoff printed {len(summaries)} results where one run was asked for")
-    else:
-        summary = summaries[0]
-        changes = dict(word.split("=", 1) for word in summary["changes"].split())
-        for key, wanted in {"b": fraction, **PINNED}.items():
-            if not same_number(changes.get(key), wanted):
-                run.failures.append(f"the run was at {key}={changes.get(key, 'the row default')}, not {wanted:g}")
-        broken = not read_figures(summary["body"], run)
+    # A measure repeated in a loop is printed as its range (lp=1.99..2.32), which the table never uses.
+    printed = read_printed(text, bench, CORNER, {"b": fraction, **PINNED}, ranges=True)
+    run = Run(fraction, bench, printed.figures, printed.verdicts, printed.netlists, printed.failures)
+    broken = printed.broken
 
     # figures of the table
     if not broken:
@@ -160,35 +133,9 @@ def read_run(text, returncode, fraction, bench, cells):
         elif not status.startswith(("met", "measured")) and not broken:
             run.failures.append(f"row {name} {status}: {words}")
 
-    # exit status
-    explained = broken or bool(run.missed) or any(
-        not status.startswith(("met", "measured")) for status, _ in run.verdicts.values())
-    if returncode not in (0, 1) or returncode == 1 and not explained:
-        run.failures.append(f"signoff sim exited with {returncode}")
+    if failure := exit_failure(returncode, printed):
+        run.failures.append(failure)
     return run
-
-
-def read_figures(body, run):
-    if body == NO_FIGURE:
-        run.failures.append("the bench printed no figure")
-        return False
-    truncated = TRUNCATED.fullmatch(body)
-    pieces = (truncated["shown"] if truncated else body).split(", ")
-    if not all(FIGURE.fullmatch(piece) for piece in pieces):
-        run.failures.append(f"the run failed: {body}")
-        return False
-    if truncated:
-        run.failures.append(f"signoff left {truncated['more']} figures out of its line, so they were not read")
-
-    # A measure repeated in a loop is printed as its range (lp=1.99..2.32), which the table never uses.
-    for piece in pieces:
-        match = FIGURE.fullmatch(piece)
-        value = read_number(match["value"])
-        if value is not None:
-            run.figures[match["name"]] = value
-        elif not all(read_number(end) is not None for end in match["value"].split("..", 1)):
-            run.failures.append(f"{match['name']} was printed as {match['value']!r}, not as a number")
-    return True
 
 
 # REPORT

@@ -1,12 +1,12 @@
 import concurrent.futures
 import dataclasses
-import math
-import re
 import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
+
+from amrel.signoff_output import exit_failure, read_printed
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("signoff/crossings/amrel_crossings.toml")
@@ -14,14 +14,6 @@ REPORT = Path("doc/crossings.md")
 RUNS = Path("build/crossings")
 BENCHES = ["conv", "compress", "bias", "startup", "stability"]
 RUNS_AT_ONCE = 3
-
-NAME = r"\w[\w.+-]*"
-SUMMARY = re.compile(rf"(?P<bench>\w[\w-]*) (?P<corner>{NAME})(?P<changes>(?: \w+=\S+)*): (?P<body>.*)")
-ROW_LINE = re.compile(rf"row (?P<name>{NAME}), (?P<status>[^:]+): (?P<text>.*)")
-NETLISTS_LINE = re.compile(r"Not a sign-off\. (?P<netlists>.*?); runs in \S+")
-FIGURE = re.compile(rf"(?P<name>{NAME})=(?P<value>\S+)")
-TRUNCATED = re.compile(r"(?P<shown>.*) and (?P<more>\d+) more")
-NO_FIGURE = "no line 'name = number' was printed"
 
 
 class CrossingsError(ValueError):
@@ -167,41 +159,12 @@ def simulate(crossing, bench, setup, config, runs, root=ROOT):
 
 
 def read_run(text, returncode, crossing, bench, rows):
-    run = Run(crossing, bench)
-    summaries, broken = [], True
-
-    # printed lines
-    for line in text.splitlines():
-        line = line.strip()
-        if not line:
-            continue
-        if line.startswith("SIGNOFF ERROR:"):
-            run.failures.append(f"signoff stopped: {line.removeprefix('SIGNOFF ERROR:').strip()}")
-        elif match := ROW_LINE.fullmatch(line):
-            run.verdicts[match["name"]] = (match["status"].strip(), match["text"].strip())
-        elif match := NETLISTS_LINE.fullmatch(line):
-            run.netlists = match["netlists"]
-        elif (match := SUMMARY.fullmatch(line)) and match["bench"] == bench and match["corner"] == crossing.name:
-            summaries.append(match)
-        else:
-            run.failures.append(f"signoff printed a line that was not read: {line!r}")
-
-    # the one run at the crossing
-    if not summaries:
-        run.failures.append("signoff printed no result for the run")
-    elif len(summaries) > 1:
-        run.failures.append(f"signoff printed {len(summaries)} results where one run was asked for")
-    else:
-        summary = summaries[0]
-        changes = dict(word.split("=", 1) for word in summary["changes"].split())
-        for key, wanted in (("temp", crossing.temp), ("vdd", crossing.vdd)):
-            if not same_number(changes.get(key), wanted):
-                run.failures.append(f"the run was at {key}={changes.get(key, 'the row default')}, not {wanted:g}")
-        broken = not read_figures(summary["body"], run)
+    printed = read_printed(text, bench, crossing.name, {"temp": crossing.temp, "vdd": crossing.vdd})
+    run = Run(crossing, bench, printed.figures, printed.verdicts, printed.netlists, printed.failures)
 
     # figures and the verdicts of the rows that hold at every corner
     for row in rows:
-        if row.bench != bench or broken:
+        if row.bench != bench or printed.broken:
             continue
         if row.quantity not in run.figures:
             run.failures.append(f"printed no {row.quantity}")
@@ -219,44 +182,9 @@ def read_run(text, returncode, crossing, bench, rows):
         else:
             run.failures.append(f"row {row.name} {status}: {words}")
 
-    # exit status
-    explained = broken or any(not status.startswith(("met", "measured")) for status, _ in run.verdicts.values())
-    if returncode not in (0, 1) or returncode == 1 and not explained:
-        run.failures.append(f"signoff sim exited with {returncode}")
+    if failure := exit_failure(returncode, printed):
+        run.failures.append(failure)
     return run
-
-
-def read_figures(body, run):
-    if body == NO_FIGURE:
-        run.failures.append("the bench printed no figure")
-        return False
-    truncated = TRUNCATED.fullmatch(body)
-    pieces = (truncated["shown"] if truncated else body).split(", ")
-    if not all(FIGURE.fullmatch(piece) for piece in pieces):
-        run.failures.append(f"the run failed: {body}")
-        return False
-    if truncated:
-        run.failures.append(f"signoff left {truncated['more']} figures out of its line, so they were not read")
-    for piece in pieces:
-        match = FIGURE.fullmatch(piece)
-        value = read_number(match["value"])
-        if value is None:
-            run.failures.append(f"{match['name']} was printed as {match['value']!r}, not as a number")
-        run.figures[match["name"]] = value
-    return True
-
-
-def read_number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        return None
-    return value if math.isfinite(value) else None
-
-
-def same_number(text, wanted):
-    value = read_number(text) if text is not None else None
-    return value is not None and math.isclose(value, wanted, rel_tol=1e-9, abs_tol=1e-12)
 
 
 # REPORT
