@@ -540,6 +540,125 @@ def startup(arguments, directory):
     ]
 
 
+# A record with the reference absent counts as settled when every VCE, averaged over each LO
+# period, moves by no more than SETTLED_FLOOR_V across the last third of the record, or by no
+# more than SETTLED_LIMIT_V and at most SETTLED_RATIO of its move across the middle third. A
+# decay that halves from one third to the next has at most its last move left to go.
+SETTLED_FLOOR_V = 1e-4
+SETTLED_LIMIT_V = 1e-3
+SETTLED_RATIO = 0.5
+MIN_WINDOW_PERIODS = 10
+HOLD_STILL_V = 1e-4
+SUPPLY_STEADY_SHARE = 1e-3
+
+
+def startup_noref(arguments, directory):
+    hold_path, hold = load(directory, arguments.hold_file, ["time", "vsupply"])
+    path, record = load(directory, arguments.file, ["time", "vsupply"])
+    check_steady_supply(hold, hold_path, arguments.hold)
+    check_steady_supply(record, path, arguments.stop)
+
+    vce = prefixed(record, "vce_", path)
+    held = prefixed(hold, "vce_", hold_path)
+    if sorted(held) != sorted(vce):
+        raise MeasureError(
+            f"{hold_path} and {path} hold different devices: "
+            f"{', '.join(sorted(set(held) ^ set(vce)))}"
+        )
+
+    # operating point, held with the LO absent
+    for name, values in held.items():
+        check_record(hold["time"], values)
+        if abs(values[0] - vce[name][0]) > HOLD_STILL_V:
+            raise MeasureError(
+                f"{name} starts at {values[0]:.6f} V in {hold_path} and at {vce[name][0]:.6f} V "
+                f"in {path}, so the two runs do not start from one operating point"
+            )
+        if np.ptp(values) > HOLD_STILL_V:
+            raise MeasureError(
+                f"{hold_path}: {name} moves by {1e3 * np.ptp(values):.3f} mV while the operating "
+                "point is held, so that point is not a settled state"
+            )
+
+    # settling with the LO present
+    time = record["time"]
+    moves = {}
+    for name, values in vce.items():
+        check_record(time, values)
+        moves[name] = settling(time, values, arguments.lo, f"{path}: {name}")
+    unsettled = {
+        name: (last, middle) for name, (last, middle) in moves.items()
+        if not is_settled(last, middle)
+    }
+    if unsettled:
+        name, (last, middle) = max(unsettled.items(), key=lambda item: item[1][0])
+        raise MeasureError(
+            f"{path}: {len(unsettled)} devices have not settled; {name} moves by "
+            f"{1e3 * last:.3f} mV over the last third of the record after {1e3 * middle:.3f} mV "
+            "over the middle third"
+        )
+
+    worst = max(vce, key=lambda name: np.max(vce[name]))
+    index = int(np.argmax(vce[worst]))
+    last_third = time >= time[-1] - (time[-1] - time[0]) / 3
+    settled = max(np.max(values[last_third]) for values in vce.values())
+    return [
+        ("vce_max_v", vce[worst][index]),
+        ("vce_max_at", worst),
+        ("vce_max_time_ns", 1e9 * time[index]),
+        ("vce_settled_max_v", settled),
+        ("settle_move_mv", 1e3 * max(last for last, _ in moves.values())),
+        ("time_points", time.size),
+        ("hold_points", hold["time"].size),
+    ]
+
+
+def check_steady_supply(record, path, least_length):
+    time = record["time"]
+    supply = record["vsupply"]
+    check_record(time, supply)
+    if time[-1] < least_length:
+        raise MeasureError(
+            f"{path}: the record ends at {time[-1]:g} s, before {least_length:g} s (truncated run)"
+        )
+    if not np.min(supply) > 0 or np.ptp(supply) > SUPPLY_STEADY_SHARE * np.max(supply):
+        raise MeasureError(
+            f"{path}: the supply runs from {np.min(supply):g} V to {np.max(supply):g} V, not steady"
+        )
+
+
+def settling(time, values, frequency, what):
+    period = 1 / frequency
+    count = int((time[-1] - time[0]) / period * (1 + 1e-9))
+    if count < 3 * MIN_WINDOW_PERIODS:
+        raise MeasureError(
+            f"{what}: the record holds {count} LO periods, fewer than {3 * MIN_WINDOW_PERIODS}"
+        )
+
+    # mean over each whole period, counted back from the end of the record
+    ends = time[-1] - period * np.arange(count, -1, -1)
+    means = np.diff(running_integral(time, values, ends)) / period
+    third = count // 3
+    middle = means[count - 2 * third:count - third]
+    last = means[count - third:]
+    return float(np.ptp(last)), float(np.ptp(middle))
+
+
+def running_integral(time, values, at):
+    """Integral of the linearly interpolated record from its start to each time in at."""
+    cumulative = np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(time))))
+    index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, time.size - 2)
+    offset = at - time[index]
+    slope = (values[index + 1] - values[index]) / (time[index + 1] - time[index])
+    return cumulative[index] + values[index] * offset + slope * offset**2 / 2
+
+
+def is_settled(last, middle):
+    if last <= SETTLED_FLOOR_V:
+        return True
+    return last <= SETTLED_LIMIT_V and last <= SETTLED_RATIO * middle
+
+
 # TWO-TONE INTERCEPT
 
 # A slope more than 0.2 dB/dB off its order moves the intercept read at two levels 5 dB apart
@@ -842,6 +961,21 @@ def build_parser():
                          help="least length of the record")
     command.add_argument("--file", default="startup.dat")
     command.set_defaults(measure=startup)
+
+    command = commands.add_parser(
+        "startup_noref", help="largest collector-emitter voltage, reference absent, settled"
+    )
+    command.add_argument("--dir", default=argparse.SUPPRESS,
+                         help="data folder, overrides SIGNOFF_DIR")
+    command.add_argument("--lo", type=positive_number, required=True, metavar="HZ",
+                         help="LO frequency")
+    command.add_argument("--stop", type=positive_number, required=True, metavar="S",
+                         help="least length of the record with the LO")
+    command.add_argument("--hold", type=positive_number, required=True, metavar="S",
+                         help="least length of the held operating point")
+    command.add_argument("--file", default="startup_noref.dat")
+    command.add_argument("--hold-file", default="startup_noref_hold.dat")
+    command.set_defaults(measure=startup_noref)
 
     command = commands.add_parser("noise", parents=[common, tones], help="DSB noise figure estimate")
     command.add_argument("--power", type=finite_number, required=True, metavar="DBM",

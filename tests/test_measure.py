@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from amrel.measure import MeasureError, read_record, tone
+from amrel.measure import MeasureError, read_record, running_integral, tone
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -480,6 +480,138 @@ def test_startup_needs_device_columns(tmp_path):
     write_startup(tmp_path / "startup.dat", {})
 
     assert_fails(run("startup", "--stop", 40e-9, directory=tmp_path), "no column starts with vce_")
+
+
+# START-UP, REFERENCE ABSENT
+
+NOREF_LO = 1e9
+NOREF_STOP = 90e-9
+NOREF = ["startup_noref", "--lo", NOREF_LO, "--stop", NOREF_STOP, "--hold", 1]
+
+
+def noref_devices(**changes):
+    # name: (operating point, settled level, time constant, LO amplitude)
+    devices = {"core_qq1": (1.0, 1.2, 3e-9, 0.1), "lo_qp1": (1.1, 1.1, 1e-9, 0.05)}
+    devices.update(changes)
+    return devices
+
+
+def write_noref(path, devices, end=NOREF_STOP, supply=(2.8, 2.8), hold_drift=0.0, hold_offset=0.0,
+                hold_devices=None, drift=None):
+    rng = np.random.default_rng(93)
+    time = uneven_time(end, 1 / NOREF_LO / 40, rng)
+    hold_time = np.concatenate(([0.0], np.geomspace(1e-12, 1.0, 60)))
+
+    record = {"time": time, "vsupply": np.interp(time, [0, end], supply)}
+    hold = {"time": hold_time, "vsupply": np.full_like(hold_time, 2.8)}
+    for name, (start, level, constant, amplitude) in devices.items():
+        settling = level + (start - level) * np.exp(-time / constant)
+        wave = amplitude * np.sin(2 * np.pi * NOREF_LO * time)
+        record[f"vce_{name}"] = settling + wave + (drift(time) if drift else 0.0)
+    for name in hold_devices or devices:
+        start = devices[name][0] if name in devices else 0.9
+        hold[f"vce_{name}"] = start + hold_offset + hold_drift * hold_time
+
+    write_record(path / "startup_noref.dat", record)
+    write_record(path / "startup_noref_hold.dat", hold)
+    return time.size
+
+
+@pytest.mark.parametrize(
+    ("devices", "worst", "peak"),
+    [
+        (noref_devices(), "vce_core_qq1", 1.3),
+        (noref_devices(core_qq1=(1.0, 1.02, 3e-9, 0.1)), "vce_lo_qp1", 1.15),
+    ],
+)
+def test_startup_noref_takes_worst_device(tmp_path, devices, worst, peak):
+    count = write_noref(tmp_path, devices)
+
+    values = figures(run(*NOREF, directory=tmp_path))
+
+    assert values["vce_max_at"] == worst
+    assert float(values["vce_max_v"]) == pytest.approx(peak, abs=1e-3)
+    assert float(values["vce_settled_max_v"]) == pytest.approx(peak, abs=1e-3)
+    assert float(values["time_points"]) == count
+    assert float(values["hold_points"]) == 61
+
+
+def test_startup_noref_peak_of_the_onset_counts(tmp_path):
+    devices = noref_devices(lo_qp1=(1.5, 1.1, 1e-9, 0.05))
+    write_noref(tmp_path, devices)
+
+    values = figures(run(*NOREF, directory=tmp_path))
+
+    assert values["vce_max_at"] == "vce_lo_qp1"
+    assert float(values["vce_max_v"]) == pytest.approx(1.5, abs=2e-3)
+    assert float(values["vce_max_time_ns"]) < 0.1
+    assert float(values["vce_settled_max_v"]) == pytest.approx(1.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize(
+    ("constant", "amplitude", "settled"),
+    [
+        (15e-9, 0.03, True),  # moves 0.47 mV over the last third, 0.14 of the middle third's move
+        (60e-9, 0.0034, False),  # moves 0.47 mV over the last third, 0.6 of the middle third's move
+        (15e-9, 0.2, False),  # moves 3.2 mV over the last third
+        (1e-6, 0.05, False),  # still ramps, by 1.5 mV over each third
+    ],
+)
+def test_startup_noref_settling_rule(tmp_path, sign, constant, amplitude, settled):
+    devices = noref_devices(lo_qp1=(1.1 - sign * amplitude, 1.1, constant, 0.05))
+    write_noref(tmp_path, devices)
+
+    result = run(*NOREF, directory=tmp_path)
+
+    if settled:
+        assert float(figures(result)["settle_move_mv"]) == pytest.approx(0.47, abs=0.02)
+    else:
+        assert_fails(result, "1 devices have not settled; vce_lo_qp1")
+
+
+@pytest.mark.parametrize(
+    ("changes", "message"),
+    [
+        ({"end": 60e-9}, "truncated"),
+        ({"supply": (2.8, 2.6)}, "not steady"),
+        ({"hold_drift": 2e-4}, "while the operating point is held"),
+        ({"hold_offset": 2e-4}, "do not start from one operating point"),
+        ({"hold_devices": ["core_qq1", "lo_qp1", "if_qf1"]}, "hold different devices: vce_if_qf1"),
+        ({"drift": lambda time: 5e-3 * np.sin(2 * np.pi * 50e6 * time)}, "2 devices have not settled"),
+    ],
+)
+def test_startup_noref_refuses_bad_record(tmp_path, changes, message):
+    write_noref(tmp_path, noref_devices(), **changes)
+
+    assert_fails(run(*NOREF, directory=tmp_path), message)
+
+
+def test_startup_noref_needs_enough_periods(tmp_path):
+    write_noref(tmp_path, noref_devices(), end=20e-9)
+
+    assert_fails(run(*NOREF[:4], 20e-9, "--hold", 1, directory=tmp_path), "fewer than 30")
+
+
+@pytest.mark.parametrize(("name", "message"), [("startup_noref.dat", "cannot read '3.12500000e-O1'"),
+                                               ("startup_noref_hold.dat", "cannot read '3.12500000e-O1'")])
+def test_startup_noref_refuses_garbled_or_missing_record(tmp_path, name, message):
+    write_noref(tmp_path, noref_devices())
+    (tmp_path / name).write_text((CASES / "garbled.dat").read_text())
+
+    assert_fails(run(*NOREF, directory=tmp_path), message)
+
+    (tmp_path / name).unlink()
+    assert_fails(run(*NOREF, directory=tmp_path), "cannot read")
+
+
+def test_running_integral_of_a_ramp():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    values = 2 * time + 1
+
+    integral = running_integral(time, values, np.array([0.0, 0.5, 2.0, 4.0]))
+
+    assert integral == pytest.approx([0.0, 0.75, 6.0, 20.0])
 
 
 # FAILURES
