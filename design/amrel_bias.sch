@@ -180,13 +180,14 @@ C {lab_pin.sym} 2300 -110 0 1 {name=l34 sig_type=std_logic lab=vdd}
 N 2300 -10 2300 10 {lab=vb_quad}
 N 2300 10 2300 40 {lab=vb_quad}
 N 2300 10 2650 10 {lab=vb_quad}
-C {sg13g2_pr/cap_cmim.sym} 2650 -40 0 0 {name=CQ model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-N 2650 -70 2650 -110 {lab=vdd}
-C {lab_pin.sym} 2650 -110 0 1 {name=l35 sig_type=std_logic lab=vdd}
-N 2650 -10 2650 10 {lab=vb_quad}
+C {sg13g2_pr/cap_cmim.sym} 2650 40 0 0 {name=CQ model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+N 2650 70 2650 100 {lab=vss}
+C {lab_pin.sym} 2650 100 0 1 {name=l35 sig_type=std_logic lab=vss}
 N 2650 10 2760 10 {lab=vb_quad}
 C {lab_pin.sym} 2760 10 0 1 {name=l36 sig_type=std_logic lab=vb_quad}
-T {decouples the quad base line} 2690 -60 0 0 0.2 0.2 {}
+T {decouples the quad base line to vss,
+so that it lags a fast supply ramp
+as the Gm base line does} 2690 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2280 70 0 0 {name=MQC l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2300 70 2330 70 {lab=vss}
 C {lab_pin.sym} 2330 70 0 1 {name=l39 sig_type=std_logic lab=vss}

@@ -15,8 +15,10 @@ T {25 ohm, four make the 100 ohm
 termination} -1010 325 0 0 0.2 0.2 {}
 T {25 ohm, the pair base taps the
 middle for half the swing} -880 190 0 0 0.2 0.2 {}
-T {holds the termination centre
-tap at LO ground} -800 -10 0 0 0.2 0.2 {}
+T {860 fF to vdd holds the centre tap
+at LO ground and lifts vb_lo with a
+30 ns supply ramp, which keeps the
+pair under 1.6 V without the reference} -800 -10 0 0 0.2 0.2 {}
 T {LIMITING PAIR AND TAIL} -720 -560 0 0 0.4 0.4 {}
 T {2 mA tail, near peak fT when
 fully on} -680 -60 0 0 0.2 0.2 {}
@@ -148,8 +150,8 @@ C {lab_pin.sym} -1050 300 0 1 {name=l3 sig_type=std_logic lab=lt_n}
 C {lab_pin.sym} -800 300 0 1 {name=l4 sig_type=std_logic lab=lb_n}
 C {sg13g2_pr/rppd.sym} -900 240 2 0 {name=RTN2 w=10u l=0.83u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -900 60 0 0 {name=l5 sig_type=std_logic lab=vb_lo}
-C {sg13g2_pr/cap_cmim.sym} -820 -30 0 0 {name=CDL model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-C {lab_pin.sym} -820 0 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -820 -30 0 0 {name=CDL model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {lab_pin.sym} -820 0 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/npn13G2.sym} -600 -120 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} -600 120 2 1 {name=QP2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} -550 -120 0 1 {name=l7 sig_type=std_logic lab=vss}
