@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from time import monotonic
 
 import numpy as np
 from scipy import optimize
@@ -18,11 +19,16 @@ IF_FREQUENCY = 100e6
 TWO_TONE_HIGH = 60.01e9
 
 CONV_WINDOW = (5e-9, 15e-9)
+GM_WINDOW = (1e-9, 1.5e-9)
 LO_WINDOW = (3e-9, 3e-9 + 60 / LO_FREQUENCY)
 TWO_TONE_WINDOW = (5e-9, 105e-9)
 
 LOAD_OHMS = 2e3
 LOAD_FARADS = 0.5e-12
+
+GM_LEVELS_MIN = 3
+GM_AMPLITUDE_STEP = 1.2
+GM_AGREEMENT = 0.05
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -41,6 +47,7 @@ class Runner:
         self.directory = directory
         self.header = header
         self.netlist = netlist
+        self.seconds = {}
 
     def compose(self, deck, card=None):
         deck = os.path.join(self.root, deck)
@@ -88,11 +95,13 @@ class Runner:
                 handle.write(f"osdi '{osdi}'\n")
 
         environment = dict(os.environ, PDK="ihp-sg13g2")
+        started = monotonic()
         with open(os.path.join(folder, "run.log"), "w", encoding="utf-8") as log:
             result = subprocess.run(
                 ["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                 env=environment, check=False,
             )
+        self.seconds[name] = monotonic() - started
         with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as handle:
             text = handle.read()
         if result.returncode != 0:
@@ -186,11 +195,53 @@ def fit_ports(values, where):
     return fit
 
 
-def fit_transconductor(values, where):
-    """Small-signal Gm at the RF band: the static quad's Norton current per port volt."""
+def small_signal_gm(values, where):
+    """Gm at the RF band from the AC runs: the static quad's Norton current per port volt."""
     out = complex_value(values, "v_out", where)
     impedance = complex_value(values, "z_out", where)
-    return abs(out / impedance)
+    if impedance == 0:
+        raise ModelError(f"{where}: the output impedance at the quad collectors is zero")
+    return abs(out / impedance), impedance
+
+
+def fit_transconductor(gm_records, impedance, where):
+    """Odd polynomial a1 v + a3 v^3 + a5 v^5 from the static quad's 60 GHz current over RF amplitude."""
+    if len(gm_records) < GM_LEVELS_MIN:
+        raise ModelError(f"{where}: {len(gm_records)} RF levels, fewer than {GM_LEVELS_MIN}")
+    amplitudes, gains = [], []
+    for level, record in sorted(gm_records.items()):
+        missing = [name for name in ("time", "vrf", "vmix") if name not in record]
+        if missing:
+            raise ModelError(f"{where}: the record of level {level:g} has no {', '.join(missing)}")
+        time = record["time"]
+        port = abs(measure.tone(time, record["vrf"], RF_FREQUENCY, *GM_WINDOW))
+        current = abs(measure.tone(time, record["vmix"], RF_FREQUENCY, *GM_WINDOW) / impedance)
+        if port == 0:
+            raise ModelError(f"{where}: an RF level gave no tone at the port")
+        amplitudes.append(port)
+        gains.append(current / port)
+    order = np.argsort(amplitudes)
+    amplitudes, gains = np.array(amplitudes)[order], np.array(gains)[order]
+    if np.any(amplitudes[1:] < GM_AMPLITUDE_STEP * amplitudes[:-1]):
+        listed = ", ".join(f"{amplitude:.4g}" for amplitude in amplitudes)
+        raise ModelError(f"{where}: the port amplitudes ({listed} V) are not {GM_AMPLITUDE_STEP} times apart")
+
+    # describing function of the odd polynomial: a1 + 3/4 a3 A^2 + 5/8 a5 A^4
+    rows = np.column_stack([np.ones_like(amplitudes), 0.75 * amplitudes**2, 0.625 * amplitudes**4])
+    (a1, a3, a5), *_ = np.linalg.lstsq(rows, gains, rcond=None)
+    if a1 <= 0:
+        raise ModelError(f"{where}: the fitted small-signal Gm {a1:.4g} S is not positive")
+    worst = float(np.max(np.abs(rows @ [a1, a3, a5] - gains)) / a1)
+    return {"a1": a1, "a3": a3, "a5": a5}, amplitudes, gains, worst
+
+
+def check_small_signal(a1, ac_a1, where):
+    """The transient's a1 and the AC run's Gm are one quantity measured twice."""
+    if abs(a1 / ac_a1 - 1) > GM_AGREEMENT:
+        raise ModelError(
+            f"{where}: the transient's small-signal Gm {a1:.4g} S and the AC run's "
+            f"{ac_a1:.4g} S differ by more than {GM_AGREEMENT:.0%}"
+        )
 
 
 def fundamental(amplitude, knee):
@@ -261,45 +312,6 @@ def fit_switching(offsets, transfer, where):
     return v_switch, worst
 
 
-def fit_quad(quad_records, a1, fit, where):
-    """Gm at the RF band while switching from the small-signal conversion, odd terms from its compression."""
-    amplitudes, conversions, lo_peaks = [], [], []
-    for _, record in sorted(quad_records.items()):
-        time = record["time"]
-        rf_peak = abs(measure.tone(time, record["vrf"], RF_FREQUENCY, *CONV_WINDOW))
-        mix_peak = abs(measure.tone(time, record["vmix"], IF_FREQUENCY, *CONV_WINDOW))
-        amplitudes.append(rf_peak)
-        conversions.append(mix_peak / rf_peak)
-        lo_peaks.append(abs(measure.tone(time, record["vlo"], LO_FREQUENCY, *CONV_WINDOW)))
-    amplitudes, conversions = np.array(amplitudes), np.array(conversions)
-
-    # The IF current is the Gm current times the fundamental of the switching waveform, halved.
-    theta = (np.arange(512) + 0.5) * 2 * np.pi / 512
-    quad_base = fit["v_limit"] * np.tanh(lo_peaks[0] * np.sin(theta) / fit["v_knee"])
-    switching = 2 * np.mean(np.tanh(quad_base / fit["v_switch"]) * np.sin(theta))
-    load = abs(1 / (1 / fit["r_load"] + 2j * math.pi * IF_FREQUENCY * fit["c_load"]))
-
-    # The static quad's Norton current sets a1 at the RF band. The switching quad passes a
-    # little more or less of it, and that ratio is kept as the quad's gain.
-    quad_gain = 2 * conversions[0] / (load * a1 * switching)
-    if not 0.5 < quad_gain < 2:
-        raise ModelError(
-            f"{where}: the switching quad passes {quad_gain:.3f} of the static Gm current, "
-            "outside 0.5 to 2, so the blocks do not fit together"
-        )
-    a1_switching = a1 * quad_gain
-
-    # describing function of the odd polynomial: a1 + 3/4 a3 A^2 + 5/8 a5 A^4
-    ratios = conversions / conversions[0]
-    first = amplitudes[0]
-    rows, right = [], []
-    for amplitude, ratio in zip(amplitudes[1:], ratios[1:]):
-        rows.append([0.75 * (amplitude**2 - ratio * first**2), 0.625 * (amplitude**4 - ratio * first**4)])
-        right.append(a1_switching * (ratio - 1))
-    a3, a5 = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)[0]
-    return {"a1": a1_switching, "quad_gain": quad_gain, "a3": a3, "a5": a5}, amplitudes, conversions
-
-
 # MODEL RUNS
 
 def model_card(fit):
@@ -322,19 +334,20 @@ def conversion(folder):
     gain, rf_peak, _ = measure.conversion(
         os.path.join(folder, "conv.dat"), record, RF_FREQUENCY, IF_FREQUENCY, *CONV_WINDOW
     )
-    return gain, rf_peak
+    return gain, rf_peak, len(record["time"])
 
 
 def two_tone_intercept(folder):
-    levels, fundamentals, products = [], [], []
+    levels, fundamentals, products, points = [], [], [], 0
     for level, record in sorted(records(folder, "twotone").items()):
+        points += len(record["time"])
         tones = measure.two_tone(
             record["time"], record["vif"], IF_FREQUENCY, TWO_TONE_HIGH - LO_FREQUENCY, *TWO_TONE_WINDOW
         )
         levels.append(level)
         fundamentals.append((tones["low"], tones["high"]))
         products.append((tones["product_low"], tones["product_high"]))
-    return measure.intercept(levels, fundamentals, products)
+    return measure.intercept(levels, fundamentals, products), points
 
 
 # MAIN
@@ -371,45 +384,58 @@ def main(argv=None):
 
 
 def run_all(runner, osdi, arguments):
-    figures = []
+    points = {}
 
-    # block runs and fits
+    # ports, load and followers
     _, values = runner.run("ports", "bench/model/ports.spice")
     fit = fit_ports(values, "ports")
+
+    # transconductor and switching through the static quad
     folder, values = runner.run("gm", "bench/model/gm.spice")
-    static_a1 = fit_transconductor(values, "gm")
+    ac_a1, impedance = small_signal_gm(values, "gm")
+    gm_records = records(folder, "gm")
+    points["gm"] = sum(len(record["time"]) for record in gm_records.values())
+    transconductor, _, _, gm_error = fit_transconductor(gm_records, impedance, "gm")
+    check_small_signal(transconductor["a1"], ac_a1, "gm")
+    fit.update(transconductor)
     with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as handle:
         offsets, transfer = switching_curve(handle.read(), "gm")
     fit["v_switch"], switching_error = fit_switching(offsets, transfer, "gm")
+
+    # LO limiter
     folder, _ = runner.run("lo", "bench/model/lo.spice")
-    limiter, _, _, limiter_error = fit_limiter(records(folder, "lo"), "lo")
+    lo_records = records(folder, "lo")
+    points["lo"] = sum(len(record["time"]) for record in lo_records.values())
+    limiter, _, _, limiter_error = fit_limiter(lo_records, "lo")
     fit.update(limiter)
-    folder, _ = runner.run("quad", "bench/model/quad.spice")
-    quad, _, _ = fit_quad(records(folder, "quad"), static_a1, fit, "quad")
-    fit.update(quad)
 
-    # transistors and model in the conversion bench
-    folder, _ = runner.run("conv_transistors", "bench/conv.spice")
-    transistor_gain, transistor_rf = conversion(folder)
+    # The fit is complete here, and nothing below flows back into it.
     card = model_card(fit)
+    folder, _ = runner.run("conv_transistors", "bench/conv.spice")
+    transistor_gain, transistor_rf, points["conv_transistors"] = conversion(folder)
     folder, _ = runner.run("conv_model", "bench/conv.spice", card=card, osdi=osdi)
-    model_gain, model_rf = conversion(folder)
+    model_gain, model_rf, points["conv_model"] = conversion(folder)
 
-    figures += [
+    figures = [
         ("gain_error_db", abs(model_gain - transistor_gain)),
         ("model_gain_db", model_gain),
         ("transistor_gain_db", transistor_gain),
         ("rf_error_db", 20 * math.log10(model_rf / transistor_rf)),
         ("limiter_fit_error_db", 20 * math.log10(math.exp(limiter_error))),
         ("switching_fit_error", switching_error),
-        ("static_a1", static_a1),
+        ("gm_fit_error", gm_error),
+        ("ac_a1", ac_a1),
     ]
     figures += [(f"fit_{name}", fit[name]) for name in sorted(fit)]
 
     # two tones through the model
     if not arguments.no_two_tone:
         folder, _ = runner.run("twotone_model", "bench/model/twotone.spice", card=card, osdi=osdi)
-        figures.append(("iip3_dbm", two_tone_intercept(folder)))
+        iip3, points["twotone_model"] = two_tone_intercept(folder)
+        figures.append(("iip3_dbm", iip3))
+
+    figures += [(f"points_{name}", count) for name, count in points.items()]
+    figures += [(f"seconds_{name}", seconds) for name, seconds in runner.seconds.items()]
     return figures
 
 

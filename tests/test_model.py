@@ -1,10 +1,14 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
 from amrel import model
+from amrel.measure import MeasureError
 from amrel.model import ModelError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 OMEGA_IF = 2 * math.pi * model.IF_FREQUENCY
 
@@ -92,54 +96,116 @@ def test_limiter_fit_tells_swing_from_knee_either_way():
     assert fit["v_knee"] == pytest.approx(0.15, rel=1e-3)
 
 
-# QUAD AND TRANSCONDUCTOR
+# TRANSCONDUCTOR
 
-def synthetic_quad(a1, a3, a5, v_switch, quad_gain, fit, amplitudes, lo_peak):
-    """IF amplitude at the load for a cubic Gm times a tanh quad, from the describing function."""
-    time = np.arange(0, model.CONV_WINDOW[1] + 1e-12, 0.25e-12)
-    theta = (np.arange(512) + 0.5) * 2 * np.pi / 512
-    base = fit["v_limit"] * np.tanh(lo_peak * np.sin(theta) / fit["v_knee"])
-    switching = 2 * np.mean(np.tanh(base / v_switch) * np.sin(theta))
-    load = abs(1 / (1 / fit["r_load"] + 1j * OMEGA_IF * fit["c_load"]))
+IMPEDANCE = 0.136 - 4.08j
+LEVELS = {-40: 3.2e-3, -16: 51e-3, -10: 102e-3, -6: 161e-3}
+
+
+def synthetic_gm(a1, a3, a5, levels=LEVELS, impedance=IMPEDANCE, stop=model.GM_WINDOW[1]):
+    """Static quad records: an odd polynomial of the port voltage, seen through the output impedance."""
+    time = np.arange(0, stop + 1e-12, 0.25e-12)
+    omega = 2 * np.pi * model.RF_FREQUENCY
+    shift = np.angle(impedance) / omega
     records = {}
-    for amplitude in amplitudes:
-        describing = quad_gain * a1 + 0.75 * a3 * amplitude**2 + 0.625 * a5 * amplitude**4
-        mix = load * describing * amplitude * switching / 2
-        records[amplitude] = {
-            "time": time,
-            "vrf": amplitude * np.sin(2 * np.pi * model.RF_FREQUENCY * time),
-            "vlo": lo_peak * np.sin(2 * np.pi * model.LO_FREQUENCY * time),
-            "vmix": mix * np.cos(2 * np.pi * model.IF_FREQUENCY * time),
-        }
+    for level, amplitude in levels.items():
+        port = amplitude * np.sin(omega * time)
+        delayed = amplitude * np.sin(omega * (time + shift))
+        current = a1 * delayed + a3 * delayed**3 + a5 * delayed**5
+        records[level] = {"time": time, "vrf": port, "vmix": abs(impedance) * current}
     return records
 
 
-FIT = {"v_limit": 0.25, "v_knee": 0.27, "r_load": 630, "c_load": 0.67e-12, "v_switch": 0.14}
-AMPLITUDES = [5e-3, 70e-3, 140e-3]
+def test_transconductor_fit_reads_back_an_odd_polynomial():
+    fit, amplitudes, gains, worst = model.fit_transconductor(synthetic_gm(9.2e-3, -0.06, 0.02), IMPEDANCE, "case")
+    assert fit["a1"] == pytest.approx(9.2e-3, rel=1e-6)
+    assert fit["a3"] == pytest.approx(-0.06, rel=1e-4)
+    assert fit["a5"] == pytest.approx(0.02, rel=1e-3)
+    assert worst < 1e-6
+    assert list(amplitudes) == pytest.approx(sorted(LEVELS.values()), rel=1e-9)
+    assert gains[0] > gains[-1]
 
 
-def test_quad_fit_finds_quad_gain_and_odd_terms():
-    records = synthetic_quad(9e-3, -0.05, 0.4, 0.14, 1.05, FIT, AMPLITUDES, 1.0)
-    quad, _, _ = model.fit_quad(records, 9e-3, FIT, "case")
-    assert quad["quad_gain"] == pytest.approx(1.05, rel=1e-3)
-    assert quad["a1"] == pytest.approx(1.05 * 9e-3, rel=1e-3)
-    assert quad["a3"] == pytest.approx(-0.05, rel=1e-2)
-    assert quad["a5"] == pytest.approx(0.4, rel=5e-2)
+def test_transconductor_fit_follows_the_output_impedance():
+    records = synthetic_gm(9.2e-3, -0.06, 0.0)
+    fit, _, _, _ = model.fit_transconductor(records, 2 * IMPEDANCE, "case")
+    assert fit["a1"] == pytest.approx(4.6e-3, rel=1e-6)
+    assert fit["a3"] == pytest.approx(-0.03, rel=1e-4)
 
 
-def test_quad_fit_refuses_a_factor_of_two_in_gm():
-    records = synthetic_quad(9e-3, -0.05, 0.0, 0.14, 1.0, FIT, AMPLITUDES, 1.0)
-    with pytest.raises(ModelError, match="static Gm current"):
-        model.fit_quad(records, 18e-3, FIT, "case")
-    with pytest.raises(ModelError, match="static Gm current"):
-        model.fit_quad(records, 4e-3, FIT, "case")
+def test_transconductor_fit_sign_of_the_cubic_term_follows_compression():
+    compressing, _, _, _ = model.fit_transconductor(synthetic_gm(9.2e-3, -0.06, 0.0), IMPEDANCE, "case")
+    expanding, _, _, _ = model.fit_transconductor(synthetic_gm(9.2e-3, 0.06, 0.0), IMPEDANCE, "case")
+    assert compressing["a3"] == pytest.approx(-0.06, rel=1e-4)
+    assert expanding["a3"] == pytest.approx(0.06, rel=1e-4)
 
 
-def test_quad_fit_sign_of_the_cubic_term_follows_compression():
-    compressing = synthetic_quad(9e-3, -0.05, 0.0, 0.14, 1.0, FIT, AMPLITUDES, 1.0)
-    expanding = synthetic_quad(9e-3, 0.05, 0.0, 0.14, 1.0, FIT, AMPLITUDES, 1.0)
-    assert model.fit_quad(compressing, 9e-3, FIT, "case")[0]["a3"] < 0
-    assert model.fit_quad(expanding, 9e-3, FIT, "case")[0]["a3"] > 0
+def test_transconductor_fit_reads_the_levels_in_any_order():
+    # the level names run against the amplitudes, so the fit must sort by amplitude
+    reversed_levels = dict(zip(sorted(LEVELS, reverse=True), sorted(LEVELS.values())))
+    forward, _, _, _ = model.fit_transconductor(synthetic_gm(9.2e-3, -0.06, 0.02), IMPEDANCE, "case")
+    backward, amplitudes, _, _ = model.fit_transconductor(
+        synthetic_gm(9.2e-3, -0.06, 0.02, levels=reversed_levels), IMPEDANCE, "case"
+    )
+    assert list(amplitudes) == sorted(amplitudes)
+    for name in ("a1", "a3", "a5"):
+        assert backward[name] == pytest.approx(forward[name], rel=1e-6)
+
+
+WIDE_LEVELS = {-40: 3.2e-3, -30: 10e-3, -20: 32e-3, -16: 51e-3, -10: 102e-3, -6: 161e-3}
+
+
+@pytest.mark.parametrize("outlier", [-40, -6])
+@pytest.mark.parametrize("scale", [1.02, 0.98])
+def test_transconductor_fit_error_shows_one_bad_level_at_either_end(outlier, scale):
+    records = synthetic_gm(9.2e-3, -0.06, 0.0, levels=WIDE_LEVELS)
+    records[outlier]["vmix"] = records[outlier]["vmix"] * scale
+    _, _, _, worst = model.fit_transconductor(records, IMPEDANCE, "case")
+    assert 4e-4 < worst < 2e-2
+
+
+def test_transconductor_fit_refuses_too_few_or_too_close_levels():
+    records = synthetic_gm(9.2e-3, -0.06, 0.0)
+    with pytest.raises(ModelError, match="fewer than 3"):
+        model.fit_transconductor({level: records[level] for level in (-40, -6)}, IMPEDANCE, "case")
+    close = synthetic_gm(9.2e-3, -0.06, 0.0, levels={-40: 3.2e-3, -16: 51e-3, -15: 55e-3})
+    with pytest.raises(ModelError, match="times apart"):
+        model.fit_transconductor(close, IMPEDANCE, "case")
+
+
+def test_transconductor_fit_refuses_a_missing_column_and_a_short_record():
+    records = synthetic_gm(9.2e-3, -0.06, 0.0)
+    del records[-10]["vmix"]
+    with pytest.raises(ModelError, match="level -10 has no vmix"):
+        model.fit_transconductor(records, IMPEDANCE, "case")
+    short = synthetic_gm(9.2e-3, -0.06, 0.0, stop=1.4e-9)
+    with pytest.raises(MeasureError, match="truncated"):
+        model.fit_transconductor(short, IMPEDANCE, "case")
+
+
+def test_garbled_gm_record_fails():
+    with pytest.raises(MeasureError, match="cannot read"):
+        model.records(os.path.join(CASES, "model_gm_garbled"), "gm")
+
+
+def test_small_signal_gm_is_the_norton_current():
+    values = printed(v_out=0.0334 + 0.0175j, z_out=0.136 - 4.08j)
+    gm, impedance = model.small_signal_gm(values, "case")
+    assert gm == pytest.approx(abs((0.0334 + 0.0175j) / (0.136 - 4.08j)))
+    assert impedance == 0.136 - 4.08j
+    del values["z_out_re"]
+    with pytest.raises(ModelError, match="z_out_re"):
+        model.small_signal_gm(values, "case")
+    with pytest.raises(ModelError, match="zero"):
+        model.small_signal_gm(printed(v_out=0.03, z_out=0), "case")
+
+
+@pytest.mark.parametrize("a1, ac_a1", [(9.8e-3, 9.2e-3), (9.2e-3, 9.8e-3)])
+def test_small_signal_check_refuses_six_percent_either_way(a1, ac_a1):
+    with pytest.raises(ModelError, match="differ"):
+        model.check_small_signal(a1, ac_a1, "case")
+    model.check_small_signal(a1, a1 * 1.04, "case")
+    model.check_small_signal(a1 * 1.04, a1, "case")
 
 
 # SWITCHING CURVE
@@ -177,18 +243,13 @@ def test_switching_curve_refuses_garbled_and_short_logs():
         model.switching_curve(switching_log(0.036, 0.14, 0.0, OFFSETS[:5]), "case")
 
 
-def test_transconductor_is_the_norton_current():
-    values = printed(v_out=0.03 + 0.02j, z_out=0.1 - 4j)
-    assert model.fit_transconductor(values, "case") == pytest.approx(abs((0.03 + 0.02j) / (0.1 - 4j)))
-
-
 def test_record_names_carry_spice_suffixes(tmp_path):
-    for name in ("quad_5m.dat", "quad_140m.dat"):
+    for name in ("gm_5m.dat", "gm_-16.dat"):
         (tmp_path / name).write_text("time vrf\n0 0\n1e-12 1\n")
-    found = model.records(str(tmp_path), "quad")
-    assert sorted(found) == pytest.approx([5e-3, 140e-3])
+    found = model.records(str(tmp_path), "gm")
+    assert sorted(found) == pytest.approx([-16, 5e-3])
 
 
 def test_missing_records_fail(tmp_path):
-    with pytest.raises(ModelError, match="no quad"):
-        model.records(str(tmp_path), "quad")
+    with pytest.raises(ModelError, match="no gm"):
+        model.records(str(tmp_path), "gm")
