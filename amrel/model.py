@@ -29,6 +29,7 @@ LOAD_FARADS = 0.5e-12
 GM_LEVELS_MIN = 3
 GM_AMPLITUDE_STEP = 1.2
 GM_AGREEMENT = 0.05
+LO_POLE_RANGE = (0.5, 100)  # times the LO frequency
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -244,24 +245,36 @@ def check_small_signal(a1, ac_a1, where):
         )
 
 
-def fundamental(amplitude, knee):
-    """Peak of the fundamental of tanh(amplitude sin(theta) / knee), per unit."""
+def harmonic(amplitude, knee, order):
+    """Peak of one odd harmonic of tanh(amplitude sin(theta) / knee), per unit, with its sign."""
     theta = (np.arange(512) + 0.5) * 2 * np.pi / 512
-    return 2 * np.mean(np.tanh(amplitude * np.sin(theta) / knee) * np.sin(theta))
+    return 2 * np.mean(np.tanh(amplitude * np.sin(theta) / knee) * np.sin(order * theta))
+
+
+def drive_filter(frequency, pole):
+    """Magnitude of the two equal real poles between the limiter and the quad bases."""
+    return 1 / (1 + (frequency / pole) ** 2)
 
 
 def fit_limiter(lo_records, where):
-    """LO limiter: quad base swing against LO port swing, v_q = v_limit tanh(v_lo / v_knee)."""
-    port, base = [], []
+    """LO limiter v_limit tanh(v_lo / v_knee) and its two poles, from the quad base swing and third harmonic."""
+    port, base, third = [], [], []
     for level, record in sorted(lo_records.items()):
+        missing = [name for name in ("time", "vlo", "vq") if name not in record]
+        if missing:
+            raise ModelError(f"{where}: the record of level {level:g} has no {', '.join(missing)}")
         time = record["time"]
         port.append(abs(measure.tone(time, record["vlo"], LO_FREQUENCY, *LO_WINDOW)))
         base.append(abs(measure.tone(time, record["vq"], LO_FREQUENCY, *LO_WINDOW)))
-    port, base = np.array(port), np.array(base)
+        third.append(abs(measure.tone(time, record["vq"], 3 * LO_FREQUENCY, *LO_WINDOW)))
+    port, base, third = np.array(port), np.array(base), np.array(third)
+    if np.any(base <= 0) or np.any(third <= 0):
+        raise ModelError(f"{where}: a level gave no fundamental or no third harmonic at the quad bases")
 
+    # swing and knee from the fundamental
     def error(parameters):
         limit, knee = np.exp(parameters)
-        return np.log([limit * fundamental(x, knee) for x in port]) - np.log(base)
+        return np.log([limit * harmonic(x, knee, 1) for x in port]) - np.log(base)
 
     start = np.log([base[-1] * 1.2, port[-1]])
     result = optimize.least_squares(error, start)
@@ -269,7 +282,24 @@ def fit_limiter(lo_records, where):
         raise ModelError(f"{where}: the limiter fit did not converge: {result.message}")
     limit, knee = np.exp(result.x)
     worst = float(np.max(np.abs(result.fun)))
-    return {"v_limit": limit, "v_knee": knee}, port, base, worst
+
+    # The poles only shape the harmonics, so they are fitted to the third harmonic's share of the
+    # fundamental, and the swing is raised by what they take from the fundamental.
+    shares = np.array([abs(harmonic(x, knee, 3) / harmonic(x, knee, 1)) for x in port])
+
+    def harmonic_error(parameters):
+        pole = np.exp(parameters[0])
+        passed = drive_filter(3 * LO_FREQUENCY, pole) / drive_filter(LO_FREQUENCY, pole)
+        return np.log(shares * passed) - np.log(third / base)
+
+    bounds = np.log([LO_POLE_RANGE[0] * LO_FREQUENCY, LO_POLE_RANGE[1] * LO_FREQUENCY])
+    result = optimize.least_squares(harmonic_error, [np.mean(bounds)], bounds=bounds)
+    if not result.success:
+        raise ModelError(f"{where}: the LO drive's pole fit did not converge: {result.message}")
+    pole = float(np.exp(result.x[0]))
+    harmonic_worst = float(np.max(np.abs(result.fun)))
+    fit = {"v_limit": limit / drive_filter(LO_FREQUENCY, pole), "v_knee": knee, "lo_pole": pole}
+    return fit, port, base, worst, harmonic_worst
 
 
 def switching_curve(text, where):
@@ -292,31 +322,41 @@ def switching_curve(text, where):
     return offsets, transfer
 
 
+def log_cosh(value):
+    magnitude = np.abs(value)
+    return magnitude + np.log1p(np.exp(-2 * magnitude)) - math.log(2)
+
+
+def steering(ratio, sharpness):
+    """Quad steering against base offset over v_switch: linear within +-1, its ends rounded by sharpness."""
+    return (log_cosh(sharpness * (ratio + 1)) - log_cosh(sharpness * (ratio - 1))) / (2 * sharpness)
+
+
 def fit_switching(offsets, transfer, where):
-    """Quad switching voltage from transfer = swing tanh((offset - centre) / v_switch)."""
+    """Quad switching voltage and sharpness from transfer = swing steering((offset - centre) / v_switch)."""
     # the transfer turns over at zero offset, so it is read along its largest value's phase
     reference = transfer[np.argmax(np.abs(transfer))]
     output = (transfer * np.conj(reference)).real / abs(reference)
     output = output * np.sign(output[np.argmax(offsets)])
 
     def error(parameters):
-        swing, v_switch, centre = parameters
-        return swing * np.tanh((offsets - centre) / v_switch) - output
+        swing, v_switch, sharpness, centre = parameters
+        return swing * steering((offsets - centre) / v_switch, sharpness) - output
 
-    start = [float(np.max(np.abs(output))), 0.05, 0.0]
-    result = optimize.least_squares(error, start, bounds=([0, 1e-4, -0.1], [np.inf, 1.0, 0.1]))
+    start = [float(np.max(np.abs(output))), 0.1, 3.0, 0.0]
+    result = optimize.least_squares(error, start, bounds=([0, 1e-3, 0.3, -0.1], [np.inf, 1.0, 50.0, 0.1]))
     if not result.success:
         raise ModelError(f"{where}: the switching fit did not converge: {result.message}")
-    swing, v_switch, _ = result.x
+    swing, v_switch, sharpness, _ = result.x
     worst = float(np.max(np.abs(result.fun)) / swing)
-    return v_switch, worst
+    return {"v_switch": v_switch, "sharpness": sharpness}, worst
 
 
 # MODEL RUNS
 
 def model_card(fit):
     names = [
-        "g_rf", "c_rf", "g_lo", "c_lo", "r_ref", "i_supply", "v_limit", "v_knee", "v_switch",
+        "g_rf", "c_rf", "g_lo", "c_lo", "r_ref", "i_supply", "v_limit", "v_knee", "lo_pole", "v_switch", "sharpness",
         "a1", "a3", "a5", "r_load", "c_load", "gain_follower", "r_out", "v_out",
     ]
     card = [f".model {MODEL_CARD} amrel_model"]
@@ -400,13 +440,14 @@ def run_all(runner, osdi, arguments):
     fit.update(transconductor)
     with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as handle:
         offsets, transfer = switching_curve(handle.read(), "gm")
-    fit["v_switch"], switching_error = fit_switching(offsets, transfer, "gm")
+    switching, switching_error = fit_switching(offsets, transfer, "gm")
+    fit.update(switching)
 
     # LO limiter
     folder, _ = runner.run("lo", "bench/model/lo.spice")
     lo_records = records(folder, "lo")
     points["lo"] = sum(len(record["time"]) for record in lo_records.values())
-    limiter, _, _, limiter_error = fit_limiter(lo_records, "lo")
+    limiter, _, _, limiter_error, harmonic_error = fit_limiter(lo_records, "lo")
     fit.update(limiter)
 
     # The fit is complete here, and nothing below flows back into it.
@@ -422,6 +463,7 @@ def run_all(runner, osdi, arguments):
         ("transistor_gain_db", transistor_gain),
         ("rf_error_db", 20 * math.log10(model_rf / transistor_rf)),
         ("limiter_fit_error_db", 20 * math.log10(math.exp(limiter_error))),
+        ("harmonic_fit_error_db", 20 * math.log10(math.exp(harmonic_error))),
         ("switching_fit_error", switching_error),
         ("gm_fit_error", gm_error),
         ("ac_a1", ac_a1),

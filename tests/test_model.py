@@ -74,26 +74,61 @@ def test_printed_values_read_scalars_only():
 
 # LIMITER
 
-def synthetic_lo(limit, knee, levels):
+LO_OMEGA = 2 * np.pi * model.LO_FREQUENCY
+
+
+def synthetic_lo(limit, knee, pole, levels):
+    """Quad base waveforms: a tanh limiter's odd harmonics through two equal poles (none at pole None)."""
     time = np.arange(0, model.LO_WINDOW[1] + 1e-12, 0.2e-12)
+    theta = (np.arange(4096) + 0.5) * 2 * np.pi / 4096
     records = {}
     for level, amplitude in enumerate(levels):
-        port = amplitude * np.sin(2 * np.pi * model.LO_FREQUENCY * time)
-        records[level] = {"time": time, "vlo": port, "vq": limit * np.tanh(port / knee)}
+        limited = np.tanh(amplitude * np.sin(theta) / knee)
+        base = np.zeros_like(time)
+        for order in range(1, 16, 2):
+            coefficient = 2 * np.mean(limited * np.sin(order * theta))
+            passed = 1 if pole is None else 1 / (1 + 1j * order * model.LO_FREQUENCY / pole) ** 2
+            base += limit * coefficient * abs(passed) * np.sin(order * LO_OMEGA * time + np.angle(passed))
+        records[level] = {"time": time, "vlo": amplitude * np.sin(LO_OMEGA * time), "vq": base}
     return records
 
 
-def test_limiter_fit_finds_known_swing_and_knee():
-    fit, _, _, worst = model.fit_limiter(synthetic_lo(0.25, 0.3, [0.2, 0.5, 1.0, 1.5]), "case")
+def test_limiter_fit_finds_known_swing_knee_and_pole():
+    records = synthetic_lo(1.1, 0.25, 32e9, [0.5, 0.7, 1.0, 1.5])
+    fit, _, base, worst, harmonic_worst = model.fit_limiter(records, "case")
+    assert fit["v_limit"] == pytest.approx(1.1, rel=1e-3)
+    assert fit["v_knee"] == pytest.approx(0.25, rel=1e-3)
+    assert fit["lo_pole"] == pytest.approx(32e9, rel=1e-3)
+    assert worst < 1e-4 and harmonic_worst < 1e-3
+    assert base[-1] == pytest.approx(1.1 * model.harmonic(1.5, 0.25, 1) / (1 + (model.LO_FREQUENCY / 32e9) ** 2), rel=1e-4)
+
+
+def test_limiter_without_poles_keeps_its_swing():
+    fit, _, _, worst, _ = model.fit_limiter(synthetic_lo(0.25, 0.3, None, [0.2, 0.5, 1.0, 1.5]), "case")
     assert fit["v_limit"] == pytest.approx(0.25, rel=1e-3)
     assert fit["v_knee"] == pytest.approx(0.3, rel=1e-3)
+    assert fit["lo_pole"] == pytest.approx(model.LO_POLE_RANGE[1] * model.LO_FREQUENCY, rel=1e-3)
     assert worst < 1e-4
 
 
 def test_limiter_fit_tells_swing_from_knee_either_way():
-    fit, _, _, _ = model.fit_limiter(synthetic_lo(0.4, 0.15, [0.1, 0.3, 0.9]), "case")
+    fit, _, _, _, _ = model.fit_limiter(synthetic_lo(0.4, 0.15, 60e9, [0.1, 0.3, 0.9]), "case")
     assert fit["v_limit"] == pytest.approx(0.4, rel=1e-3)
     assert fit["v_knee"] == pytest.approx(0.15, rel=1e-3)
+    assert fit["lo_pole"] == pytest.approx(60e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("pole", [30e9, 120e9])
+def test_limiter_pole_follows_the_third_harmonic_both_ways(pole):
+    fit, _, _, _, _ = model.fit_limiter(synthetic_lo(0.5, 0.3, pole, [0.3, 0.6, 1.2]), "case")
+    assert fit["lo_pole"] == pytest.approx(pole, rel=1e-3)
+
+
+def test_limiter_fit_refuses_a_missing_column():
+    records = synthetic_lo(0.25, 0.3, 60e9, [0.2, 0.5, 1.0])
+    del records[1]["vq"]
+    with pytest.raises(ModelError, match="level 1 has no vq"):
+        model.fit_limiter(records, "case")
 
 
 # TRANSCONDUCTOR
@@ -210,10 +245,10 @@ def test_small_signal_check_refuses_six_percent_either_way(a1, ac_a1):
 
 # SWITCHING CURVE
 
-def switching_log(swing, v_switch, phase, offsets):
+def switching_log(swing, v_switch, sharpness, phase, offsets):
     lines = ["Doing analysis at TEMP = 27.000000"]
     for offset in offsets:
-        value = swing * math.tanh(offset / v_switch) * np.exp(1j * phase)
+        value = swing * model.steering(offset / v_switch, sharpness) * np.exp(1j * phase)
         lines.append(f"switching {offset:.6e} {value.real:.9e} {value.imag:.9e}")
     return "\n".join(lines)
 
@@ -221,26 +256,36 @@ def switching_log(swing, v_switch, phase, offsets):
 OFFSETS = np.linspace(-0.3, 0.3, 31)
 
 
+def test_steering_is_linear_inside_and_saturates_outside():
+    assert model.steering(np.array([0.0]), 4.0)[0] == pytest.approx(0.0, abs=1e-15)
+    assert model.steering(np.array([50.0, -50.0]), 4.0) == pytest.approx([1.0, -1.0], rel=1e-12)
+    assert model.steering(np.array([0.5]), 40.0)[0] == pytest.approx(0.5, rel=1e-9)
+    slope = (model.steering(np.array([1e-6]), 2.0)[0] - model.steering(np.array([-1e-6]), 2.0)[0]) / 2e-6
+    assert slope == pytest.approx(math.tanh(2.0), rel=1e-6)
+
+
 @pytest.mark.parametrize("phase", [0.3, 2.9, -1.2])
-def test_switching_fit_finds_known_voltage_at_any_phase(phase):
-    offsets, transfer = model.switching_curve(switching_log(0.036, 0.14, phase, OFFSETS), "case")
-    v_switch, worst = model.fit_switching(offsets, transfer, "case")
-    assert v_switch == pytest.approx(0.14, rel=1e-4)
+def test_switching_fit_finds_known_voltage_and_sharpness_at_any_phase(phase):
+    offsets, transfer = model.switching_curve(switching_log(0.036, 0.15, 4.4, phase, OFFSETS), "case")
+    switching, worst = model.fit_switching(offsets, transfer, "case")
+    assert switching["v_switch"] == pytest.approx(0.15, rel=1e-4)
+    assert switching["sharpness"] == pytest.approx(4.4, rel=1e-3)
     assert worst < 1e-4
 
 
 def test_switching_fit_reads_either_sign_of_the_curve():
-    rising = model.fit_switching(*model.switching_curve(switching_log(0.036, 0.05, 0.0, OFFSETS), "case"), "case")
-    falling = model.fit_switching(*model.switching_curve(switching_log(-0.036, 0.05, 0.0, OFFSETS), "case"), "case")
-    assert rising[0] == pytest.approx(0.05, rel=1e-4)
-    assert falling[0] == pytest.approx(0.05, rel=1e-4)
+    rising, _ = model.fit_switching(*model.switching_curve(switching_log(0.036, 0.08, 2.0, 0.0, OFFSETS), "case"), "case")
+    falling, _ = model.fit_switching(*model.switching_curve(switching_log(-0.036, 0.08, 2.0, 0.0, OFFSETS), "case"), "case")
+    assert rising["v_switch"] == pytest.approx(0.08, rel=1e-4)
+    assert falling["v_switch"] == pytest.approx(0.08, rel=1e-4)
+    assert falling["sharpness"] == pytest.approx(2.0, rel=1e-3)
 
 
 def test_switching_curve_refuses_garbled_and_short_logs():
     with pytest.raises(ModelError, match="cannot read"):
         model.switching_curve("switching 0.1 2.0e-3 nan-ish", "case")
     with pytest.raises(ModelError, match="fewer than 8"):
-        model.switching_curve(switching_log(0.036, 0.14, 0.0, OFFSETS[:5]), "case")
+        model.switching_curve(switching_log(0.036, 0.14, 3.0, 0.0, OFFSETS[:5]), "case")
 
 
 def test_record_names_carry_spice_suffixes(tmp_path):
