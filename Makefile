@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists layout model picture conv iso-floor twotone friis curves curves-plot bleed-sweep test signoff check crossings clean
+.PHONY: all netlists layout model picture conv iso-floor twotone friis curves curves-plot bleed-sweep noref-ramp test signoff check crossings clean
 
 all: netlists layout model
 
@@ -49,6 +49,12 @@ twotone: netlists layout
 	signoff sim bench/twotone.toml twotone --corner typical -j 1 --out $(TWOTONE_RUN) \
 		> build/twotone.log 2>&1; echo $$? > build/twotone.status
 	$(PYTHON) -m amrel.twotone --run $(TWOTONE_RUN) --log build/twotone.log --status build/twotone.status
+
+# The reference absent through a 500 ns supply ramp with the LO present, outside CI since it
+# runs for about 50 minutes, to compare with the settled state that startup_noref starts from
+noref-ramp: netlists layout
+	signoff sim bench/startup_noref_ramp.toml startup_noref_ramp_lo --corner fast --at vdd=2.8 -j 1 \
+		--out build/signoff/noref-ramp
 
 # LNA gain for a 6 dB receiver, from the last sign-off record of the whole circuit
 friis:

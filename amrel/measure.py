@@ -610,7 +610,10 @@ SETTLED_FLOOR_V = 1e-4
 SETTLED_LIMIT_V = 1e-3
 SETTLED_RATIO = 0.5
 MIN_WINDOW_PERIODS = 10
-HOLD_STILL_V = 1e-4
+
+# The reference diode's node is held by leakage alone when cold, and drifts by about 0.1 mV
+# over the second of the hold at fast, -40 C, so the held point is allowed 1 mV.
+HOLD_STILL_V = 1e-3
 SUPPLY_STEADY_SHARE = 1e-3
 
 

@@ -665,8 +665,8 @@ def test_startup_noref_settling_rule(tmp_path, sign, constant, amplitude, settle
     [
         ({"end": 60e-9}, "truncated"),
         ({"supply": (2.8, 2.6)}, "not steady"),
-        ({"hold_drift": 2e-4}, "while the operating point is held"),
-        ({"hold_offset": 2e-4}, "do not start from one operating point"),
+        ({"hold_drift": 2e-3}, "while the operating point is held"),
+        ({"hold_offset": 2e-3}, "do not start from one operating point"),
         ({"hold_devices": ["core_qq1", "lo_qp1", "if_qf1"]}, "hold different devices: vce_if_qf1"),
         ({"drift": lambda time: 5e-3 * np.sin(2 * np.pi * 50e6 * time)}, "2 devices have not settled"),
     ],
