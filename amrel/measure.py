@@ -199,8 +199,8 @@ def conv(arguments, directory):
 def compress(arguments, directory):
     start, stop = arguments.start, arguments.stop
     window = (arguments.rf, arguments.if_frequency, start, stop)
-    small_path, small = load(directory, arguments.small, CONVERSION_COLUMNS + ["vlob"])
-    large_path, large = load(directory, arguments.large, CONVERSION_COLUMNS)
+    small_path, small = load(directory, arguments.small, CONVERSION_COLUMNS)
+    large_path, large = load(directory, arguments.large, CONVERSION_COLUMNS + ["vlob"])
     gain_small, _, _ = conversion(small_path, small, *window)
     gain_large, _, _ = conversion(large_path, large, *window)
 
@@ -208,20 +208,18 @@ def compress(arguments, directory):
     vce = prefixed(large, "vce_", large_path)
     vbe = prefixed(large, "vbe_", large_path)
     quad = prefixed(large, "iq_", large_path)
-    followers = prefixed(small, "ifol_", small_path)
+    followers = prefixed(large, "ifol_", large_path)
 
     # A stale device probe holds one value, so a current that never moves is refused.
     check_moves(large["time"], quad, start, stop, large_path)
-    check_moves(small["time"], followers, start, stop, small_path)
+    check_moves(large["time"], followers, start, stop, large_path)
 
-    vce_column = max(vce, key=lambda name: np.max(vce[name]))
-    vbe_column = max(vbe, key=lambda name: -np.min(vbe[name]))
     quad_column = min(quad, key=lambda name: np.min(quad[name]))
 
     # LO drive
-    lo_base = abs(tone(small["time"], small["vlob"], arguments.lo, start, stop))
+    lo_base = abs(tone(large["time"], large["vlob"], arguments.lo, start, stop))
     cut = {
-        name: cut_off_share(small["time"], values, start, stop, f"{small_path}: {name}")
+        name: cut_off_share(large["time"], values, start, stop, f"{large_path}: {name}")
         for name, values in followers.items()
     }
     cut_column = max(cut, key=cut.get)
@@ -239,10 +237,7 @@ def compress(arguments, directory):
         ("gain_small_db", gain_small),
         ("gain_large_db", gain_large),
         ("gain_change_db", abs(gain_large - gain_small)),
-        ("vce_max_v", np.max(vce[vce_column])),
-        ("vce_max_at", vce_column),
-        ("vbe_reverse_max_v", -np.min(vbe[vbe_column])),
-        ("vbe_reverse_max_at", vbe_column),
+        *device_extremes(vce, vbe),
         ("quad_current_min_ma", 1e3 * np.min(quad[quad_column])),
         ("quad_current_min_at", quad_column),
         ("quad_margin_pct", margin[margin_column]),
@@ -251,6 +246,30 @@ def compress(arguments, directory):
         ("follower_cut_pct", 100 * cut[cut_column]),
         ("follower_cut_at", cut_column),
     ]
+
+
+def device_extremes(vce, vbe):
+    vce_column = max(vce, key=lambda name: np.max(vce[name]))
+    vbe_column = max(vbe, key=lambda name: -np.min(vbe[name]))
+    return [
+        ("vce_max_v", np.max(vce[vce_column])),
+        ("vce_max_at", vce_column),
+        ("vbe_reverse_max_v", -np.min(vbe[vbe_column])),
+        ("vbe_reverse_max_at", vbe_column),
+    ]
+
+
+def device_voltages(arguments, directory):
+    path, record = load(directory, arguments.file, ["time"])
+    if record["time"][-1] < arguments.stop:
+        raise MeasureError(
+            f"{path}: the record ends at {record['time'][-1]:g} s, before {arguments.stop:g} s (truncated run)"
+        )
+    vce = prefixed(record, "vce_", path)
+    vbe = prefixed(record, "vbe_", path)
+    for values in list(vce.values()) + list(vbe.values()):
+        check_record(record["time"], values)
+    return device_extremes(vce, vbe)
 
 
 def window_samples(time, value, start, stop):
@@ -978,6 +997,14 @@ def build_parser():
     command.add_argument("--small", default="small.dat")
     command.add_argument("--large", default="large.dat")
     command.set_defaults(measure=compress)
+
+    command = commands.add_parser("vce", help="largest collector-emitter and reverse base-emitter voltages")
+    command.add_argument("--dir", default=argparse.SUPPRESS,
+                         help="data folder, overrides SIGNOFF_DIR")
+    command.add_argument("--stop", type=finite_number, required=True, metavar="S",
+                         help="least length of the record")
+    command.add_argument("--file", default="vce.dat")
+    command.set_defaults(measure=device_voltages)
 
     command = commands.add_parser("spread", parents=[common, intermediate], help="gain over RF frequency")
     command.add_argument("--case", action="append", default=[], metavar="RF_HZ:FILE")

@@ -2,7 +2,7 @@ AMREL gain compression and device voltages
 .include ../design/amrel.spice
 .include fixtures.spice
 
-.param prf=-40 frf=60e9 flo=59.9e9
+.param prf=-12 frf=60e9 flo=59.9e9
 
 vdd vdd 0 {vdd}
 vss vss 0 dc 0
@@ -41,25 +41,17 @@ while index <= $#bipolars
 end
 
 * LO DRIVE
-* The follower currents are read in this first run only, because device probes stay stale
-* after reset. The LO drive is the same in both runs.
 save v(xdut.lob_p) v(xdut.lob_n) @q.xdut.xlo.xqf1.qnpn13g2[ic] @q.xdut.xlo.xqf2.qnpn13g2[ic]
 
-* SMALL SIGNAL
+* -12 DBM
+* Run first, because device probes stay stale after reset. Every figure taken at any instant
+* comes from this run.
 tran 0.4p 15n 0 0.4p
 let vif = v(if_p) - v(if_n)
 let vrf = v(rf_p) - v(rf_n)
 let vlob = v(xdut.lob_p) - v(xdut.lob_n)
 let ifol_p = @q.xdut.xlo.xqf1.qnpn13g2[ic]
 let ifol_n = @q.xdut.xlo.xqf2.qnpn13g2[ic]
-wrdata small.dat vif vrf vlob ifol_p ifol_n
-
-* -12 DBM
-alterparam prf=-12
-reset
-tran 0.4p 15n 0 0.4p
-let vif = v(if_p) - v(if_n)
-let vrf = v(rf_p) - v(rf_n)
 
 set columns = ( )
 let index = 1
@@ -78,13 +70,23 @@ while index <= $#bipolars
 end
 
 * Quad pair currents are the Gm emitter currents less the bleed, from the rsil and bleed
-* sense drops. Device current probes are not used, because they stay stale after reset.
+* sense drops, with the resistor values from the replicas.
 let rd = mean(v(replica_rsil)) / 100u
 let rb = mean(v(replica_sense)) / 100u
 let igm_p = (v(xdut.xcore.ge1) - v(xdut.xcore.tail)) / rd + (v(xdut.xcore.ge2) - v(xdut.xcore.tail)) / rd
 let igm_n = (v(xdut.xcore.ge3) - v(xdut.xcore.tail)) / rd + (v(xdut.xcore.ge4) - v(xdut.xcore.tail)) / rd
 let iq_p = igm_p - (v(xdut.xcore.bleed_p) - v(xdut.xcore.qe_p)) / rb
 let iq_n = igm_n - (v(xdut.xcore.bleed_n) - v(xdut.xcore.qe_n)) / rb
-wrdata large.dat vif vrf $columns iq_p iq_n igm_p igm_n
+wrdata large.dat vif vrf $columns iq_p iq_n igm_p igm_n vlob ifol_p ifol_n
+
+* SMALL SIGNAL
+* Only the gain is read here, so steps of 0.8 ps (21 a period at 60 GHz) suffice. At fast
+* and -40 C the small-signal gain moves by 0.006 dB against steps of 0.4 ps.
+alterparam prf=-40
+reset
+tran 0.8p 15n 0 0.8p
+let vif = v(if_p) - v(if_n)
+let vrf = v(rf_p) - v(rf_n)
+wrdata small.dat vif vrf
 .endc
 .end

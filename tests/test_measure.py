@@ -245,10 +245,10 @@ def with_lo_drive(columns, lo_peak=0.3, swing_p=1.5e-3, swing_n=1.5e-3, standing
 )
 def test_compress_change_and_device_extremes(tmp_path, change, worst, expected):
     rng = np.random.default_rng(31)
-    write_record(tmp_path / "small.dat", with_lo_drive(mixer_columns(rng, 8.0)))
+    write_record(tmp_path / "small.dat", mixer_columns(rng, 8.0))
     large = mixer_columns(rng, 8.0 + change, vrf_peak=0.25)
     large.update(device_columns(large["time"], *worst))
-    write_record(tmp_path / "large.dat", large)
+    write_record(tmp_path / "large.dat", with_lo_drive(large))
 
     values = figures(run("compress", "--rf", RF, "--lo", LO, "--if", IF, *WINDOW, directory=tmp_path))
 
@@ -268,7 +268,8 @@ def test_compress_change_and_device_extremes(tmp_path, change, worst, expected):
 def test_compress_needs_device_columns(tmp_path, prefix):
     rng = np.random.default_rng(32)
     columns = mixer_columns(rng, 8.0)
-    write_record(tmp_path / "small.dat", with_lo_drive(dict(columns)))
+    write_record(tmp_path / "small.dat", columns)
+    columns = with_lo_drive(dict(columns))
     columns.update(device_columns(columns["time"], "q1", "q2", "q3"))
     kept = {name: values for name, values in columns.items() if not name.startswith(prefix)}
     write_record(tmp_path / "large.dat", kept)
@@ -282,8 +283,8 @@ def test_compress_needs_device_columns(tmp_path, prefix):
 @pytest.mark.parametrize("flat", ["iq_q1", "iq_q3"])
 def test_compress_refuses_still_quad_current(tmp_path, flat):
     rng = np.random.default_rng(33)
-    write_record(tmp_path / "small.dat", with_lo_drive(mixer_columns(rng, 8.0)))
-    large = mixer_columns(rng, 7.6, vrf_peak=0.25)
+    write_record(tmp_path / "small.dat", mixer_columns(rng, 8.0))
+    large = with_lo_drive(mixer_columns(rng, 7.6, vrf_peak=0.25))
     large.update(device_columns(large["time"], "q1", "q2", None))
 
     # a stale probe: one value over the whole record
@@ -306,8 +307,8 @@ def test_compress_refuses_still_quad_current(tmp_path, flat):
 )
 def test_compress_lo_drive_and_follower_cut(tmp_path, swing_p, swing_n, cut_pct, cut_at):
     rng = np.random.default_rng(34)
-    write_record(tmp_path / "small.dat", with_lo_drive(mixer_columns(rng, 8.0), 0.23, swing_p, swing_n))
-    large = mixer_columns(rng, 7.8, vrf_peak=0.25)
+    write_record(tmp_path / "small.dat", mixer_columns(rng, 8.0))
+    large = with_lo_drive(mixer_columns(rng, 7.8, vrf_peak=0.25), 0.23, swing_p, swing_n)
     large.update(device_columns(large["time"], "q1", "q2", "q3"))
     write_record(tmp_path / "large.dat", large)
 
@@ -330,8 +331,8 @@ def test_compress_lo_drive_and_follower_cut(tmp_path, swing_p, swing_n, cut_pct,
 )
 def test_compress_quad_margin_takes_worse_side(tmp_path, swing_1, swing_2, margin, margin_at):
     rng = np.random.default_rng(35)
-    write_record(tmp_path / "small.dat", with_lo_drive(mixer_columns(rng, 8.0)))
-    large = mixer_columns(rng, 7.8, vrf_peak=0.25)
+    write_record(tmp_path / "small.dat", mixer_columns(rng, 8.0))
+    large = with_lo_drive(mixer_columns(rng, 7.8, vrf_peak=0.25))
     large.update(device_columns(large["time"], "q1", "q2", "q3"))
     time = large["time"]
     for device, swing in (("q1", swing_1), ("q2", swing_2), ("q3", 0.5e-3)):
@@ -356,23 +357,65 @@ def test_compress_quad_margin_takes_worse_side(tmp_path, swing_1, swing_2, margi
 )
 def test_compress_refuses_bad_lo_drive(tmp_path, change, message):
     rng = np.random.default_rng(36)
-    small = with_lo_drive(mixer_columns(rng, 8.0))
-    if change == "stale":
-        small["ifol_n"] = np.full_like(small["time"], 2e-3)
-    elif change == "negative":
-        small["ifol_p"] = -small["ifol_p"]
-    elif change == "no_lob":
-        del small["vlob"]
-    elif change == "truncated":
-        small = {name: values[small["time"] < 0.8 * STOP] for name, values in small.items()}
-    write_record(tmp_path / "small.dat", small)
-    large = mixer_columns(rng, 7.8, vrf_peak=0.25)
+    write_record(tmp_path / "small.dat", mixer_columns(rng, 8.0))
+    large = with_lo_drive(mixer_columns(rng, 7.8, vrf_peak=0.25))
     large.update(device_columns(large["time"], "q1", "q2", "q3"))
+    if change == "stale":
+        large["ifol_n"] = np.full_like(large["time"], 2e-3)
+    elif change == "negative":
+        large["ifol_p"] = -large["ifol_p"]
+    elif change == "no_lob":
+        del large["vlob"]
+    elif change == "truncated":
+        large = {name: values[large["time"] < 0.8 * STOP] for name, values in large.items()}
     write_record(tmp_path / "large.dat", large)
 
     result = run("compress", "--rf", RF, "--lo", LO, "--if", IF, *WINDOW, directory=tmp_path)
 
     assert_fails(result, message)
+
+
+# DEVICE VOLTAGES AT -12 DBM
+
+@pytest.mark.parametrize(("vce_worst", "vbe_worst"), [("q1", "q3"), ("q3", "q1")])
+def test_vce_takes_worst_device_over_whole_record(tmp_path, vce_worst, vbe_worst):
+    rng = np.random.default_rng(37)
+    time = uneven_time(END, 1 / RF / SAMPLES_PER_PERIOD, rng)
+    columns = {"time": time}
+    columns.update({name: values for name, values in device_columns(time, vce_worst, vbe_worst, None).items()
+                    if not name.startswith(("iq_", "igm_"))})
+    write_record(tmp_path / "vce.dat", columns)
+
+    values = figures(run("vce", "--stop", STOP, directory=tmp_path))
+
+    assert float(values["vce_max_v"]) == pytest.approx(1.55)
+    assert values["vce_max_at"] == f"vce_{vce_worst}"
+    assert float(values["vbe_reverse_max_v"]) == pytest.approx(0.45)
+    assert values["vbe_reverse_max_at"] == f"vbe_{vbe_worst}"
+
+
+@pytest.mark.parametrize(("change", "message"),
+                         [("truncated", "truncated run"), ("no_vbe", "no column starts with vbe_"),
+                          ("nan", "holds nan")])
+def test_vce_refuses_bad_record(tmp_path, change, message):
+    rng = np.random.default_rng(38)
+    time = uneven_time(END, 1 / RF / SAMPLES_PER_PERIOD, rng)
+    columns = {"time": time}
+    columns.update({name: values for name, values in device_columns(time, "q2", "q2", None).items()
+                    if not name.startswith(("iq_", "igm_"))})
+    if change == "truncated":
+        columns = {name: values[time < 0.8 * STOP] for name, values in columns.items()}
+    elif change == "no_vbe":
+        columns = {name: values for name, values in columns.items() if not name.startswith("vbe_")}
+    path = write_record(tmp_path / "vce.dat", columns)
+    if change == "nan":
+        lines = path.read_text().splitlines()
+        fields = lines[20].split()
+        fields[1] = "nan"
+        lines[20] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+
+    assert_fails(run("vce", "--stop", STOP, directory=tmp_path), message)
 
 
 # SPREAD

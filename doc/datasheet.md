@@ -21,9 +21,9 @@ The mixer bleeds current. Two sg13_hv_pmos sources feed a quarter of the tail cu
 | Block | Contents |
 |---|---|
 | amrel_core | RF coupling caps and termination, Gm pair (npn13G2) with rsil degeneration over an npn tail, cross-coupled quad, two sg13_hv_pmos bleed sources with rppd sense segments, rppd loads, cap_cmim IF filter. Drawn by layout/amrel_core.py. |
-| amrel_lo_buffer | coupling caps and tapped termination, limiting npn pair with rppd loads, emitter followers, coupling caps to the quad bases |
-| amrel_if_buffer | npn emitter followers with a shared collector drop |
-| amrel_bias | reference diode with a base-current helper, rppd dividers for the quad, LO pair and Gm base lines, the bleed reference |
+| amrel_lo_buffer | coupling caps and tapped termination, limiting npn pair with rppd loads, emitter followers with 470 ohm rppd pull-downs, coupling caps to the quad bases |
+| amrel_if_buffer | npn emitter followers at 0.35 mA with a shared collector drop |
+| amrel_bias | reference diode with a base-current helper, a mirrored copy of the reference in an rppd from vdd for the quad base line, rppd dividers for the LO pair and Gm base lines, the bleed reference |
 
 ## Ports
 

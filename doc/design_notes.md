@@ -243,3 +243,27 @@ Extracted capacitance in fF, before from `signoff extract` of the first drawing 
 
 The core passes DRC and LVS, quad_strap is still caught by LVS, and core_gain on the extracted core is 4.99 dB at slow and 125 C against 4.94 dB with the first drawing (the core's own sign-off run, with the first LO buffer).
 
+
+## Model agreement without a conversion run
+
+Once every model parameter came from block runs, the model's gain fell 1.39 dB below the transistors at slow and 125 C (3.55 against 4.94 dB), and 0.45, 0.68 and 0.55 dB below at typical, slow and fast (model bench, the first drawing of the core extracted).
+
+Cause: the tanh limiter put a third harmonic of 23 to 29% of the fundamental on the quad bases, where the LO buffer gives 1 to 6%. The quad's static transfer is also nearly linear out to about 0.15 V and then turns over sharply, which a tanh fits only to within 3 to 9% of its swing. Where the quad-base swing is smallest (222 mV peak differential at slow and 125 C), the two lowered the switching fundamental by 0.9 dB.
+
+Fix: the limiter drives the quad through two equal poles fitted to the third harmonic at the quad bases in the LO drive runs, and the quad steers linearly within plus and minus v_switch with its ends rounded by a sharpness that the same static transfer fits. The agreement was then 0.24 to 0.62 dB at every corner and 0.47 dB at slow and 125 C, with the model below the transistors everywhere. A run by hand at typical with the quad bases driven by an ideal 314 mV sine gave 10.02 dB against 9.70 dB from the static transfer, so most of what remains is the quad's switching at 60 GHz, which a static curve cannot show. At fast the third harmonic at the quad bases (0.9 to 1.4%) is below what the limiter and poles can give, so the pole rests at its lower bound, half the LO frequency.
+
+## Reference absent at the top of the supply
+
+The startup record with a late reference ended at 100 ns, while the bleed-reference npn was still rising (1.383 V at 80 ns, 1.398 V at 100 ns, fast, 125 C, 2.8 V), so the state reached without the reference was never shown.
+
+Cause: the nodes that only leakage holds with the reference absent settle over hundreds of microseconds, far beyond a transient at LO time steps.
+
+Fix: the startup_noref bench takes the DC operating point with the reference absent at 2.8 V, holds it for one second with the LO absent to show that it is at rest (the reference diode's node, held by leakage alone, may move by up to 1 mV), then runs 36 ns with the LO from that point. It counts as settled when every VCE, averaged over each LO period, moves by at most 0.1 mV over the last third of the record, or by at most 1 mV and at most half its move over the middle third, and otherwise the post step fails. A one-second ramp with the LO absent ends at the same point at fast and 125 C within 0.01 mV, and a 500 ns ramp with the LO present (`make noref-ramp`, about 50 minutes) agrees with the bench within 0.04 mV for every device that settles inside it.
+
+## Base lines lagging a fast supply ramp
+
+With neither the reference nor the LO there, a 30 ns supply ramp to 2.8 V at -40 C put the LO pair at 1.70 V (slow), and 1.76 V once the LO pair line had its own 25 kohm divider. The Gm pair reached 1.60 V at the same instant.
+
+Cause: the LO pair base line (vb_lo) is a divider with about 800 fF to vss (its decoupling capacitor and the LO termination's coupling caps), so it lagged the supply by about 4 ns while the LO pair collectors followed it. The Gm base line lags in the same way, while the quad base line, decoupled to vdd, followed the supply at once and took the quad emitters with it.
+
+Fix: the LO pair line's decoupling capacitor (24 by 24 um, 860 fF) goes to vdd, which pulls vb_lo up with the ramp, and the quad base line's capacitor goes to vss, so that the quad line lags with the Gm base line. Both lines stay at LO ground. The ramp with the reference and the LO absent (row startup_noref_ramp) now peaks at 1.45 to 1.59 V over the corners and both temperature ends at 2.8 V.
