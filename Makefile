@@ -85,17 +85,23 @@ test:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side, so that the drawn core's short run fills the cores that
-# the whole circuit leaves idle, and their reports are printed one after the other.
+# the whole circuit leaves idle, and their reports are printed one after the other. signoff shares
+# its cores among the faults, which then run two simulations each on 8 cores, so it is given 12
+# to let the compression fault's six runs go three at a time. Every run keeps one thread.
+SIGNOFF_CORES ?= 12
+
 signoff: netlists layout model
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
-		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+		signoff run -j $(SIGNOFF_CORES) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
 
-check: test signoff
+# the tests run beside the sign-off, which prints its reports when it ends
+check:
+	@$(MAKE) --no-print-directory -j 2 test signoff
 
 # once by hand, not in CI: writes doc/crossings.md
 crossings: netlists
