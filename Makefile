@@ -86,7 +86,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side, so that the drawn core's short run fills the cores that
 # the whole circuit leaves idle, and their reports are printed one after the other. signoff shares
-# its cores among the faults, which then run two simulations each on 8 cores, so it is given 12
+# its cores among the faults (each ran two simulations at a time when given 8), so it is given 12
 # to let the compression fault's six runs go three at a time. Every run keeps one thread.
 SIGNOFF_CORES ?= 12
 
