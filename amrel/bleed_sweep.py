@@ -178,7 +178,7 @@ def render(results, cells, elapsed_s, revision):
         "bleed follows b while the tail stays the mirror of the reference. At b = 0 the bleed line is "
         "strapped to vdd and the sources are off.",
         "",
-        "We run the conv, compress, noise and model benches and the bias bench once at each b, at the typical "
+        "The conv, compress, noise and model benches and the bias bench run once at each b, at the typical "
         f"corner (tt, {PINNED['vdd']:g} V, {PINNED['temp']:g} C), through {CONFIG.as_posix()}. It includes "
         "signoff/amrel.toml and adds the bias bench with its set fraction taken from b (bench bleed), and at "
         "b = 0, where there is no set fraction, the same bench without one (bench bleed_off).",

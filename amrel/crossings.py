@@ -261,7 +261,7 @@ def render(setup, results, not_run, elapsed_s, revision):
         "# AMREL at the crossings of the specification's ranges",
         "",
         "The sign-off corners keep process, passives and supply together (slow with wcs passives at 2.3 V, "
-        "fast with bcs passives at 2.7 V) and sweep temperature. We run the short benches once, outside CI, at "
+        "fast with bcs passives at 2.7 V) and sweep temperature. The short benches run once, outside CI, at "
         "the other crossings that the specification's ranges allow. The crossings are the corners of "
         f"{CONFIG.as_posix()}, and every bench and row comes from signoff/amrel.toml. Each run holds temperature and supply at "
         "its crossing's values. A limit is judged where the specification's row holds at every corner, and a "

@@ -569,7 +569,7 @@ def write(doc, sweeps, temperature, bleed):
         "",
         "# AMREL datasheet curves",
         "",
-        "We run the whole mixer as in the sign-off, through the fixtures of bench/fixtures.spice: the "
+        "The whole mixer runs as in the sign-off, through the fixtures of bench/fixtures.spice: the "
         "50 ohm RF and LO sources with their L matches, the PMOS reference source and the 2 kohm "
         "|| 0.5 pF next stage. signoff copies the kit's models and the cells into each run, with "
         "amrel_core extracted from its layout. Each point is one transient of 15 ns at a largest step "

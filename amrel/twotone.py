@@ -165,7 +165,7 @@ def write(root, run, log, status):
         "",
         "# AMREL two-tone intercept at typical",
         "",
-        "We drive the whole circuit with two RF tones of equal available power at 60.00 and 60.01 GHz, "
+        "The whole circuit is driven by two RF tones of equal available power at 60.00 and 60.01 GHz, "
         "from the 50 ohm source and L match of bench/fixtures.spice, with the LO at 59.9 GHz and 7 dBm. "
         "The IF tones fall at 100 and 110 MHz and the third-order products at 90 and 120 MHz. "
         "bench/twotone.spice runs three levels a tone in one deck at the typical corner (tt, 2.5 V, 27 C), and "

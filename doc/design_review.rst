@@ -5,9 +5,12 @@ The plan was reviewed before any circuit existed, and a second reading of the pl
 specification added two cases. Each case of those two tables was worked through the first
 circuit, and its figures are from that circuit's schematic netlists with the kit's models,
 through ``signoff sim signoff/amrel.toml BENCH``. The first circuit was then reviewed in
-turn. The figures of that third table are from the present circuit, with the core drawn and
-extracted and the other three blocks as schematic netlists, from the sign-off run that
-``.ci/run`` makes in a fresh clone, unless the row names another run.
+turn. The figures of that third table are from the circuit as it was then signed off, with
+the core drawn and extracted and the other three blocks as schematic netlists, from the
+sign-off run that ``.ci/run`` made in a fresh clone, unless the row names another run. The
+signed-off mixer was reviewed once more, and the fourth table's figures are from the present
+circuit, from the sign-off run of ``.ci/run`` in a fresh clone with the core extracted,
+unless the row names another run.
 
 Findings of the first review
 ----------------------------
@@ -221,3 +224,106 @@ Review of the first circuit
        part is 1.7 dB above what the 60 GHz conversion implies, so the figure is optimistic
        by about 0.6 dB by hand estimate. The bleed sweep runs the same estimate from b = 0
        to 0.25.
+
+Review of the signed-off mixer
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - W1
+     - The model-agreement row could not fail. The fit scaled a1 by the ratio of a
+       transistor conversion run to the model's own, so the model's conversion equalled a
+       transistor conversion by construction, and an error in the limiter, switching voltage
+       or load cancelled. The agreement was never checked at slow and 125 C.
+     - serious
+     - Every parameter comes from a block run that is not a conversion: a1, a3 and a5 from
+       the 60 GHz current through a static quad at four RF levels, v_switch and the quad's
+       sharpness from the static transfer, the limiter and two LO poles from the LO drive
+       runs (fundamental and third harmonic at the quad bases), the load from its AC run.
+       The quad conversion run and its gain factor are gone. A project row
+       model_agreement_hot holds 1 dB at slow and 125 C, and the model_fit fault plants a
+       load 24% low in a copy of the fit.
+     - Model bench: gain error 0.49, 0.40 and 0.70 dB at typical, slow and fast, 0.48 dB at
+       slow and 125 C, the model below the transistors at each. IIP3 2.40 dBm at typical.
+       The model_fit fault moves the error to 2.74 to 2.82 dB at the three corners and is
+       caught. The first honest fit missed by 1.39 dB at slow and 125 C (design notes, Model
+       agreement without a conversion run).
+   * - W2
+     - The LO followers were cut off for a third of the LO cycle at slow and 125 C, and the
+       LO at the quad bases fell to 223 mV peak differential there.
+     - moderate
+     - 2.5 mA rppd pull-downs, paid for by 0.35 mA IF followers. compress prints the share
+       of the LO cycle in which a follower carries under a tenth of its standing current,
+       and the LO fundamental at the quad bases.
+     - Power 31.37 mW at typical. compress: at 125 C the followers are cut off for at most
+       2.6% of the cycle (slow) and the quad bases see 0.25 V at slow and 125 C, where the
+       gain rose from 4.94 to 5.25 dB. When cold they are still cut off for 7 to 22% of the
+       cycle. Three attempts to close that within 32 mW are in doc/attempts/lo_follower_cut.md,
+       and it stays in signoff/pending.
+   * - W3
+     - At -12 dBm, fast and -40 C the quad kept 0.037 mA of about 1.5 mA, under the plan's
+       margin of 20% over the largest Gm swing, and compression had never been run with
+       mismatch.
+     - moderate
+     - Compression is held over 8 fixed-seed mismatch samples at fast and -40 C in the
+       project row compression_mismatch, and compress prints the quad's margin. The margin
+       itself is not restored, since that needs a core with less bleed or more degeneration.
+     - compression_mismatch: 0.48 to 0.54 dB over the samples. The quad margin is -15% at
+       fast and -40 C (-14 to -20% over the samples), -8% at typical and +3% at slow at
+       -40 C, and 35 to 67% at 125 C (compress).
+   * - W4
+     - Both mix_p quad devices sat in one row, the rsil were mirrored rather than common
+       centroid, and the mirrored nets of the extraction differed by 0.5 to 1.1 fF.
+     - moderate
+     - Each IF output's quad pair on a diagonal, the rsil in a common-centroid square, and
+       each pair of differential bars crossed over at the axis with equal lengths and vias.
+     - The core's sign-off: DRC clean, LVS matched, quad_strap caught by LVS, core_gain 4.99
+       dB at worst with the first LO buffer. The extracted capacitances before and after are
+       in the design notes (Matching of the drawn core): the mirrored pairs now agree within
+       0.06 fF to vss and 0.03 fF in total.
+   * - W5
+     - The short_degeneration slip was listed as not caught, although it moved the
+       compression row past 1 dB.
+     - moderate
+     - A second fault entry with the same patch against spec:compression. The entry
+       against spec:iip3 stays, listed in signoff/pending.
+     - Faults check: the slip takes the gain change at -12 dBm to 1.20 dB (slow, -40 C),
+       1.16 dB (fast, -40 C) and 1.10 dB (typical, -40 C), so it is caught. Against iip3 the
+       model reads -1.32 dBm, which still meets -3 dBm.
+   * - W6
+     - With the reference absent at fast, 125 C and 2.8 V the largest VCE was still rising
+       when the startup record ended.
+     - moderate
+     - Bench startup_noref: the operating point with the reference absent at 2.8 V, held
+       for one second with the LO off, then 36 ns with the LO until every VCE, averaged over
+       each LO period, has stopped moving (the rule is in the design notes, and a record
+       that misses it fails). Project row startup_noref at every corner and both
+       temperature ends. The ramps with the reference absent found the LO pair at 1.70 to
+       1.76 V when cold with the LO off as well, so the LO pair line's capacitor moved to
+       vdd and the quad line's to vss, and that ramp is a project row too
+       (startup_noref_ramp).
+     - startup_noref: 1.47 V at worst (fast, 125 C, the quad line mirror QMQ behind its
+       cascode). On the circuit before the
+       bias and LO follower changes, a one-second ramp with the LO absent ended at the same
+       point within 0.01 mV at fast and 125 C, and a 500 ns ramp with the LO (make
+       noref-ramp) agreed within 0.04 mV for the devices that settle inside it; neither was
+       run again. startup_noref_ramp: 1.59 V at worst (fast, 125 C, QMQ again).
+   * - W7
+     - The quad and LO pair base levels came from an rppd divider on vdd, not from the
+       reference's mirrors.
+     - serious
+     - The quad base line is a mirrored 0.1 mA of the reference in a 2.9 kohm rppd from vdd,
+       behind an hv NMOS cascode, so it tracks the rppd loads' drop. The LO pair line keeps
+       a divider of its own, because the LO stack must stay divided without the reference.
+       The design notes say which path sets each level.
+     - bias, startup, startup_noref and stability at every corner: bleed error 0.70% at
+       worst, startup 1.48 V, tail overshoot 0.041%. vb_quad is 2.20 V at typical, 0.30 V
+       under vdd.
+

@@ -2,7 +2,7 @@
 
 AMREL is a double-balanced Gilbert-cell downconversion mixer, hard IP on IHP SG13G2, for the 57 to 64 GHz receiver of a short-range link. It converts to a 100 MHz IF and drives a next stage of 2 kohm in parallel with 0.5 pF, differential.
 
-Its technique is current bleeding. Two sg13_hv_pmos sources feed a quarter of the tail current straight into the quad emitters, so the quad carries less current and switches faster for a given LO swing, and the rppd loads keep their headroom. The bleed returns to ground through the transconductor and tail, so it costs no supply current. The stack of tail, transconductor, quad and load sets the supply window of 2.3 to 2.8 V. The lowest supply is the headroom of that stack at -40 C, and the highest is set by the 1.6 V collector-emitter rating of the bipolars, which the compress bench also checks at 2.8 V.
+Its technique is current bleeding. Two sg13_hv_pmos sources feed a quarter of the tail current straight into the quad emitters, so the quad carries less current and switches faster for a given LO swing, and the rppd loads keep their headroom. The bleed returns to ground through the transconductor and tail, so it costs no supply current. The stack of tail, transconductor, quad and load sets the supply window of 2.3 to 2.8 V. The lowest supply is the headroom of that stack at -40 C, and the highest is set by the 1.6 V collector-emitter rating of the bipolars, which the vce bench checks at 2.8 V.
 
 ```
  RF 50 ohm -- L match --> rf_p/rf_n --> +------------------------------------+
@@ -16,7 +16,7 @@ Its technique is current bleeding. Two sg13_hv_pmos sources feed a quarter of th
  iref --> amrel_bias --> vb_tail vb_rf vb_quad vb_lo vb_bleed
 ```
 
-The four leaf cells are xschem schematics in design/, and the top level design/amrel.spice is hand-written SPICE. The core is drawn by layout/amrel_core.py, a KLayout script with a common-centroid cross-quad (doc/amrel_core_layout.png), and every row is judged with the core extracted. The bleed fraction b is a parameter of the top level, 0.25 as built and down to 0 with the bleed sources off. The benches in bench/ are plain ngspice decks, and their waveforms are reduced by amrel/measure.py. model/amrel.va is the Verilog-A model, which amrel/model.py fits at each corner from block runs and runs beside the transistors. doc/datasheet.md is the datasheet, doc/design_notes.md keeps the design failures met so far, doc/design_review.rst the review cases with the runs that cover them, and doc/crossings.md the runs at the crossings of the specification's ranges.
+The four leaf cells are xschem schematics in design/, and the top level design/amrel.spice is hand-written SPICE. The core is drawn by layout/amrel_core.py, a KLayout script with a common-centroid cross-quad (doc/amrel_core_layout.png), and every row is judged with the core extracted. The LO followers drive the quad bases through 470 ohm rppd pull-downs, and the quad base line is a mirrored copy of the reference in an rppd from vdd, so that it tracks the loads' drop. The bleed fraction b is a parameter of the top level, 0.25 as built and down to 0 with the bleed sources off. The benches in bench/ are plain ngspice decks, and their waveforms are reduced by amrel/measure.py. model/amrel.va is the Verilog-A model, which amrel/model.py fits at each corner from block runs and runs beside the transistors. doc/datasheet.md is the datasheet, doc/design_notes.md keeps the design failures met so far, doc/design_review.rst the review cases with the runs that cover them, doc/attempts/ the attempts at what is still open, and doc/crossings.md the runs at the crossings of the specification's ranges.
 
 ## Ports
 
@@ -27,37 +27,41 @@ The four leaf cells are xschem schematics in design/, and the top level design/a
 | rf_p, rf_n | input | RF, 57 to 64 GHz, AC-coupled, terminated near 46 ohm differential |
 | lo_p, lo_n | input | LO, 7 dBm available from 50 ohm through an L match, AC-coupled, terminated near 100 ohm differential |
 | if_p, if_n | output | IF, 100 MHz, emitter followers |
-| iref | input | 100 uA reference current into the pin, which sits at 1.84 V at typical, 1.59 V at fast and 125 C and 2.03 V at slow, -40 C and 2.3 V. The source needs 0.27 V of compliance below vdd. The circuit stays within its ratings while the reference is absent. |
+| iref | input | 100 uA reference current into the pin, which sits at 1.84 V at typical, 1.59 V at fast and 125 C and 2.03 V at slow, -40 C and 2.3 V. The source needs 0.27 V of compliance below vdd. The circuit stays within its ratings while the reference is absent, with or without the LO (rows startup_noref and startup_noref_ramp). |
 
 ## Results
 
-Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff run signoff/amrel_core.toml` for the drawn core. The core's verdict is SIGNOFF PASS (DRC clean, LVS matched, core_gain met, the quad_strap fault caught). The whole circuit's verdict is SIGNOFF OPEN: every binding row holds, the bleed_mirror fault is caught, and signoff/pending lists the one planted fault that its row does not catch (short_degeneration, doc/design_notes.md). The figures below come from the sign-off run of `.ci/run` in a fresh clone, with the core drawn and extracted and the other three blocks as schematic netlists, with the kit's models. The worst value over the corners, temperatures and samples that the row names is given.
+Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff run signoff/amrel_core.toml` for the drawn core. The core's verdict is SIGNOFF PASS (DRC clean, LVS matched, core_gain met, the quad_strap fault caught). The whole circuit's verdict is SIGNOFF OPEN: every binding row holds, the bleed_mirror, model_fit and short_degeneration_compression faults are caught, and signoff/pending lists the planted case that its row does not catch (short_degeneration against the IIP3 row), the LO followers' cut-off when cold and the quadrature pair, which is not built yet. The figures below come from the sign-off run of `.ci/run` in a fresh clone, with the core drawn and extracted and the other three blocks as schematic netlists, with the kit's models. The worst value over the corners, temperatures and samples that the row names is given.
 
 | Row | Limit | Value | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| gain_typical | at least 6 dB | 10.09 dB | typical | extracted core | conv |
-| gain | at least 3 dB | 4.94 dB | slow, 125 C | extracted core | conv |
-| core_gain | at least 3 dB | 4.94 dB | slow, 125 C | extracted core | conv |
-| gain_spread | at most 3 dB | 0.44 dB | typical | extracted core | spread |
-| compression | at most 1 dB | 0.50 dB | fast, -40 C | extracted core | compress |
-| isolation | at least 30 dB | 93.4 dB | fast, sample 4 of 8 | extracted core with mismatch | iso |
-| power | at most 32 mW | 29.45 mW | typical | extracted core | conv |
-| vce | at most 1.6 V | 1.53 V | fast, -40 C | extracted core | compress |
-| vce_2v8 (project row) | at most 1.6 V | 1.55 V | slow, -40 C, 2.8 V | extracted core | compress |
-| bleed | at most 10% | 0.80% | slow, 125 C | extracted core | bias |
-| bleed_mismatch (project row) | at most 10% | 5.05% | fast, sample 4 of 8 | extracted core with mismatch | bias |
-| bias_loop | at most 20% | 0.026% | fast, -40 C | extracted core | stability |
-| startup | at most 1.6 V | 1.47 V | fast, -40 C | extracted core | startup |
-| iip3 | at least -3 dBm | 2.55 dBm | typical | model fitted on the extracted core | model |
-| model_agreement | at most 1 dB | 0.12 dB | fast | model against extracted core | model |
-| noise_figure (stretch) | at most 13 dB | 13.75 dB, missed | typical | extracted core, estimate | noise |
-| iip3_stretch (stretch) | at least 0 dBm | 2.55 dBm | typical | model fitted on the extracted core | model |
+| gain_typical | at least 6 dB | 10.07 dB | typical | extracted core | conv |
+| gain | at least 3 dB | 5.25 dB | slow, 125 C | extracted core | conv |
+| core_gain | at least 3 dB | 5.25 dB | slow, 125 C | extracted core | conv |
+| gain_spread | at most 3 dB | 0.39 dB | typical | extracted core | spread |
+| compression | at most 1 dB | 0.52 dB | slow, -40 C | extracted core | compress |
+| compression_mismatch (project row) | at most 1 dB | 0.54 dB | fast, -40 C, 8 samples | extracted core with mismatch | compress |
+| isolation | at least 30 dB | 99.8 dB | fast, sample 4 of 8 | extracted core with mismatch | iso |
+| power | at most 32 mW | 31.37 mW | typical | extracted core | conv |
+| vce | at most 1.6 V | 1.56 V | fast, -40 C | extracted core | compress |
+| vce_2v8 (project row) | at most 1.6 V | 1.59 V | slow, -40 C, 2.8 V | extracted core | vce |
+| bleed | at most 10% | 0.70% | slow, 125 C | extracted core | bias |
+| bleed_mismatch (project row) | at most 10% | 5.49% | fast, sample 4 of 8 | extracted core with mismatch | bias |
+| bias_loop | at most 20% | 0.041% | fast, -40 C | extracted core | stability |
+| startup | at most 1.6 V | 1.48 V | fast, -40 C | extracted core | startup |
+| startup_noref (project row) | at most 1.6 V | 1.47 V | fast, 125 C, 2.8 V | extracted core | startup_noref |
+| startup_noref_ramp (project row) | at most 1.6 V | 1.59 V | fast, 125 C, 2.8 V | extracted core | startup_noref_ramp |
+| iip3 | at least -3 dBm | 2.40 dBm | typical | model fitted on the extracted core | model |
+| model_agreement | at most 1 dB | 0.70 dB | fast | model against extracted core | model |
+| model_agreement_hot (project row) | at most 1 dB | 0.48 dB | slow, 125 C | model against extracted core | model |
+| noise_figure (stretch) | at most 13 dB | 13.57 dB, missed | typical | extracted core, estimate | noise |
+| iip3_stretch (stretch) | at least 0 dBm | 2.40 dBm | typical | model fitted on the extracted core | model |
 
 The noise figure is an estimate from .noise at 16 frozen LO phases. The frozen copy's RF port presents the source impedance that the match gives at 60 GHz, and the source's own noise is counted there. It is optimistic by about 0.6 dB for the noise added after the Gm, by hand estimate (doc/design_notes.md).
 
-The model's rows come from the model bench, which fits the Verilog-A model at each corner from block runs of the extracted core and the schematic blocks and then runs it beside the transistors. Its IIP3 at typical is 2.55 dBm against 1.85 dBm from a two-tone run of the transistors (`make twotone`, doc/twotone.md). doc/datasheet.md gives the figures by corner, the curves and the bleed sweep.
+The model's rows come from the model bench, which fits every parameter of the Verilog-A model from block runs of the extracted core and the schematic blocks at each corner, none of them a conversion, and then runs it beside the transistors. Its IIP3 at typical is 2.40 dBm. The transistors' own two-tone run (`make twotone`, doc/twotone.md) gave 1.85 dBm on the circuit before the LO follower, bias and layout changes and was not run again.
 
-The IF output's DC offset over the isolation samples is -35.3 to +30.6 mV (differential, iso bench, no row). Outside CI, `make crossings` runs conv, compress, bias, startup and stability once at the crossings of the specification's ranges and writes doc/crossings.md. The least gain there is 4.78 dB (slow transistors with bcs passives at 125 C).
+compress also prints the share of the LO cycle in which an LO follower carries under a tenth of its standing current. It is zero or near it at 125 C (2.6% at slow) and 10.7 to 21.5% at -40 C, which signoff/pending keeps open (doc/attempts/lo_follower_cut.md). The IF output's DC offset over the isolation samples is -40.8 to +84.3 mV (differential, iso bench, no row). doc/crossings.md, doc/bleed_sweep.md, doc/curves/ and doc/twotone.md come from runs of the circuit before the LO follower pull-downs, the quad base mirror, the redrawn core and the present model fit, and were not run again.
 
 ## Use
 
@@ -78,8 +82,30 @@ The tests and the sign-off of every configuration in signoff/ run with:
 | `make bleed-sweep` | doc/bleed_sweep.md | gain, compression, noise estimate and model IIP3 for b from 0 to 0.25 at typical |
 | `make curves` | doc/curves/ | the datasheet's curves of gain against RF frequency, input power and temperature |
 | `make iso-floor` | build/signoff/ | two isolation samples at reltol 1e-5 beside the default, to show that the figure is not a numerical floor |
+| `make noref-ramp` | build/signoff/ | a 500 ns supply ramp with the reference absent and the LO present, about 50 minutes, against the settled state of startup_noref |
 | `make friis` | standard output | the LNA gain of the receiver budget, from the last sign-off record |
 
-The Friis budget takes AMREL's conversion gain and DSB noise figure from a sign-off record and prints the LNA gain that a 6 dB receiver noise figure needs behind a 4 dB LNA. The receiver wants one sideband, so the budget uses the SSB noise figure, which is the DSB figure plus 3.01 dB when both sidebands have equal conversion gain. With the noise estimate of 13.75 dB DSB (extracted core, typical) the LNA needs 14.99 dB of gain. The conversion gain is printed with the inputs but does not enter a budget of two stages.
+The Friis budget takes AMREL's conversion gain and DSB noise figure from a sign-off record and prints the LNA gain that a 6 dB receiver noise figure needs behind a 4 dB LNA. The receiver wants one sideband, so the budget uses the SSB noise figure, which is the DSB figure plus 3.01 dB when both sidebands have equal conversion gain.
+
+## CI time
+
+`make check` runs the tests beside both sign-offs, and the two configurations side by side. Every ngspice run has one thread. The counts below are those of one `.ci/run`, with the accepted time points of each run and the wall time of one run as the CI run measured it, with its neighbours on the other cores.
+
+| Bench | Runs for the rows | Runs for the faults | Time points a run | Wall time a run |
+|---|---|---|---|---|
+| conv | 7 (and 6 in amrel_core) | 0 | 37,511 | 168 to 217 s |
+| spread | 1 | 0 | 3 x 37,511 (57, 60 and 64 GHz in one deck) | 373 s |
+| compress | 14 (8 of them mismatch samples) | 6 (short_degeneration_compression) | 37,511 at -12 dBm and 18,761 at -40 dBm | 226 to 291 s, the fault's 106 to 191 s |
+| vce | 6 | 0 | 37,511 | 112 to 157 s |
+| iso | 24 (mismatch samples) | 0 | 10,261 | 22 to 40 s |
+| bias | 33 (24 of them mismatch samples) | 9 (bleed_mirror) | 211 | 1 to 2 s |
+| stability | 6 | 0 | 8,014 | 15 to 27 s |
+| startup | 6 | 0 | 142,871 | 455 to 584 s |
+| startup_noref | 6 | 0 | 90 for the one-second hold, then 51,440 | 147 to 220 s |
+| startup_noref_ramp | 6 | 0 | 1,050 to 1,056 | 3 to 8 s |
+| model | 4 | 3 (model_fit) and 1 (short_degeneration) | ports AC; Gm 4 x 3,761; LO drive 40,060; conversion of the transistors and of the model 37,511 each; model two-tone 420,024 | 279 to 345 s, the faults' 187 to 240 s |
+| noise | 1 | 0 | 37,511, then .noise at one frequency at 16 frozen LO phases | 237 s |
+
+The last `.ci/run` in a fresh clone, with an empty HOME, took 1,461 s (24.3 minutes) of wall time on 8 cores: the package installs, the netlists, the drawn core, 300 tests in 108 s beside the sign-offs, the whole circuit's rows in 1,138 s and its faults in 308 s, and the drawn core's sign-off with its 6 conversion runs in 231 s. That is within the 40 minutes that CI is held to.
 
 This needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, OpenVAF, xschem, KLayout with its Python module, Magic and netgen, and the Python packages in requirements.txt. It also needs `signoff`, the project's sign-off tool, which judges every row of the specification over the corners and the planted faults. Only SIGNOFF PASS is signed off. .ci/run installs the packages, checks the tools and runs `make check`.

@@ -34,15 +34,17 @@ The mixer bleeds current. Two sg13_hv_pmos sources feed a quarter of the tail cu
 | rf_p, rf_n | input | 57 to 64 GHz, AC-coupled, about 33 - j29 ohm differential at 60 GHz |
 | lo_p, lo_n | input | 7 dBm available from 50 ohm through an L match, AC-coupled, about 109 - j24 ohm differential at 59.9 GHz. The LO reaches the pins at about 1.04 V peak differential. |
 | if_p, if_n | output | 100 MHz, emitter followers at 1.2 V common mode (typical), for 2 kohm in parallel with 0.5 pF, differential |
-| iref | input | 100 uA into the pin. The pin sits at 1.84 V at typical, 1.59 V at fast and 125 C, and 2.03 V at slow, -40 C and 2.3 V, so the source needs 0.27 V of compliance below vdd. The circuit stays within its ratings while the reference is absent. |
+| iref | input | 100 uA into the pin. The pin sits at 1.84 V at typical, 1.59 V at fast and 125 C, and 2.03 V at slow, -40 C and 2.3 V, so the source needs 0.27 V of compliance below vdd. The circuit stays within its ratings while the reference is absent, with or without the LO. |
 
 The port impedances are from the model bench's AC run of the whole circuit at typical (`signoff sim signoff/amrel.toml model --corner typical`, extracted core).
 
 ## Supply window
 
-The lowest supply is set by the headroom of the stack of tail, transconductor, quad and load at slow and -40 C, where Vbe is near 0.95 V. We budgeted 0.45 V for the tail and its emitter rppd, 0.04 V of rsil, 0.70 V for the Gm pair with the 2 f_LO ripple of the quad emitters, 0.60 V for the quad at the LO peak, 0.11 V of IF swing at -12 dBm and at most 0.40 V across the loads. These add up to 2.30 V. At 2.3 V and slow, -40 C the circuit still gives 10.3 dB of gain and compresses by 0.48 dB at -12 dBm.
+The lowest supply is set by the headroom of the stack of tail, transconductor, quad and load at slow and -40 C, where Vbe is near 0.95 V. The budget gives 0.45 V for the tail and its emitter rppd, 0.04 V of rsil, 0.70 V for the Gm pair with the 2 f_LO ripple of the quad emitters, 0.60 V for the quad at the LO peak, 0.11 V of IF swing at -12 dBm and at most 0.40 V across the loads. These add up to 2.30 V. At 2.3 V and slow, -40 C the circuit still gives 10.45 dB of gain and compresses by 0.52 dB at -12 dBm.
 
-The highest supply is set by the 1.6 V collector-emitter rating. An LO buffer follower comes closest in every compress run, at the LO peak. The project row vce_2v8 holds every bipolar at 2.8 V, both temperature ends and every corner, and its worst figure is 1.55 V (slow, -40 C). During a supply ramp from zero with the reference arriving late, the largest collector-emitter voltage is 1.48 V (row startup, fast, -40 C).
+The highest supply is set by the 1.6 V collector-emitter rating. An LO buffer follower comes closest at the LO peak in every run of the vce bench, and the project row vce_2v8 holds every bipolar at 2.8 V, both temperature ends and every corner, with 1.59 V at worst (slow, -40 C). During a supply ramp from zero with the reference arriving late, the largest collector-emitter voltage is 1.48 V (row startup, fast, -40 C).
+
+The circuit also stays within its ratings while the reference is absent. At 2.8 V with the reference absent the stack settles to a state whose largest collector-emitter voltage is 1.47 V with the LO present (row startup_noref, fast, 125 C), and a 30 ns ramp to 2.8 V with neither the reference nor the LO reaches 1.59 V (row startup_noref_ramp, fast, 125 C). In both the quad line's mirror, behind its hv NMOS cascode, comes closest.
 
 ## Operating conditions
 
@@ -62,27 +64,36 @@ Every figure is the worst over the temperatures and samples that its row names a
 
 | Row | Limit | Typical | Slow | Fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| Conversion gain, 60 GHz, 27 C | at least 6 dB | 10.09 dB | - | - | extracted core | conv |
-| Conversion gain, -40 and 125 C | at least 3 dB | 7.42 dB | 4.94 dB | 8.58 dB | extracted core | conv |
-| Gain spread, 57 to 64 GHz | at most 3 dB | 0.44 dB | - | - | extracted core | spread |
-| Gain change at -12 dBm | at most 1 dB | 0.45 dB | 0.48 dB | 0.50 dB | extracted core | compress |
-| LO-to-IF isolation, 8 samples | at least 30 dB | 95.5 dB | 98.2 dB | 93.4 dB | extracted core with mismatch | iso |
-| Supply power, 2.5 V, 27 C | at most 32 mW | 29.45 mW | - | - | extracted core | conv |
-| Largest VCE at any instant | at most 1.6 V | 1.49 V | 1.45 V | 1.53 V | extracted core | compress |
-| Largest VCE at 2.8 V | at most 1.6 V | 1.55 V | 1.55 V | 1.54 V | extracted core | compress |
-| Bleed against b, -40 to 125 C | at most 10% | 0.55% | 0.80% | 0.26% | extracted core | bias |
-| Bleed against b, 8 samples | at most 10% | 4.34% | 3.93% | 5.05% | extracted core with mismatch | bias |
-| Tail overshoot after a reference step | at most 20% | 0.015% | 0.0021% | 0.026% | extracted core | stability |
-| Largest VCE during start-up | at most 1.6 V | 1.44 V | 1.42 V | 1.48 V | extracted core | startup |
-| IIP3 | at least -3 dBm | 2.55 dBm | - | - | model | model |
-| Model gain against transistors | at most 1 dB | 0.10 dB | 0.09 dB | 0.12 dB | model against extracted core | model |
-| DSB noise figure (stretch, estimate) | at most 13 dB | 13.75 dB | - | - | extracted core, estimate | noise |
+| Conversion gain, 60 GHz, 27 C | at least 6 dB | 10.07 dB | - | - | extracted core | conv |
+| Conversion gain, -40 and 125 C | at least 3 dB | 7.42 dB | 5.25 dB | 8.50 dB | extracted core | conv |
+| Gain spread, 57 to 64 GHz | at most 3 dB | 0.39 dB | - | - | extracted core | spread |
+| Gain change at -12 dBm | at most 1 dB | 0.48 dB | 0.52 dB | 0.52 dB | extracted core | compress |
+| Gain change at -12 dBm, 8 samples, -40 C | at most 1 dB | - | - | 0.54 dB | extracted core with mismatch | compress |
+| LO-to-IF isolation, 8 samples | at least 30 dB | 101.4 dB | 103.3 dB | 99.8 dB | extracted core with mismatch | iso |
+| Supply power, 2.5 V, 27 C | at most 32 mW | 31.37 mW | - | - | extracted core | conv |
+| Largest VCE at any instant | at most 1.6 V | 1.54 V | 1.50 V | 1.56 V | extracted core | compress |
+| Largest VCE at 2.8 V | at most 1.6 V | 1.58 V | 1.59 V | 1.57 V | extracted core | vce |
+| Bleed against b, -40 to 125 C | at most 10% | 0.56% | 0.70% | 0.39% | extracted core | bias |
+| Bleed against b, 8 samples | at most 10% | 4.69% | 4.24% | 5.49% | extracted core with mismatch | bias |
+| Tail overshoot after a reference step | at most 20% | 0.024% | 0.0029% | 0.041% | extracted core | stability |
+| Largest VCE during start-up | at most 1.6 V | 1.44 V | 1.40 V | 1.48 V | extracted core | startup |
+| Largest VCE, reference absent, 2.8 V | at most 1.6 V | 1.44 V | 1.40 V | 1.47 V | extracted core | startup_noref |
+| Largest VCE, ramp to 2.8 V without reference or LO | at most 1.6 V | 1.53 V | 1.57 V | 1.59 V | extracted core | startup_noref_ramp |
+| IIP3 | at least -3 dBm | 2.40 dBm | - | - | model | model |
+| Model gain against transistors | at most 1 dB | 0.49 dB | 0.40 dB (0.48 dB at 125 C) | 0.70 dB | model against extracted core | model |
+| DSB noise figure (stretch, estimate) | at most 13 dB | 13.57 dB | - | - | extracted core, estimate | noise |
 
-The plan puts most of the loss at 125 C on the rsil degeneration, which rises by about 31% from 27 to 125 C. The slow corner at 125 C is the one that sets the gain margin, with 1.9 dB over its row. The IF output's DC offset over the isolation samples is -35.3 to +30.6 mV, differential. The smallest quad pair current at -12 dBm is 0.037 mA (fast, -40 C), so the quad pairs stay on over the RF swing.
+The plan puts most of the loss at 125 C on the rsil degeneration, which rises by about 31% from 27 to 125 C. The slow corner at 125 C is the one that sets the gain margin, with 2.25 dB over its row. At -12 dBm the quad keeps its least current over the Gm swing at fast and -40 C, where the quad's mean current is 15% short of the largest Gm swing (compress, sign-off run), so compression there is also held over 8 mismatch samples.
+
+The LO followers discharge the quad bases through 470 ohm rppd pull-downs. At 125 C they stay on over the LO cycle, but for 2.6% of it at slow, and the quad bases see 0.25 V peak differential at slow and 125 C. When cold a follower carries less than a tenth of its standing current for 10.7% (fast), 17.2% (typical) and 21.5% (slow) of the cycle (compress, sign-off run). The gain there is 10.4 to 13.0 dB, so no row is at stake, and the item stays open in signoff/pending.
+
+The IF output's DC offset over the isolation samples is -40.8 to +84.3 mV, differential (iso bench, 24 samples), so the next stage must be AC-coupled or trimmed.
+
+Extraction is capacitance only. On the schematic core at slow, 125 C, 50 pH in each Gm collector line to the quad emitters and 30 pH in each quad base line raise the gain from 7.44 to 8.75 dB, and the 50 pH lines alone to 8.54 dB (`signoff sim` with a copy of the conversion deck, run by hand). The line inductance that the extracted figures leave out is therefore more likely to raise the gain than to lower it.
 
 ## Curves
 
-The curves come from `make curves` (doc/curves/curves.md names each run folder), with the core extracted and the other blocks as schematics.
+The curves come from `make curves` (doc/curves/curves.md names each run folder), with the core extracted and the other blocks as schematics. They were run on the circuit before the LO follower pull-downs, the quad base mirror and the redrawn core, and have not been run again, so their figures are 0.3 dB or so below the present gain at slow and 125 C.
 
 Gain against RF frequency at typical, -40 dBm, with the LO 100 MHz below the RF. The gain falls from 10.27 dB at 57 GHz to 9.82 dB at 64 GHz.
 
@@ -104,35 +115,38 @@ model/amrel.va is a Verilog-A model of the whole mixer, compiled by OpenVAF (`ma
 |---|---|---|
 | RF port | i = g_rf v_rf + c_rf dv_rf/dt | AC run of the whole circuit at 60 GHz |
 | LO port | i = g_lo v_lo + c_lo dv_lo/dt | AC run of the whole circuit at 59.9 GHz |
-| LO limiter | v_q = v_limit tanh(v_lo / v_knee) | quad base swing at LO powers of 1, 4, 7 and 10 dBm |
-| Transconductor | i_gm = a1 v_rf + a3 v_rf^3 + a5 v_rf^5 | a1 from the RF transfer through a static quad, a3 and a5 from the conversion at 5, 70 and 140 mV peak |
-| Quad | i_if = i_gm tanh(v_q / v_switch) | v_switch from the RF transfer against static quad base offsets |
+| LO limiter | v_q = v_limit tanh(v_lo / v_knee), through two equal poles at lo_pole | quad-base fundamental and third harmonic at LO powers of 1, 4, 7 and 10 dBm |
+| Transconductor | i_gm = a1 v_rf + a3 v_rf^3 + a5 v_rf^5 | 60 GHz current through a static quad at -40, -16, -10 and -6 dBm from the 50 ohm source |
+| Quad | i_if = i_gm s(v_q / v_switch), s(x) = [ln cosh k(x + 1) - ln cosh k(x - 1)] / 2k | v_switch and k from the RF transfer against static quad base offsets |
 | Load and IF filter | r_load in parallel with c_load, differential | AC run at the quad collectors at 100 MHz, IF buffer attached |
 | IF followers | gain_follower into r_out | AC runs at 100 MHz with and without the next stage |
 
-The model bench (`signoff sim signoff/amrel.toml model --corner NAME`) makes these block runs at each corner through the sign-off's netlists, fits the parameters with numpy and scipy, and then runs the model in bench/conv.spice beside the transistors, in the same deck. The static quad passes a little less of the Gm current than the switching one (3.9% at typical, 4.8% at fast), and a1 keeps that ratio. At typical the fit gives a1 = 9.61 mA/V, a3 = -68.4 mA/V^3, v_switch = 136 mV and v_limit = 254 mV.
+The model bench (`signoff sim signoff/amrel.toml model --corner NAME`) makes these block runs at each corner through the sign-off's netlists, fits the parameters with numpy and scipy, and then runs the model in bench/conv.spice beside the transistors, in the same deck. No parameter comes from a conversion run. At typical the fit gives a1 = 9.28 mA/V, a3 = -62.5 mA/V^3, v_switch = 152 mV, k = 4.47, v_knee = 336 mV and v_limit = 1.40 V ahead of poles at 30 GHz.
 
 | Corner | Model gain | Transistor gain | Gain error | RF amplitude error | Model IIP3 |
 |---|---|---|---|---|---|
-| typical | 9.99 dB | 10.09 dB | 0.10 dB | 0.17 dB | 2.55 dBm |
-| slow | 10.23 dB | 10.33 dB | 0.09 dB | 0.19 dB | 0.88 dBm |
-| fast | 8.46 dB | 8.58 dB | 0.12 dB | 0.11 dB | 3.77 dBm |
+| typical | 9.58 dB | 10.07 dB | 0.49 dB | 0.18 dB | 2.40 dBm |
+| slow | 10.05 dB | 10.45 dB | 0.40 dB | 0.22 dB | 2.21 dBm |
+| fast | 7.80 dB | 8.50 dB | 0.70 dB | 0.11 dB | 3.54 dBm |
+| slow, 125 C | 4.77 dB | 5.25 dB | 0.48 dB | 0.09 dB | 4.12 dBm |
 
-The model's IIP3 comes from two tones at 60.00 and 60.01 GHz through the 50 ohm source, at -25 and -20 dBm of available power a tone, with the slopes checked. The transistors' own two-tone run at typical (`make twotone`, doc/twotone.md, about 40 minutes) gives 1.85 dBm, so the model reads 0.7 dB high. Both are above the -3 dBm row and the 0 dBm stretch level.
+The model reads below the transistors at every corner. A run by hand at typical with the quad bases driven by an ideal 314 mV sine gave 0.32 dB more than the static transfer predicts, so most of the difference is the quad's switching at 60 GHz, which a static curve cannot show. The model_fit fault plants a load 24% low in a copy of the fit, and the gain error then reads 2.74 to 2.82 dB at the three corners.
 
-The short_degeneration fault draws the Gm rsil a tenth as long. The model then fits 47% more transconductance and a cubic term 3.9 times larger, and its IIP3 falls to about -1.5 dBm at typical, which still meets -3 dBm. The fault is therefore listed as not caught (doc/design_notes.md).
+The model's IIP3 comes from two tones at 60.00 and 60.01 GHz through the 50 ohm source, at -25 and -20 dBm of available power a tone, with the slopes checked. The transistors' own two-tone run at typical (`make twotone`, doc/twotone.md, about 40 minutes) gave 1.85 dBm on the circuit before the LO follower, bias and layout changes. Both are above the -3 dBm row and the 0 dBm stretch level.
+
+The short_degeneration fault draws the Gm rsil a tenth as long. The model's IIP3 then falls to -1.32 dBm at typical, which still meets -3 dBm, so that entry is listed as not caught. The same slip takes the gain change at -12 dBm past 1 dB at every corner when cold, and its second entry against the compression row catches it.
 
 ## Noise and the receiver budget
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate. The noise bench freezes the circuit at 16 phases of the LO, drives the quad bases of a frozen copy with the levels that its own transient shows, and runs .noise at 100 MHz at each phase. The frozen copy's RF port presents the source impedance that the match gives at 60 GHz (21.7 + j7.4 ohm a leg behind the coupling cap), and the source's own noise there is the reference for the noise figure. The bleed sources' flicker noise is left out, since the quad chops it away from the IF, and their white noise is counted as the frozen phases carry it.
 
-At typical the estimate is 13.75 dB DSB (`signoff sim signoff/amrel.toml noise --corner typical`, extracted core), against the 13 dB stretch level. The Gm pair makes about 32% of the circuit's output noise, the quad 20%, the degeneration 18% and the loads 16%. The frozen source part is 1.7 dB above what the 60 GHz conversion gain implies, because a 100 MHz frozen run sees none of the loss in the Gm and at the quad emitters at 60 GHz. The estimate is therefore optimistic for the noise added after the Gm, by about 0.6 dB by hand, which puts it near 14.4 dB.
+At typical the estimate is 13.57 dB DSB (sign-off run, extracted core), against the 13 dB stretch level. The bleed sources make 2.4% of the output noise. The frozen source part is 1.66 dB above what the 60 GHz conversion gain implies, because a 100 MHz frozen run sees none of the loss in the Gm and at the quad emitters at 60 GHz. The estimate is therefore optimistic for the noise added after the Gm, by about 0.6 dB by hand.
 
-The receiver wants one sideband, so its budget uses the SSB noise figure, 3.01 dB above the DSB one for equal sideband gains. With 13.75 dB DSB (16.76 dB SSB), a 4 dB LNA needs 14.99 dB of gain for the receiver to reach 6 dB (`make friis`, amrel/friis.py, from the sign-off record).
+The receiver wants one sideband, so its budget uses the SSB noise figure, 3.01 dB above the DSB one for equal sideband gains. With 13.57 dB DSB (16.58 dB SSB), a 4 dB LNA needs 14.81 dB of gain for the receiver to reach 6 dB (`make friis`, amrel/friis.py, from the sign-off record).
 
 ## Bleed sweep
 
-The bleed fraction b is a parameter of the top level. `make bleed-sweep` runs conv, compress, noise, the model bench and the bias bench at b = 0, 0.05, 0.10, 0.15, 0.20 and 0.25, at typical with the core extracted, and writes doc/bleed_sweep.md, which names every run.
+The bleed fraction b is a parameter of the top level. `make bleed-sweep` runs conv, compress, noise, the model bench and the bias bench at b = 0, 0.05, 0.10, 0.15, 0.20 and 0.25, at typical with the core extracted, and writes doc/bleed_sweep.md, which names every run. The sweep below was run on the circuit before the LO follower pull-downs, the quad base mirror, the redrawn core and the present model fit, and has not been run again.
 
 | b | Gain (dB) | Gain at -12 dBm (dB) | Compression (dB) | DSB NF, estimate (dB) | Model IIP3 (dBm) |
 |---|---|---|---|---|---|
@@ -149,6 +163,7 @@ The small-signal gain hardly moves with b (10.18 to 10.09 dB). What the bleed bu
 
 ## Layout
 
-The core is drawn by layout/amrel_core.py from the kit's PCells and the kit's npn13G2 cells. The quad is a common-centroid cross-quad, the Gm devices and tail segments are interleaved about the axis of symmetry, and the differential wires are mirrored. `signoff run signoff/amrel_core.toml` finds no DRC error and an LVS match, and the extracted core meets core_gain (at least 3 dB) at every corner and both temperature ends, 4.94 dB at worst (slow, 125 C).
+The core is drawn by layout/amrel_core.py from the kit's PCells and the kit's npn13G2 cells. The quad is a cross-quad with each IF output's pair on a diagonal, the rsil degeneration is a common-centroid square, and each pair of differential wires swaps levels at the axis so that the two halves mirror each other. `signoff run signoff/amrel_core.toml` finds no DRC error and an LVS match, and the extracted core meets core_gain (at least 3 dB) at every corner and both temperature ends, 5.25 dB at worst (slow, 125 C).
 
 ![Core layout](amrel_core_layout.png)
+

@@ -199,7 +199,7 @@ Each LO follower drives about 37 fF at its emitter (the coupling capacitor in se
 
 Cause: a resistor pull-down alone has to carry the whole falling-edge charge current, and its current falls with the follower's DC level at low supply and when cold.
 
-Fix: 2u by 2.7u rppd pull-downs, about 2.5 mA at typical, paid for by running the IF followers at 0.35 mA instead of 0.6 mA. Power at typical is 31.4 mW. At slow and 125 C the follower is now cut off for 2.4% of the cycle, the quad bases see 0.25 V peak differential and the gain rose from 4.94 to 5.25 dB (compress, core drawn). When cold the followers are still cut off for 7 to 22% of the cycle, because a pull-down that covers the edge at slow and -40 C would need about 4 mA at typical, well past the power row. A resistor stays, because it stands off vdd while the reference is absent and an npn sink does not. The attempts are in doc/attempts/lo_follower_cut.md, and the cold corners stay in signoff/pending.
+Fix: 2u by 2.7u rppd pull-downs, about 2.5 mA at typical, paid for by running the IF followers at 0.35 mA instead of 0.6 mA. Power at typical is 31.4 mW. At slow and 125 C the follower is now cut off for 2.6% of the cycle (2.4% in the run of doc/attempts/lo_follower_cut.md), the quad bases see 0.25 V peak differential and the gain rose from 4.94 to 5.25 dB (compress, core drawn). When cold the followers are still cut off for 10.7 to 21.5% of the cycle (compress, sign-off run), because a pull-down that covers the edge at slow and -40 C would need about 4 mA at typical, well past the power row. A resistor stays, because it stands off vdd while the reference is absent and an npn sink does not. The attempts are in doc/attempts/lo_follower_cut.md, and the cold corners stay in signoff/pending.
 
 ## Quad base level from the reference
 
@@ -258,7 +258,7 @@ The startup record with a late reference ended at 100 ns, while the bleed-refere
 
 Cause: the nodes that only leakage holds with the reference absent settle over hundreds of microseconds, far beyond a transient at LO time steps.
 
-Fix: the startup_noref bench takes the DC operating point with the reference absent at 2.8 V, holds it for one second with the LO absent to show that it is at rest (the reference diode's node, held by leakage alone, may move by up to 1 mV), then runs 36 ns with the LO from that point. It counts as settled when every VCE, averaged over each LO period, moves by at most 0.1 mV over the last third of the record, or by at most 1 mV and at most half its move over the middle third, and otherwise the post step fails. A one-second ramp with the LO absent ends at the same point at fast and 125 C within 0.01 mV, and a 500 ns ramp with the LO present (`make noref-ramp`, about 50 minutes) agrees with the bench within 0.04 mV for every device that settles inside it.
+Fix: the startup_noref bench takes the DC operating point with the reference absent at 2.8 V, holds it for one second with the LO absent to show that it is at rest (the reference diode's node, held by leakage alone, may move by up to 1 mV), then runs 36 ns with the LO from that point. It counts as settled when every VCE, averaged over each LO period, moves by at most 0.1 mV over the last third of the record, or by at most 1 mV and at most half its move over the middle third, and otherwise the post step fails. On the circuit before the bias and LO follower changes, a one-second ramp with the LO absent ended at the same point at fast and 125 C within 0.01 mV, and a 500 ns ramp with the LO present (`make noref-ramp`, about 50 minutes) agreed with the bench within 0.04 mV for every device that settles inside it. Neither ramp was run again on the present circuit.
 
 ## Base lines lagging a fast supply ramp
 

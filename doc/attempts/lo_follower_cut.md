@@ -27,3 +27,5 @@ The pull-downs are 2u by 2.7u rppd (about 2.5 mA at typical) and the IF follower
 | fast | 10.6% | 0% | 7.3% | 0% |
 
 At 125 C, where the gain row is tightest, the follower is cut off for 2.4% of the cycle at slow and not at all elsewhere, and the gain at slow and 125 C rose from 4.94 to 5.25 dB. When cold, the follower is still cut off for 7 to 22% of the cycle. The gain there is 10.4 to 13.0 dB, so it costs no row, but the cold corners keep the open item in signoff/pending with these figures.
+
+The sign-off run of `.ci/run` in a fresh clone, on the same circuit with the -12 dBm run at 0.4 ps and the small-signal run at 0.8 ps, printed 17.2% at typical, 21.5% at slow and 10.7% at fast at -40 C, 0% at typical and fast and 2.6% at slow at 125 C, and 9.8 to 12.3% over the 8 mismatch samples at fast and -40 C. It does not run compress at 2.8 V.
