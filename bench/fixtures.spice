@@ -3,15 +3,16 @@
 * RF SOURCE
 * 50 ohm differential, L match to the core's port near 40 - j24 ohm at 60 GHz.
 * power is the available power in dBm. The series resistors give the inductors a Q of 15 at 60 GHz.
-.subckt amrel_rf_source out_p out_n power=-40 freq=60e9
+* The quadrature pair's two cores in parallel, behind 70 um of line each, present about
+* 15.6 - j2.0 ohm, matched with lmatch=33.4p and shunt=10.2u.
+.subckt amrel_rf_source out_p out_n power=-40 freq=60e9 lmatch=57.4p shunt=5.8u
 .param vleg={sqrt(400*1e-3*10**(power/10))/2}
-.param lmatch=57.4p
 vp sp 0 dc 0 sin(0 {vleg} {freq} 0 0 0)
 vn sn 0 dc 0 sin(0 {vleg} {freq} 0 0 180)
 rsp sp ap 25
 rsn sn an 25
-xcp ap 0 cap_cmim w=5.8u l=5.8u m=1
-xcn an 0 cap_cmim w=5.8u l=5.8u m=1
+xcp ap 0 cap_cmim w={shunt} l={shunt} m=1
+xcn an 0 cap_cmim w={shunt} l={shunt} m=1
 lp ap bp {lmatch}
 ln an bn {lmatch}
 rlp bp out_p {2*3.14159265*60e9*lmatch/15}

@@ -1,0 +1,17 @@
+* DEVICE VOLTAGES
+* Makes vce_NAME and vbe_NAME of every npn that $bipolars lists, and names them in $columns.
+set columns = ( )
+let index = 1
+while index <= $#bipolars
+  set name = $bipolars[$&index]
+  let position = index + 1
+  set collector = $bipolars[$&position]
+  let position = index + 2
+  set base = $bipolars[$&position]
+  let position = index + 3
+  set emitter = $bipolars[$&position]
+  let vce_$name = v($collector) - v($emitter)
+  let vbe_$name = v($base) - v($emitter)
+  set columns = ( $columns vce_$name vbe_$name )
+  let index = index + 4
+end

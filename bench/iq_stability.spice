@@ -1,0 +1,29 @@
+AMREL quadrature pair bias loop step response
+.include ../design/amrel_iq.spice
+.include fixtures.spice
+
+.param reference=100u step_at=3n
+
+vdd vdd 0 {vdd}
+xref vdd iref amrel_reference current={reference} initial={reference}
+
+* 5% step of the reference at the pin, as in the single mixer's stability bench
+istep vdd iref pulse(0 {0.05*reference} {step_at} 100p 100p 1 2)
+
+xdut vdd 0 rf_p rf_n lo_p lo_n ifi_p ifi_n ifq_p ifq_n iref amrel_iq
+xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9 lmatch=33.4p shunt=10.2u
+xlo lo_p lo_n amrel_lo_source_iq power=-1000 freq=59.9e9
+xloadi ifi_p ifi_n amrel_if_load
+xloadq ifq_p ifq_n amrel_if_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.xcorei.sense_tail)
+
+* 5 ps steps resolve the loop's ringing near 1 GHz
+tran 5p 40n 0 5p
+let vtail = v(xdut.xcorei.sense_tail)
+wrdata stability.dat vtail
+.endc
+.end

@@ -1,0 +1,28 @@
+AMREL quadrature pair power-up with a late reference
+.include ../design/amrel_iq.spice
+.include fixtures.spice
+
+* supply up from zero over 30 ns, reference arriving at 50 ns over 1 ns
+vdd vdd 0 pwl(0 0 30n {vdd})
+vss vss 0 dc 0
+xref vdd iref amrel_reference initial=0 current=100u delay=50n edge=1n
+xdut vdd vss rf_p rf_n lo_p lo_n ifi_p ifi_n ifq_p ifq_n iref amrel_iq
+xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9 lmatch=33.4p shunt=10.2u
+xlo lo_p lo_n amrel_lo_source_iq power=7 freq=59.9e9
+xloadi ifi_p ifi_n amrel_if_load
+xloadq ifq_p ifq_n amrel_if_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+.include bipolars_iq.spice
+.include save_bipolars.spice
+save v(vdd)
+
+* Steps of 0.7 ps keep 24 points in each LO period, as in the single mixer's startup.
+tran 0.7p 100n 0 0.7p
+.include device_columns.spice
+let vsupply = v(vdd)
+wrdata startup.dat vsupply $columns
+.endc
+.end
