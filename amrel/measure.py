@@ -1,4 +1,5 @@
 import argparse
+import cmath
 import math
 import os
 import re
@@ -112,6 +113,13 @@ def tone(time, value, frequency, start, stop):
     return complex(2 / span * integral)
 
 
+def record_tone(path, record, column, frequency, start, stop):
+    try:
+        return tone(record["time"], record[column], frequency, start, stop)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {column} at {frequency:g} Hz: {error}") from None
+
+
 def check_record(time, value):
     if time.ndim != 1 or time.shape != value.shape:
         raise MeasureError(
@@ -180,11 +188,10 @@ def decibels(numerator, denominator, what):
 
 # FIGURES
 
-def conversion(path, record, rf_frequency, if_frequency, start, stop):
-    time = record["time"]
-    vrf_peak = abs(tone(time, record["vrf"], rf_frequency, start, stop))
-    vif_peak = abs(tone(time, record["vif"], if_frequency, start, stop))
-    gain = decibels(vif_peak, vrf_peak, f"{path}: conversion gain")
+def conversion(path, record, rf_frequency, if_frequency, start, stop, column="vif"):
+    vrf_peak = abs(record_tone(path, record, "vrf", rf_frequency, start, stop))
+    vif_peak = abs(record_tone(path, record, column, if_frequency, start, stop))
+    gain = decibels(vif_peak, vrf_peak, f"{path}: conversion gain of {column}")
     return gain, vrf_peak, vif_peak
 
 
@@ -204,9 +211,7 @@ def compress(arguments, directory):
     gain_small, _, _ = conversion(small_path, small, *window)
     gain_large, _, _ = conversion(large_path, large, *window)
 
-    # device extremes, whole record
-    vce = prefixed(large, "vce_", large_path)
-    vbe = prefixed(large, "vbe_", large_path)
+    # quad and follower currents
     quad = prefixed(large, "iq_", large_path)
     followers = prefixed(large, "ifol_", large_path)
 
@@ -237,7 +242,7 @@ def compress(arguments, directory):
         ("gain_small_db", gain_small),
         ("gain_large_db", gain_large),
         ("gain_change_db", abs(gain_large - gain_small)),
-        *device_extremes(vce, vbe),
+        *device_extremes(large, large_path),
         ("quad_current_min_ma", 1e3 * np.min(quad[quad_column])),
         ("quad_current_min_at", quad_column),
         ("quad_margin_pct", margin[margin_column]),
@@ -248,7 +253,12 @@ def compress(arguments, directory):
     ]
 
 
-def device_extremes(vce, vbe):
+def device_extremes(record, path):
+    vce = prefixed(record, "vce_", path)
+    vbe = prefixed(record, "vbe_", path)
+    for values in list(vce.values()) + list(vbe.values()):
+        check_record(record["time"], values)
+
     vce_column = max(vce, key=lambda name: np.max(vce[name]))
     vbe_column = max(vbe, key=lambda name: -np.min(vbe[name]))
     return [
@@ -265,11 +275,7 @@ def device_voltages(arguments, directory):
         raise MeasureError(
             f"{path}: the record ends at {record['time'][-1]:g} s, before {arguments.stop:g} s (truncated run)"
         )
-    vce = prefixed(record, "vce_", path)
-    vbe = prefixed(record, "vbe_", path)
-    for values in list(vce.values()) + list(vbe.values()):
-        check_record(record["time"], values)
-    return device_extremes(vce, vbe)
+    return device_extremes(record, path)
 
 
 def window_samples(time, value, start, stop):
@@ -928,6 +934,115 @@ def level_label(level):
     return f"{level:g}".replace("-", "m").replace(".", "p")
 
 
+# QUADRATURE PAIR
+
+IQ_CONVERSION_COLUMNS = ["time", "vifi", "vifq", "vrf"]
+LIMITER_COLUMNS = ["vlqi", "vlqq"]
+MIXING_TOLERANCE = 1e-6
+
+
+def iq_conv(arguments, directory):
+    check_mixing(arguments.rf, arguments.lo, arguments.if_frequency)
+    path, record = load(directory, arguments.file, IQ_CONVERSION_COLUMNS + LIMITER_COLUMNS)
+    start, stop = arguments.start, arguments.stop
+    window = (arguments.rf, arguments.if_frequency, start, stop)
+    gain_i, _, _ = conversion(path, record, *window, "vifi")
+    gain_q, _, _ = conversion(path, record, *window, "vifq")
+
+    return [
+        ("gain_i_db", gain_i),
+        ("gain_q_db", gain_q),
+        ("gain_min_db", min(gain_i, gain_q)),
+        *quadrature(path, record, ("vifi", "vifq"), arguments.if_frequency, start, stop),
+        limiter_input_min(path, record, arguments.lo, start, stop),
+    ]
+
+
+def iq_lo(arguments, directory):
+    path, record = load(directory, arguments.file, ["time", "vlobi", "vlobq"] + LIMITER_COLUMNS)
+    start, stop = arguments.start, arguments.stop
+    return [
+        *quadrature(path, record, ("vlobi", "vlobq"), arguments.lo, start, stop),
+        limiter_input_min(path, record, arguments.lo, start, stop),
+    ]
+
+
+def iq_compress(arguments, directory):
+    check_mixing(arguments.rf, arguments.lo, arguments.if_frequency)
+    window = (arguments.rf, arguments.if_frequency, arguments.start, arguments.stop)
+    small_path, small = load(directory, arguments.small, IQ_CONVERSION_COLUMNS)
+    large_path, large = load(directory, arguments.large, IQ_CONVERSION_COLUMNS)
+
+    changes = {}
+    for side, column in (("i", "vifi"), ("q", "vifq")):
+        gain_small, _, _ = conversion(small_path, small, *window, column)
+        gain_large, _, _ = conversion(large_path, large, *window, column)
+        changes[side] = abs(gain_large - gain_small)
+
+    return [
+        ("gain_change_i_db", changes["i"]),
+        ("gain_change_q_db", changes["q"]),
+        ("gain_change_db", max(changes.values())),
+        *device_extremes(large, large_path),
+    ]
+
+
+def check_mixing(rf_frequency, lo_frequency, if_frequency):
+    spacing = abs(rf_frequency - lo_frequency)
+    if abs(spacing - if_frequency) > MIXING_TOLERANCE * if_frequency:
+        raise MeasureError(
+            f"the RF at {rf_frequency:g} Hz and the LO at {lo_frequency:g} Hz lie {spacing:g} Hz "
+            f"apart, not the IF of {if_frequency:g} Hz"
+        )
+
+
+def quadrature(path, record, columns, frequency, start, stop):
+    first, second = (record_tone(path, record, name, frequency, start, stop) for name in columns)
+    what = f"{path}: {columns[0]} against {columns[1]} at {frequency:g} Hz"
+    imbalance = decibels(abs(first), abs(second), what)
+
+    # phase of I less phase of Q, in (-180, 180]
+    difference = math.degrees(cmath.phase(first * second.conjugate()))
+    if difference <= -180:
+        difference += 360
+    if difference in (0, 180):
+        raise MeasureError(f"{what}: the two are {difference:g} degrees apart, so neither leads")
+    departure = abs(difference) - 90
+
+    return [
+        ("phase_difference_deg", difference),
+        ("phase_departure_deg", departure),
+        ("phase_error_deg", abs(departure)),
+        ("iq_lead", 1 if difference > 0 else -1),
+        ("amplitude_imbalance_db", imbalance),
+        ("amplitude_error_db", abs(imbalance)),
+        ("image_rejection_db", image_rejection(abs(first) / abs(second), departure, what)),
+    ]
+
+
+def image_rejection(ratio, departure, what):
+    """Wanted over image sideband in dB, for an amplitude ratio and a phase departure in degrees."""
+    cosine = math.cos(math.radians(departure))
+    wanted = 1 + 2 * ratio * cosine + ratio**2
+    image = 1 - 2 * ratio * cosine + ratio**2
+    if not image > 0:
+        raise MeasureError(
+            f"{what}: the amplitudes and phases match exactly, so the image rejection is unbounded"
+        )
+    return 10 * math.log10(wanted / image)
+
+
+def limiter_input_min(path, record, lo_frequency, start, stop):
+    peaks = {
+        name: abs(record_tone(path, record, name, lo_frequency, start, stop))
+        for name in LIMITER_COLUMNS
+    }
+    silent = [name for name, peak in peaks.items() if peak == 0]
+    if silent:
+        raise MeasureError(f"{path}: {', '.join(silent)} holds no tone at the LO, {lo_frequency:g} Hz")
+    return ("limiter_input_min_v", min(peaks.values()))
+
+
 # COMMAND LINE
 
 def finite_number(text):
@@ -984,6 +1099,12 @@ def build_parser():
     tones = argparse.ArgumentParser(add_help=False, parents=[intermediate])
     tones.add_argument("--rf", type=positive_number, required=True, metavar="HZ",
                        help="RF frequency")
+    oscillator = argparse.ArgumentParser(add_help=False)
+    oscillator.add_argument("--lo", type=positive_number, required=True, metavar="HZ",
+                            help="LO frequency")
+    levels = argparse.ArgumentParser(add_help=False)
+    levels.add_argument("--small", default="small.dat")
+    levels.add_argument("--large", default="large.dat")
 
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -991,11 +1112,9 @@ def build_parser():
     command.add_argument("--file", default="conv.dat")
     command.set_defaults(measure=conv)
 
-    command = commands.add_parser("compress", parents=[common, tones], help="gain compression")
+    command = commands.add_parser("compress", parents=[common, tones, levels], help="gain compression")
     command.add_argument("--lo", type=positive_number, required=True, metavar="HZ",
                          help="LO frequency, for its fundamental at the quad bases")
-    command.add_argument("--small", default="small.dat")
-    command.add_argument("--large", default="large.dat")
     command.set_defaults(measure=compress)
 
     command = commands.add_parser("vce", help="largest collector-emitter and reverse base-emitter voltages")
@@ -1010,9 +1129,7 @@ def build_parser():
     command.add_argument("--case", action="append", default=[], metavar="RF_HZ:FILE")
     command.set_defaults(measure=spread)
 
-    command = commands.add_parser("iso", parents=[common], help="LO-to-IF isolation")
-    command.add_argument("--lo", type=positive_number, required=True, metavar="HZ",
-                         help="LO frequency")
+    command = commands.add_parser("iso", parents=[common, oscillator], help="LO-to-IF isolation")
     command.add_argument("--file", default="iso.dat")
     command.set_defaults(measure=iso)
 
@@ -1057,12 +1174,11 @@ def build_parser():
     command.set_defaults(measure=startup)
 
     command = commands.add_parser(
-        "startup_noref", help="largest collector-emitter voltage, reference absent, settled"
+        "startup_noref", parents=[oscillator],
+        help="largest collector-emitter voltage, reference absent, settled",
     )
     command.add_argument("--dir", default=argparse.SUPPRESS,
                          help="data folder, overrides SIGNOFF_DIR")
-    command.add_argument("--lo", type=positive_number, required=True, metavar="HZ",
-                         help="LO frequency")
     command.add_argument("--stop", type=positive_number, required=True, metavar="S",
                          help="least length of the record with the LO")
     command.add_argument("--hold", type=positive_number, required=True, metavar="S",
@@ -1083,6 +1199,20 @@ def build_parser():
     command.add_argument("--conv-file", default="noise_conv.dat")
     command.add_argument("--file", default="noise_devices.txt")
     command.set_defaults(measure=noise)
+
+    command = commands.add_parser("iq_conv", parents=[common, tones, oscillator],
+                                  help="conversion gain and quadrature of the I and Q paths")
+    command.add_argument("--file", default="iq_conv.dat")
+    command.set_defaults(measure=iq_conv)
+
+    command = commands.add_parser("iq_lo", parents=[common, oscillator],
+                                  help="LO quadrature at the quad bases of the I and Q cores")
+    command.add_argument("--file", default="iq_lo.dat")
+    command.set_defaults(measure=iq_lo)
+
+    command = commands.add_parser("iq_compress", parents=[common, tones, oscillator, levels],
+                                  help="gain compression of the I and Q paths")
+    command.set_defaults(measure=iq_compress)
 
     return parser
 

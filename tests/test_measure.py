@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from amrel.measure import MeasureError, read_record, running_integral, tone
+from amrel.measure import MeasureError, image_rejection, read_record, running_integral, tone
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -807,3 +807,363 @@ def test_bad_synthetic_record_fails(tmp_path, cut, stop, message):
                  directory=tmp_path)
 
     assert_fails(result, message)
+
+
+# QUADRATURE PAIR
+
+IQ_TONES = ["--rf", RF, "--lo", LO, "--if", IF]
+IQ_LO_START = 1e-9
+IQ_LO_STOP = IQ_LO_START + 60 / LO
+IQ_LO_WINDOW = ["--start", IQ_LO_START, "--stop", IQ_LO_STOP]
+IQ_LO_SAMPLES_PER_PERIOD = 200
+IQ_RF_PEAK = 0.01
+IQ_GAIN_DB = 8.0
+IQ_IF_PEAK = IQ_RF_PEAK * 10 ** (IQ_GAIN_DB / 20)
+IQ_LO_PEAK = 0.3
+IF_LO_LEAK = 0.002
+
+# I phase less Q phase in degrees, and I over Q in dB. The four pairs take each sign of the
+# lead, the imbalance and the departure, with departures of 3 and 2 degrees.
+IQ_PAIRS = [(93.0, 0.5), (-93.0, -0.5), (88.0, -0.2), (-88.0, 0.2)]
+
+
+def quadrature_pair(peak, frequency, time, difference, imbalance_db, phase):
+    ratio = 10 ** (imbalance_db / 40)
+    return (
+        cosine(peak * ratio, frequency, time, phase + math.radians(difference)),
+        cosine(peak / ratio, frequency, time, phase),
+    )
+
+
+def limiter_columns(time):
+    return {
+        "vlqi": cosine(0.35, LO, time, 0.2) + cosine(0.05, 3 * LO, time),
+        "vlqq": cosine(0.3, LO, time, 0.2 - np.pi / 2) + cosine(0.05, 3 * LO, time),
+    }
+
+
+LIMITER_TONES = {LO: 0.3, 3 * LO: 0.05}
+
+
+def iq_conv_columns(rng, difference, imbalance_db):
+    time = uneven_time(END, 1 / RF / SAMPLES_PER_PERIOD, rng)
+
+    # A Q phase of 2.5 rad puts I past 180 degrees, so an unwrapped difference would be wrong.
+    vifi, vifq = quadrature_pair(IQ_IF_PEAK, IF, time, difference, imbalance_db, 2.5)
+    harmonic = 0.05 * IQ_IF_PEAK
+    columns = {
+        "time": time,
+        "vifi": vifi + cosine(harmonic, 2 * IF, time, 0.4) + cosine(IF_LO_LEAK, LO, time) + 0.5,
+        "vifq": vifq + cosine(harmonic, 2 * IF, time, 1.3) + cosine(IF_LO_LEAK, LO, time, 1.0) + 0.5,
+        "vrf": cosine(IQ_RF_PEAK, RF, time, 0.7) + 0.2 * IQ_RF_PEAK,
+    }
+    columns.update(limiter_columns(time))
+    return columns
+
+
+def iq_lo_columns(rng, difference, imbalance_db):
+    time = uneven_time(2.2e-9, 1 / LO / IQ_LO_SAMPLES_PER_PERIOD, rng)
+    vlobi, vlobq = quadrature_pair(IQ_LO_PEAK, LO, time, difference, imbalance_db, 1.9)
+    columns = {
+        "time": time,
+        "vlobi": vlobi + cosine(0.1 * IQ_LO_PEAK, 3 * LO, time, 0.5) + 0.01,
+        "vlobq": vlobq + cosine(0.1 * IQ_LO_PEAK, 3 * LO, time, 2.1) + 0.01,
+    }
+    columns.update(limiter_columns(time))
+    return columns
+
+
+# The two records share one time grid and differ by scale alone, so the error of the sum is the
+# same share of each tone in both and drops out of the change.
+def iq_compress_records(rng, change_i, change_q):
+    time = uneven_time(END, 1 / RF / SAMPLES_PER_PERIOD, rng)
+    harmonic = cosine(0.05 * IQ_IF_PEAK, 2 * IF, time)
+    small = {
+        "time": time,
+        "vifi": cosine(IQ_IF_PEAK, IF, time, 2.5) + harmonic + 0.5,
+        "vifq": cosine(IQ_IF_PEAK, IF, time, 0.9) + harmonic + 0.5,
+        "vrf": cosine(IQ_RF_PEAK, RF, time, 0.7) + 0.2 * IQ_RF_PEAK,
+    }
+    scale = 25.0
+    large = {
+        "time": time,
+        "vifi": scale * 10 ** (-change_i / 20) * small["vifi"],
+        "vifq": scale * 10 ** (-change_q / 20) * small["vifq"],
+        "vrf": scale * small["vrf"],
+    }
+    large.update({name: values for name, values in device_columns(time, "q2", "q3", None).items()
+                  if name.startswith(("vce_", "vbe_"))})
+    return {"small.dat": small, "large.dat": large}
+
+
+def write_records(directory, records):
+    for name, columns in records.items():
+        write_record(directory / name, columns)
+
+
+# TOLERANCES FROM THE SAMPLING
+
+# The trapezoidal rule errs by at most h^3 / 12 max|f''| over a step h. For f = v exp(-j w t), a
+# tone of v with peak a at w_k adds at most a (w_k^2 + w^2) to |f''|, so the phasor, 2 / T times
+# the integral, errs by at most h^2 / 6 times the sum of a (w_k^2 + w^2), h being the largest
+# step. The interpolated window edges add a part in h / T of that, which is left out.
+def tone_error(time, frequency, tones):
+    step = np.max(np.diff(time))
+    curvature = sum(peak * (2 * np.pi) ** 2 * (other**2 + frequency**2) for other, peak in tones.items())
+    return step**2 * curvature / 6 / tones[frequency]
+
+
+def decibel_tolerance(first, second):
+    return 20 * math.log10(max((1 + first) / (1 - second), (1 + second) / (1 - first)))
+
+
+def phase_tolerance(first, second):
+    return math.degrees(math.asin(first) + math.asin(second))
+
+
+def assert_quadrature(values, difference, imbalance_db, error):
+    phase = phase_tolerance(error, error)
+    amplitude = decibel_tolerance(error, error)
+    departure = abs(difference) - 90
+
+    assert float(values["phase_difference_deg"]) == pytest.approx(difference, abs=phase)
+    assert float(values["phase_departure_deg"]) == pytest.approx(departure, abs=phase)
+    assert float(values["phase_error_deg"]) == pytest.approx(abs(departure), abs=phase)
+    assert float(values["iq_lead"]) == math.copysign(1, difference)
+    assert float(values["amplitude_imbalance_db"]) == pytest.approx(imbalance_db, abs=amplitude)
+    assert float(values["amplitude_error_db"]) == pytest.approx(abs(imbalance_db), abs=amplitude)
+
+    # The rejection falls as either error grows, so its extremes lie at the corners.
+    corners = [
+        image_rejection(10 ** ((imbalance_db + a) / 20), departure + p, "corner")
+        for a in (-amplitude, amplitude) for p in (-phase, phase)
+    ]
+    assert min(corners) <= float(values["image_rejection_db"]) <= max(corners)
+
+
+# The largest share that the sum errs by for I and Q, taken at the smaller of the two.
+def pair_error(time, frequency, tones, imbalance_db):
+    smaller = {other: peak * 10 ** (-abs(imbalance_db) / 40) if other == frequency else peak
+               for other, peak in tones.items()}
+    return tone_error(time, frequency, smaller)
+
+
+IF_TONES = {IF: IQ_IF_PEAK, 2 * IF: 0.05 * IQ_IF_PEAK, LO: IF_LO_LEAK, 0: 0.5}
+
+
+@pytest.mark.parametrize(
+    ("departure", "imbalance_db", "rejection_db"),
+    [
+        # A = 1.05925, 2 A cos 3 = 2.11561, A^2 = 1.12202: 4.23763 / 0.00641 = 661
+        (3.0, 0.5, 28.20),
+        (-3.0, -0.5, 28.20),
+        # A = 1.02329, 2 A cos 2 = 2.04534, A^2 = 1.04713: 4.09247 / 0.00179 = 2286
+        (2.0, 0.2, 33.59),
+        # in phase: ((A + 1) / (A - 1))^2 = (2.12202 / 0.12202)^2 = 302
+        (0.0, 1.0, 24.81),
+    ],
+)
+def test_image_rejection_hand_worked(departure, imbalance_db, rejection_db):
+    ratio = 10 ** (imbalance_db / 20)
+
+    assert image_rejection(ratio, departure, "pair") == pytest.approx(rejection_db, abs=0.01)
+
+
+def test_image_rejection_refuses_exact_match():
+    with pytest.raises(MeasureError, match="unbounded"):
+        image_rejection(1.0, 0.0, "pair")
+
+
+@pytest.mark.parametrize(("difference", "imbalance_db"), IQ_PAIRS)
+def test_iq_conv_known_pair(tmp_path, difference, imbalance_db):
+    columns = iq_conv_columns(np.random.default_rng(101), difference, imbalance_db)
+    write_record(tmp_path / "iq_conv.dat", columns)
+
+    values = figures(run("iq_conv", *IQ_TONES, *WINDOW, directory=tmp_path))
+
+    time = columns["time"]
+    if_error = pair_error(time, IF, IF_TONES, imbalance_db)
+    rf_error = tone_error(time, RF, {RF: IQ_RF_PEAK, 0: 0.2 * IQ_RF_PEAK})
+    gain = decibel_tolerance(if_error, rf_error)
+    gain_i = float(values["gain_i_db"])
+    gain_q = float(values["gain_q_db"])
+    assert gain_i == pytest.approx(IQ_GAIN_DB + imbalance_db / 2, abs=gain)
+    assert gain_q == pytest.approx(IQ_GAIN_DB - imbalance_db / 2, abs=gain)
+    assert float(values["gain_min_db"]) == min(gain_i, gain_q)
+    assert_quadrature(values, difference, imbalance_db, if_error)
+    limiter_error = tone_error(time, LO, LIMITER_TONES)
+    assert float(values["limiter_input_min_v"]) == pytest.approx(0.3, rel=limiter_error)
+
+
+@pytest.mark.parametrize(("difference", "imbalance_db"), IQ_PAIRS)
+def test_iq_lo_known_pair(tmp_path, difference, imbalance_db):
+    columns = iq_lo_columns(np.random.default_rng(102), difference, imbalance_db)
+    write_record(tmp_path / "iq_lo.dat", columns)
+
+    values = figures(run("iq_lo", "--lo", LO, *IQ_LO_WINDOW, directory=tmp_path))
+
+    time = columns["time"]
+    tones = {LO: IQ_LO_PEAK, 3 * LO: 0.1 * IQ_LO_PEAK, 0: 0.01}
+    assert_quadrature(values, difference, imbalance_db, pair_error(time, LO, tones, imbalance_db))
+    limiter_error = tone_error(time, LO, LIMITER_TONES)
+    assert float(values["limiter_input_min_v"]) == pytest.approx(0.3, rel=limiter_error)
+
+
+@pytest.mark.parametrize(
+    ("command", "builder", "column"),
+    [
+        (["iq_conv", *IQ_TONES, *WINDOW], iq_conv_columns, "vifq"),
+        (["iq_lo", "--lo", LO, *IQ_LO_WINDOW], iq_lo_columns, "vlobq"),
+    ],
+)
+@pytest.mark.parametrize(("difference", "imbalance_db"), IQ_PAIRS[:3:2])
+def test_iq_negated_q_turns_departure(tmp_path, command, builder, column, difference, imbalance_db):
+    columns = builder(np.random.default_rng(103), difference, imbalance_db)
+    write_record(tmp_path / f"{command[0]}.dat", columns)
+    plain = figures(run(*command, directory=tmp_path))
+    columns[column] = -columns[column]
+    write_record(tmp_path / f"{command[0]}.dat", columns)
+
+    negated = figures(run(*command, directory=tmp_path))
+
+    departure = float(plain["phase_departure_deg"])
+    assert abs(departure) > 1
+    assert float(negated["phase_departure_deg"]) == pytest.approx(-departure, abs=1e-9)
+    assert float(negated["iq_lead"]) == -float(plain["iq_lead"])
+    assert float(negated["phase_error_deg"]) == pytest.approx(float(plain["phase_error_deg"]), abs=1e-9)
+    assert float(negated["image_rejection_db"]) == pytest.approx(float(plain["image_rejection_db"]), abs=1e-9)
+
+
+# The change is exact but for the rounding of each sample to nine digits, which moves each of
+# the four tones by less than 3e-7 of its peak and the change by less than 4e-6 dB.
+@pytest.mark.parametrize(("change_i", "change_q"), [(0.7, 0.3), (0.2, 0.9)])
+def test_iq_compress_known_changes(tmp_path, change_i, change_q):
+    write_records(tmp_path, iq_compress_records(np.random.default_rng(104), change_i, change_q))
+
+    values = figures(run("iq_compress", *IQ_TONES, *WINDOW, directory=tmp_path))
+
+    assert float(values["gain_change_i_db"]) == pytest.approx(change_i, abs=1e-5)
+    assert float(values["gain_change_q_db"]) == pytest.approx(change_q, abs=1e-5)
+    assert float(values["gain_change_db"]) == pytest.approx(max(change_i, change_q), abs=1e-5)
+    assert float(values["vce_max_v"]) == pytest.approx(1.55)
+    assert values["vce_max_at"] == "vce_q2"
+    assert float(values["vbe_reverse_max_v"]) == pytest.approx(0.45)
+    assert values["vbe_reverse_max_at"] == "vbe_q3"
+
+
+# FAILURES OF THE QUADRATURE PAIR
+
+IQ_COMMANDS = {
+    "iq_conv": ["iq_conv", *IQ_TONES, *WINDOW],
+    "iq_lo": ["iq_lo", "--lo", LO, *IQ_LO_WINDOW],
+    "iq_compress": ["iq_compress", *IQ_TONES, *WINDOW],
+}
+
+
+def iq_records(command):
+    rng = np.random.default_rng(105)
+    if command == "iq_conv":
+        return {"iq_conv.dat": iq_conv_columns(rng, 93.0, 0.5)}
+    if command == "iq_lo":
+        return {"iq_lo.dat": iq_lo_columns(rng, 93.0, 0.5)}
+    return iq_compress_records(rng, 0.7, 0.3)
+
+
+def garble(path):
+    lines = path.read_text().splitlines()
+    line = len(lines) // 2
+    fields = lines[line].split()
+    fields[0] = fields[0].replace("e-0", "e-O")
+    lines[line] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    return line + 1, fields[0]
+
+
+IQ_FILES = [("iq_conv", "iq_conv.dat"), ("iq_lo", "iq_lo.dat"),
+            ("iq_compress", "small.dat"), ("iq_compress", "large.dat")]
+
+
+@pytest.mark.parametrize(("command", "name"), IQ_FILES)
+def test_iq_refuses_truncated_record(tmp_path, command, name):
+    records = iq_records(command)
+    columns = records[name]
+    stop = IQ_COMMANDS[command][IQ_COMMANDS[command].index("--stop") + 1]
+    kept = columns["time"] < 0.9 * stop
+    records[name] = {column: values[kept] for column, values in columns.items()}
+    write_records(tmp_path, records)
+
+    result = run(*IQ_COMMANDS[command], directory=tmp_path)
+
+    assert_fails(result, str(tmp_path / name))
+    assert_fails(result, "truncated run")
+
+
+@pytest.mark.parametrize(("command", "name"), IQ_FILES)
+def test_iq_refuses_garbled_line(tmp_path, command, name):
+    write_records(tmp_path, iq_records(command))
+    line, text = garble(tmp_path / name)
+
+    result = run(*IQ_COMMANDS[command], directory=tmp_path)
+
+    assert_fails(result, f"{tmp_path / name}: line {line}: cannot read {text!r}")
+
+
+@pytest.mark.parametrize(("command", "name"), IQ_FILES)
+def test_iq_refuses_missing_record(tmp_path, command, name):
+    write_records(tmp_path, iq_records(command))
+    (tmp_path / name).unlink()
+
+    assert_fails(run(*IQ_COMMANDS[command], directory=tmp_path), f"cannot read {tmp_path / name}")
+
+
+@pytest.mark.parametrize(
+    ("command", "name", "change", "message"),
+    [
+        ("iq_conv", "iq_conv.dat", "no_vlqq", "no column vlqq"),
+        ("iq_conv", "iq_conv.dat", "silent_vifq", "conversion gain of vifq: a tone amplitude is zero"),
+        ("iq_conv", "iq_conv.dat", "silent_vlqq", "vlqq holds no tone at the LO"),
+        ("iq_conv", "iq_conv.dat", "nan", "holds nan"),
+        ("iq_conv", "iq_conv.dat", "coarse", "vrf at 6e+10 Hz: a step of"),
+        ("iq_lo", "iq_lo.dat", "no_vlobi", "no column vlobi"),
+        ("iq_lo", "iq_lo.dat", "silent_vlobq", "vlobi against vlobq at 5.99e+10 Hz: a tone amplitude is zero"),
+        ("iq_lo", "iq_lo.dat", "same_phase", "0 degrees apart, so neither leads"),
+        ("iq_compress", "large.dat", "no_vce", "no column starts with vce_"),
+        ("iq_compress", "small.dat", "no_vifi", "no column vifi"),
+    ],
+)
+def test_iq_refuses_bad_record(tmp_path, command, name, change, message):
+    records = iq_records(command)
+    columns = records[name]
+    if change.startswith("no_"):
+        prefix = change[len("no_"):]
+        records[name] = {column: values for column, values in columns.items()
+                         if not column.startswith(prefix)}
+    elif change.startswith("silent_"):
+        columns[change[len("silent_"):]] = np.zeros_like(columns["time"])
+    elif change == "same_phase":
+        columns["vlobq"] = columns["vlobi"]
+    elif change == "coarse":
+        time = np.linspace(0, END, int(END * RF * 6) + 1)
+        records[name] = {"time": time, **{column: np.interp(time, columns["time"], values)
+                                          for column, values in columns.items() if column != "time"}}
+    write_records(tmp_path, records)
+    if change == "nan":
+        path = tmp_path / name
+        lines = path.read_text().splitlines()
+        fields = lines[30].split()
+        fields[2] = "nan"
+        lines[30] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+
+    result = run(*IQ_COMMANDS[command], directory=tmp_path)
+
+    assert_fails(result, str(tmp_path / name))
+    assert_fails(result, message)
+
+
+def test_iq_refuses_lo_off_the_if(tmp_path):
+    write_records(tmp_path, iq_records("iq_conv"))
+
+    result = run("iq_conv", "--rf", RF, "--lo", LO - IF, "--if", IF, *WINDOW, directory=tmp_path)
+
+    assert_fails(result, "lie 2e+08 Hz apart, not the IF of 1e+08 Hz")
