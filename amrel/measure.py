@@ -939,13 +939,16 @@ def level_label(level):
 IQ_CONVERSION_COLUMNS = ["time", "vifi", "vifq", "vrf"]
 LIMITER_COLUMNS = ["vlqi", "vlqq"]
 MIXING_TOLERANCE = 1e-6
+FREQUENCY_TOLERANCE = 1e-9
 
 
 def iq_conv(arguments, directory):
-    check_mixing(arguments.rf, arguments.lo, arguments.if_frequency)
     path, record = load(directory, arguments.file, IQ_CONVERSION_COLUMNS + LIMITER_COLUMNS)
+    lo_frequency = pair_lo(arguments, path, record)
+    rf_frequency = arguments.rf if arguments.rf is not None else lo_frequency + arguments.if_frequency
+    check_mixing(rf_frequency, lo_frequency, arguments.if_frequency)
     start, stop = arguments.start, arguments.stop
-    window = (arguments.rf, arguments.if_frequency, start, stop)
+    window = (rf_frequency, arguments.if_frequency, start, stop)
     gain_i, _, _ = conversion(path, record, *window, "vifi")
     gain_q, _, _ = conversion(path, record, *window, "vifq")
 
@@ -954,17 +957,44 @@ def iq_conv(arguments, directory):
         ("gain_q_db", gain_q),
         ("gain_min_db", min(gain_i, gain_q)),
         *quadrature(path, record, ("vifi", "vifq"), arguments.if_frequency, start, stop),
-        limiter_input_min(path, record, arguments.lo, start, stop),
+        limiter_input_min(path, record, lo_frequency, *whole_periods(lo_frequency, start, stop)),
     ]
 
 
 def iq_lo(arguments, directory):
     path, record = load(directory, arguments.file, ["time", "vlobi", "vlobq"] + LIMITER_COLUMNS)
-    start, stop = arguments.start, arguments.stop
+    lo_frequency = pair_lo(arguments, path, record)
+    start = arguments.start
+    stop = arguments.stop if arguments.stop is not None else start + arguments.periods / lo_frequency
     return [
-        *quadrature(path, record, ("vlobi", "vlobq"), arguments.lo, start, stop),
-        limiter_input_min(path, record, arguments.lo, start, stop),
+        *quadrature(path, record, ("vlobi", "vlobq"), lo_frequency, start, stop),
+        limiter_input_min(path, record, lo_frequency, start, stop),
     ]
+
+
+def pair_lo(arguments, path, record):
+    """The LO frequency given, or the one that the bench wrote into its record."""
+    if arguments.lo is not None:
+        return arguments.lo
+    column = arguments.lo_column
+    if column not in record:
+        raise MeasureError(f"{path}: no column {column} with the LO frequency")
+    values = record[column]
+    frequency = float(values[0])
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"{path}: the LO frequency in {column} is {frequency:g} Hz")
+    if np.any(np.abs(values - frequency) > FREQUENCY_TOLERANCE * frequency):
+        raise MeasureError(f"{path}: the LO frequency in {column} is not one value")
+    return frequency
+
+
+def whole_periods(frequency, start, stop):
+    """The longest window of whole periods from start within stop."""
+    count = math.floor((stop - start) * frequency + PERIOD_TOLERANCE)
+    if count < 1:
+        raise MeasureError(f"the window [{start:g}, {stop:g}] s holds no whole period at {frequency:g} Hz")
+    # a window of exactly whole periods may round past stop
+    return start, min(start + count / frequency, stop)
 
 
 def iq_compress(arguments, directory):
@@ -1200,13 +1230,30 @@ def build_parser():
     command.add_argument("--file", default="noise_devices.txt")
     command.set_defaults(measure=noise)
 
-    command = commands.add_parser("iq_conv", parents=[common, tones, oscillator],
+    # The pair's benches write the LO frequency into the record, so that a run at a band edge
+    # is read at its own frequency.
+    pair_oscillator = argparse.ArgumentParser(add_help=False)
+    source = pair_oscillator.add_mutually_exclusive_group(required=True)
+    source.add_argument("--lo", type=positive_number, metavar="HZ", help="LO frequency")
+    source.add_argument("--lo-column", metavar="NAME", help="record column with the LO frequency")
+
+    command = commands.add_parser("iq_conv", parents=[common, intermediate, pair_oscillator],
                                   help="conversion gain and quadrature of the I and Q paths")
+    command.add_argument("--rf", type=positive_number, metavar="HZ",
+                         help="RF frequency, by default one IF above the LO")
     command.add_argument("--file", default="iq_conv.dat")
     command.set_defaults(measure=iq_conv)
 
-    command = commands.add_parser("iq_lo", parents=[common, oscillator],
+    command = commands.add_parser("iq_lo", parents=[pair_oscillator],
                                   help="LO quadrature at the quad bases of the I and Q cores")
+    command.add_argument("--dir", default=argparse.SUPPRESS,
+                         help="data folder, overrides SIGNOFF_DIR")
+    command.add_argument("--start", type=finite_number, required=True, metavar="S",
+                         help="window start")
+    length = command.add_mutually_exclusive_group(required=True)
+    length.add_argument("--stop", type=finite_number, metavar="S", help="window stop")
+    length.add_argument("--periods", type=positive_count, metavar="N",
+                        help="window length in LO periods")
     command.add_argument("--file", default="iq_lo.dat")
     command.set_defaults(measure=iq_lo)
 

@@ -29,7 +29,18 @@ set bipolars = (
 + ifi_qf2 xdut.xifi.ifvdd xdut.mixi_n ifi_n
 + ifq_qf1 xdut.xifq.ifvdd xdut.mixq_p ifq_p
 + ifq_qf2 xdut.xifq.ifvdd xdut.mixq_n ifq_n
-@LIMITERS@
++ limi_qp1 xdut.xlimi.lc_n xdut.lini_p xdut.xlimi.le
++ limi_qp2 xdut.xlimi.lc_p xdut.lini_n xdut.xlimi.le
++ limi_qt1 xdut.xlimi.le xdut.vb_tail xdut.xlimi.lte
++ limi_qt2 xdut.xlimi.le xdut.vb_tail xdut.xlimi.lte
++ limi_qf1 xdut.xlimi.lvdd xdut.xlimi.lc_p xdut.xlimi.fo_p
++ limi_qf2 xdut.xlimi.lvdd xdut.xlimi.lc_n xdut.xlimi.fo_n
++ limq_qp1 xdut.xlimq.lc_n xdut.linq_p xdut.xlimq.le
++ limq_qp2 xdut.xlimq.lc_p xdut.linq_n xdut.xlimq.le
++ limq_qt1 xdut.xlimq.le xdut.vb_tail xdut.xlimq.lte
++ limq_qt2 xdut.xlimq.le xdut.vb_tail xdut.xlimq.lte
++ limq_qf1 xdut.xlimq.lvdd xdut.xlimq.lc_p xdut.xlimq.fo_p
++ limq_qf2 xdut.xlimq.lvdd xdut.xlimq.lc_n xdut.xlimq.fo_n
 + bias_qr xdut.xbias.qrc xdut.vb_tail xdut.xbias.re1
 + bias_qm1 xdut.xbias.mc xdut.vb_tail xdut.xbias.me1
 + bias_qmq xdut.xbias.qc xdut.vb_tail xdut.xbias.mq1

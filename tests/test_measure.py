@@ -995,6 +995,56 @@ def test_iq_conv_known_pair(tmp_path, difference, imbalance_db):
     assert float(values["limiter_input_min_v"]) == pytest.approx(0.3, rel=limiter_error)
 
 
+# LO FREQUENCY FROM THE RECORD
+
+def test_iq_lo_reads_its_frequency_from_the_record(tmp_path):
+    columns = iq_lo_columns(np.random.default_rng(102), 93.0, 0.5)
+    given = figures(write_and_run(tmp_path / "given", columns, "iq_lo.dat",
+                                  ["iq_lo", "--lo", LO, *IQ_LO_WINDOW]))
+
+    columns["flo"] = np.full_like(columns["time"], LO)
+    recorded = figures(write_and_run(tmp_path / "recorded", columns, "iq_lo.dat",
+                                     ["iq_lo", "--lo-column", "flo", "--start", IQ_LO_START,
+                                      "--periods", 60]))
+
+    assert recorded == given
+
+
+def test_iq_conv_takes_the_rf_one_if_above_the_recorded_lo(tmp_path):
+    columns = iq_conv_columns(np.random.default_rng(101), -88.0, 0.2)
+    given = figures(write_and_run(tmp_path / "given", columns, "iq_conv.dat",
+                                  ["iq_conv", *IQ_TONES, *WINDOW]))
+
+    columns["flo"] = np.full_like(columns["time"], LO)
+    recorded = figures(write_and_run(tmp_path / "recorded", columns, "iq_conv.dat",
+                                     ["iq_conv", "--lo-column", "flo", "--if", IF, *WINDOW]))
+
+    assert recorded == given
+
+
+@pytest.mark.parametrize(
+    ("frequency", "message"),
+    [(None, "no column flo"), ("moving", "not one value"), (0.0, "LO frequency in flo is 0")],
+)
+def test_iq_lo_refuses_a_bad_recorded_frequency(tmp_path, frequency, message):
+    columns = iq_lo_columns(np.random.default_rng(102), 93.0, 0.5)
+    if frequency == "moving":
+        columns["flo"] = np.linspace(LO, 1.01 * LO, columns["time"].size)
+    elif frequency is not None:
+        columns["flo"] = np.full_like(columns["time"], frequency)
+
+    result = write_and_run(tmp_path / "run", columns, "iq_lo.dat",
+                           ["iq_lo", "--lo-column", "flo", "--start", IQ_LO_START, "--periods", 60])
+
+    assert_fails(result, message)
+
+
+def write_and_run(directory, columns, name, arguments):
+    directory.mkdir()
+    write_record(directory / name, columns)
+    return run(*arguments, directory=directory)
+
+
 @pytest.mark.parametrize(("difference", "imbalance_db"), IQ_PAIRS)
 def test_iq_lo_known_pair(tmp_path, difference, imbalance_db):
     columns = iq_lo_columns(np.random.default_rng(102), difference, imbalance_db)
