@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists layout model picture conv iso-floor twotone friis curves curves-plot bleed-sweep noref-ramp test signoff check crossings clean
+.PHONY: all netlists layout model picture conv iso-floor twotone friis curves curves-plot iq-sweep bleed-sweep noref-ramp test signoff check crossings clean
 
 all: netlists layout model
 
@@ -77,6 +77,17 @@ curves: netlists layout
 # redraws doc/curves from the run folders that exist
 curves-plot:
 	$(PYTHON) -m amrel.curves --sweeps $(CURVES_SWEEPS) --temperature $(CURVES_TEMPERATURE)
+
+# The quadrature pair's LO phase and amplitude at every corner, LO frequency and mismatch sample,
+# outside CI. The rows without samples add a run without mismatch at each corner and frequency,
+# so there are 81 runs. The run's status is kept so that a failed run is still written up.
+IQ_SWEEP := build/signoff/iq-sweep
+
+iq-sweep: netlists layout
+	@mkdir -p $(dir $(IQ_SWEEP))
+	signoff sim signoff/amrel_iq.toml iq_lo --corner typical,slow,fast --samples 8 \
+		--at flo=56.9e9,59.9e9,63.9e9 -j 3 --out $(IQ_SWEEP) > $(IQ_SWEEP).log 2>&1; echo $$? > $(IQ_SWEEP).status
+	$(PYTHON) -m amrel.iq_sweep --run $(IQ_SWEEP)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -324,16 +324,19 @@ def read_bleed_table(path):
 
 # PLOTS
 
-def figure():
+def figure(panels=1):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
     width, height = FIGURE_PIXELS
-    fig, axes = pyplot.subplots(figsize=(width / FIGURE_DPI, height / FIGURE_DPI), dpi=FIGURE_DPI)
-    axes.grid(True, alpha=0.3)
-    return pyplot, fig, axes
+    fig, axes = pyplot.subplots(panels, 1, sharex=True, squeeze=False, dpi=FIGURE_DPI,
+                                figsize=(width / FIGURE_DPI, (panels + 1) * height / 2 / FIGURE_DPI))
+    stacked = list(axes[:, 0])
+    for one in stacked:
+        one.grid(True, alpha=0.3)
+    return pyplot, fig, stacked[0] if panels == 1 else stacked
 
 
 def save(pyplot, fig, path):

@@ -1,15 +1,20 @@
 import dataclasses
 import math
 import re
+from pathlib import Path
 
 NAME = r"\w[\w.+-]*"
-SUMMARY = re.compile(rf"(?P<bench>\w[\w-]*) (?P<corner>{NAME})(?P<changes>(?: \w+=\S+)*): (?P<body>.*)")
+SUMMARY = re.compile(
+    rf"(?P<bench>\w[\w-]*) (?P<corner>{NAME})(?P<changes>(?: \w+=\S+)*)(?P<mismatch> mismatch)?: (?P<body>.*)")
 ROW_LINE = re.compile(rf"row (?P<name>{NAME}), (?P<status>[^:]+): (?P<text>.*)")
 NETLISTS_LINE = re.compile(r"Not a sign-off\. (?P<netlists>.*?); runs in \S+")
 FIGURE = re.compile(rf"(?P<name>{NAME})=(?P<value>\S+)")
 TRUNCATED = re.compile(r"(?P<shown>.*) and (?P<more>\d+) more")
 NO_FIGURE = "no line 'name = number' was printed"
 RANGE = ".."
+POST_FIGURE = re.compile(rf"(?P<name>{NAME}) = (?P<value>\S+)")
+POST_WORDS = re.compile(r"(?!error:|warning:)[a-z][a-z0-9_]*: \S+")
+POST_ERROR = re.compile(r"amrel\.measure [\w-]+: error: (?P<message>.*)")
 
 
 @dataclasses.dataclass
@@ -28,24 +33,8 @@ def read_printed(text, bench, corner, pinned, ranges=False):
     a figure printed as a range (lp=1.99..2.32, a measure repeated in a loop) is no failure and
     is left out of the figures.
     """
-    printed = Printed()
-    summaries = []
-
-    # printed lines
-    for line in text.splitlines():
-        line = line.strip()
-        if not line:
-            continue
-        if line.startswith("SIGNOFF ERROR:"):
-            printed.failures.append(f"signoff stopped: {line.removeprefix('SIGNOFF ERROR:').strip()}")
-        elif match := ROW_LINE.fullmatch(line):
-            printed.verdicts[match["name"]] = (match["status"].strip(), match["text"].strip())
-        elif match := NETLISTS_LINE.fullmatch(line):
-            printed.netlists = match["netlists"]
-        elif (match := SUMMARY.fullmatch(line)) and match["bench"] == bench and match["corner"] == corner:
-            summaries.append(match)
-        else:
-            printed.failures.append(f"signoff printed a line that was not read: {line!r}")
+    printed, summaries = read_lines(
+        text, lambda match: match["bench"] == bench and match["corner"] == corner and not match["mismatch"])
 
     # the one run asked for
     if not summaries:
@@ -61,6 +50,30 @@ def read_printed(text, bench, corner, pinned, ranges=False):
                     f"the run was at {key}={changes.get(key, 'the row default')}, not {wanted:g}")
         printed.broken = not read_figures(summary["body"], printed, ranges)
     return printed
+
+
+def read_lines(text, wanted):
+    """The verdicts, netlists and failures that `signoff sim` printed, and the run summaries that wanted accepts.
+
+    Any other line is a failure, and so is a summary that wanted refuses.
+    """
+    printed = Printed()
+    summaries = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if line.startswith("SIGNOFF ERROR:"):
+            printed.failures.append(f"signoff stopped: {line.removeprefix('SIGNOFF ERROR:').strip()}")
+        elif match := ROW_LINE.fullmatch(line):
+            printed.verdicts[match["name"]] = (match["status"].strip(), match["text"].strip())
+        elif match := NETLISTS_LINE.fullmatch(line):
+            printed.netlists = match["netlists"]
+        elif (match := SUMMARY.fullmatch(line)) and wanted(match):
+            summaries.append(match)
+        else:
+            printed.failures.append(f"signoff printed a line that was not read: {line!r}")
+    return printed, summaries
 
 
 def read_figures(body, printed, ranges=False):
@@ -84,6 +97,36 @@ def read_figures(body, printed, ranges=False):
             printed.failures.append(f"{match['name']} was printed as {match['value']!r}, not as a number")
         printed.figures[match["name"]] = value
     return True
+
+
+def read_post(path):
+    """The figures in a run's post.log, and what kept them from being read.
+
+    The log holds the post step's output as signoff kept it: a line 'name = number' for each
+    figure, or the measurement's error. A line 'name: word' names a column and is no figure.
+    """
+    figures, failures = {}, []
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        return figures, [f"cannot read {path.name}: {error.strerror}"]
+
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or POST_WORDS.fullmatch(line):
+            continue
+        if match := POST_ERROR.fullmatch(line):
+            failures.append(f"the post step failed: {match['message']}")
+        elif not (match := POST_FIGURE.fullmatch(line)):
+            failures.append(f"{path.name} line {number} was not read: {line!r}")
+        elif (value := read_number(match["value"])) is None:
+            failures.append(f"{path.name} line {number} gives {match['name']} as {match['value']!r}, not as a number")
+        elif match["name"] in figures:
+            failures.append(f"{path.name} line {number} gives {match['name']} a second time")
+        else:
+            figures[match["name"]] = value
+    return figures, failures
 
 
 def is_range(text):

@@ -18,6 +18,7 @@ from amrel.measure import (
     tone,
     two_tone,
 )
+from amrel.signoff_output import read_post
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "bench/twotone.toml"
@@ -29,7 +30,6 @@ DOC = ROOT / "doc" / "twotone.md"
 FLOOR_HZ = 50e6
 EARLIER_S = 20e-9
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 ROWS = re.compile(r"No\. of Data Rows : (\d+)")
 SCHEMATIC = re.compile(r"Schematic of (.+?); runs in")
 
@@ -46,16 +46,6 @@ def post_arguments(root):
     if words[:3] != ["python3", "-m", "amrel.measure"]:
         raise MeasureError(f"the post step of {BENCH} is not amrel.measure: {benches[0]['post']}")
     return benches[0]["post"], build_parser().parse_args(words[3:])
-
-
-def read_figures(path):
-    figures = {}
-    if path.exists():
-        for line in path.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def commit(root):
@@ -135,20 +125,22 @@ def write(root, run, log, status):
     directory = run / "spec" / BENCH / CORNER
     post_log = directory / "post.log"
     run_log = directory / "run.log"
-    figures = read_figures(post_log)
+    figures, post_failures = read_post(post_log) if post_log.exists() else ({}, [])
     output = log.read_text(errors="replace") if log.exists() else ""
     code = status.read_text().strip() if status.exists() else "missing"
 
     failures = []
     if code != "0":
         failures.append(f"`signoff sim` exited with status {code}.")
-    if "iip3_dbm" not in figures:
+    if post_failures:
+        figures = {}
+        failures += [f"{failure}." for failure in post_failures]
+    elif "iip3_dbm" not in figures:
         failures.append("The post step printed no iip3_dbm.")
     messages = []
-    for path in (post_log, run_log):
-        if path.exists():
-            messages += [line.strip() for line in path.read_text(errors="replace").splitlines()
-                         if re.search(r"error|Error|ERROR|timestep too small", line)]
+    if run_log.exists():
+        messages += [line.strip() for line in run_log.read_text(errors="replace").splitlines()
+                     if re.search(r"error|Error|ERROR|timestep too small", line)]
     if not directory.exists():
         failures.append(f"The run folder {directory.relative_to(root)} does not exist.")
 

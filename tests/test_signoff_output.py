@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from amrel.signoff_output import exit_failure, read_printed
+from amrel.signoff_output import exit_failure, read_lines, read_post, read_printed
 
 CASES = Path(__file__).resolve().parent / "cases"
 NOISE = (CASES / "bleed_sweep_noise_met.txt").read_text()
@@ -55,3 +55,43 @@ def test_exit_status_is_explained_only_by_a_row_not_met_or_a_broken_run():
     assert exit_failure(1, silent) is None
     assert exit_failure(2, missed) == "signoff sim exited with 2"
     assert exit_failure(-9, met) == "signoff sim exited with -9"
+
+
+def test_a_mismatch_summary_is_no_result_of_a_single_run():
+    text = NOISE.replace("noise typical b=0.1 temp=27.0 vdd=2.5:", "noise typical b=0.1 temp=27.0 vdd=2.5 mismatch:")
+    failures = read_printed(text, "noise", "typical", PINNED, ranges=True).failures
+    assert failures[0].startswith("signoff printed a line that was not read: 'noise typical b=0.1")
+    assert failures[-1] == "signoff printed no result for the run"
+
+    printed, summaries = read_lines(text, lambda match: match["bench"] == "noise")
+    assert printed.failures == []
+    assert [match["mismatch"] for match in summaries] == [" mismatch"]
+    assert printed.verdicts["noise_figure"][0] == "missed on the schematic"
+
+
+# POST LOGS
+
+def test_post_log_figures_and_column_names(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("vce_max_v = 1.52\nvce_max_at: vce_q3\n\nimage_rejection_db = 31.5\n")
+    assert read_post(path) == ({"vce_max_v": 1.52, "image_rejection_db": 31.5}, [])
+
+
+@pytest.mark.parametrize(("text", "failure"), [
+    ("gain_db = 1.2.3\n", "post.log line 1 gives gain_db as '1.2.3', not as a number"),
+    ("gain_db = inf\n", "post.log line 1 gives gain_db as 'inf', not as a number"),
+    ("gain_db = 1\ngain_db = 1\n", "post.log line 2 gives gain_db a second time"),
+    ("gain_db =\n", "post.log line 1 was not read: 'gain_db ='"),
+    ("KeyError: 'vif'\n", "post.log line 1 was not read: \"KeyError: 'vif'\""),
+    ("error: vif\n", "post.log line 1 was not read: 'error: vif'"),
+    ("amrel.measure iq_lo: error: iq_lo.dat: the file is empty\n",
+     "the post step failed: iq_lo.dat: the file is empty"),
+])
+def test_post_log_that_cannot_be_read_fails(tmp_path, text, failure):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    assert read_post(path)[1] == [failure]
+
+
+def test_missing_post_log_fails(tmp_path):
+    assert read_post(tmp_path / "post.log") == ({}, ["cannot read post.log: No such file or directory"])
