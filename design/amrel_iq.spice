@@ -59,4 +59,9 @@ xloqn loq_n lobq_n vss amrel_line length=100
 * BIAS
 * one block for both cores and both limiters
 xbias vdd_bias vss iref vb_tail vb_rf vb_quad vb_lo vb_bleed amrel_bias
+
+* Two cores double the Gm base line's decoupling to vss, so that line lags a fast supply ramp
+* and leaves the Gm pairs near 1.6 V. As much capacitance again to vdd pulls it up with the ramp.
+xcrfup1 vb_rf vdd cap_cmim w=20u l=20u m=1
+xcrfup2 vb_rf vdd cap_cmim w=20u l=20u m=1
 .ends
