@@ -54,6 +54,24 @@ xcp out_p 0 cap_cmim w=5.35u l=5.35u m=1
 xcn out_n 0 cap_cmim w=5.35u l=5.35u m=1
 .ends
 
+* LO SOURCE OF THE QUADRATURE PAIR
+* 50 ohm differential, L match down to the splitter's port near 41 - j58 ohm at 59.9 GHz.
+* The port's real part is below the source's, so the shunt capacitors sit on the source side.
+.subckt amrel_lo_source_iq out_p out_n power=7 freq=59.9e9
+.param vleg={sqrt(400*1e-3*10**(power/10))/2}
+.param lmatch=95.4p
+vp sp 0 dc 0 sin(0 {vleg} {freq} 0 0 0)
+vn sn 0 dc 0 sin(0 {vleg} {freq} 0 0 180)
+rsp sp ap 25
+rsn sn an 25
+xcp ap 0 cap_cmim w=4.55u l=4.55u m=1
+xcn an 0 cap_cmim w=4.55u l=4.55u m=1
+lp ap bp {lmatch}
+ln an bn {lmatch}
+rlp bp out_p {2*3.14159265*60e9*lmatch/15}
+rln bn out_n {2*3.14159265*60e9*lmatch/15}
+.ends
+
 * NEXT STAGE
 .subckt amrel_if_load in_p in_n
 rload in_p in_n 2k
