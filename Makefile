@@ -1,4 +1,4 @@
-CELLS := amrel_core amrel_lo_buffer amrel_if_buffer amrel_bias
+CELLS := amrel_core amrel_lo_buffer amrel_if_buffer amrel_bias amrel_lo_quadrature amrel_lo_limiter
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
