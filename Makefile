@@ -95,11 +95,12 @@ test:
 # every configuration but the locked limits that they include
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The configurations run side by side, so that the drawn core's short run fills the cores that
-# the whole circuit leaves idle, and their reports are printed one after the other. signoff shares
-# its cores among the faults (each ran two simulations at a time when given 8), so it is given 12
-# to let the compression fault's six runs go three at a time. Every run keeps one thread.
-SIGNOFF_CORES ?= 12
+# The configurations run side by side, so that the short runs of one fill the cores that the
+# others leave idle, and their reports are printed one after the other. Every run keeps one
+# thread. signoff starts a configuration's runs in the order of its rows, and the pair's longest
+# runs, its start-up ramps, belong to its fifth locked row, so each configuration may start 20 at
+# once and the ramps share the cores from the start instead of running alone at the end.
+SIGNOFF_CORES ?= 20
 
 signoff: netlists layout model
 	@status=0; pids=""; \

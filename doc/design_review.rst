@@ -327,3 +327,59 @@ Review of the signed-off mixer
        worst, startup 1.48 V, tail overshoot 0.041%. vb_quad is 2.20 V at typical, 0.30 V
        under vdd.
 
+
+Review of the quadrature pair plan
+----------------------------------
+
+The plan of the quadrature pair was reviewed once before any circuit of it existed, and each
+case was fixed in the plan. The figures of this table are from the pair as built, from the
+sign-off run of ``signoff/amrel_iq.toml`` that ``.ci/run`` makes in a fresh clone, with both
+cores extracted, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - Q1
+     - A shared LO buffer ahead of the splitter would not fit the power budget: each limiter
+       that drives a quad needs what the single mixer's buffer needs, and driving the splitter
+       takes at least 4.2 mA more, about 68 mW against 64 mW.
+     - serious
+     - The splitter terminates the LO port and is driven by the 7 dBm source through its L
+       match, and each path has a limiter of its own.
+     - Project row iq_power: @Q1@
+   * - Q2
+     - A limiter ahead of the splitter would give it a third harmonic, which the low-pass and
+       high-pass outputs pass with opposite weight, parting their zero crossings by 2.6 to 5.0
+       degrees, and loosely matched limiter delays add 1.4 to 2.7 degrees.
+     - serious
+     - The splitter is driven by the source's sine, and the limiters average their tail draws
+       over four devices. The phase rows hold 3 degrees at 57, 60 and 64 GHz.
+     - @Q2@
+   * - Q3
+     - Full conversion runs for 3 frequencies, 3 corners and 8 samples would not fit CI.
+     - serious
+     - The quadrature rows are read from short LO-only runs of the whole pair at both cores'
+       quad-base pins, at 59.9 GHz with 8 samples at every corner and at the band edges without
+       mismatch. Full conversion runs are made at the gain rows' conditions and with the 8
+       samples at typical. All 81 LO-only conditions run in ``make iq-sweep``.
+     - @Q3@
+   * - Q4
+     - With 0.2 V at the weaker limiter input a 3 dB input difference would leave 0.45 to 0.79
+       dB at the limiter outputs.
+     - moderate
+     - At least 0.3 V peak differential at the weaker limiter input, held as the project row
+       iq_limiter_input at the band edges, and printed by iq_conv.
+     - @Q4@
+   * - Q5
+     - Trimming the limiter's input capacitance out of the low-pass shunt C splits the two
+       poles and moves the phase by 3 to 6 degrees.
+     - moderate
+     - The low-pass shunt C equals the high-pass series C, and all four splitter outputs carry
+       equal loads. The trimmed_splitter fault plants a low-pass C a quarter smaller.
+     - @Q5@

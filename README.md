@@ -31,7 +31,7 @@ The four leaf cells are xschem schematics in design/, and the top level design/a
 
 ## Results
 
-Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff run signoff/amrel_core.toml` for the drawn core. The core's verdict is SIGNOFF PASS (DRC clean, LVS matched, core_gain met, the quad_strap fault caught). The whole circuit's verdict is SIGNOFF OPEN: every binding row holds, the bleed_mirror, model_fit and short_degeneration_compression faults are caught, and signoff/pending lists the planted case that its row does not catch (short_degeneration against the IIP3 row), the LO followers' cut-off when cold and the quadrature pair, which is not built yet. The figures below come from the sign-off run of `.ci/run` in a fresh clone, with the core drawn and extracted and the other three blocks as schematic netlists, with the kit's models. The worst value over the corners, temperatures and samples that the row names is given.
+Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff run signoff/amrel_core.toml` for the drawn core. The core's verdict is SIGNOFF PASS (DRC clean, LVS matched, core_gain met, the quad_strap fault caught). The whole circuit's verdict is SIGNOFF OPEN: every binding row holds, the bleed_mirror, model_fit and short_degeneration_compression faults are caught, and signoff/pending lists the planted case that its row does not catch (short_degeneration against the IIP3 row), and the LO followers' cut-off when cold. The figures below come from the sign-off run of `.ci/run` in a fresh clone, with the core drawn and extracted and the other three blocks as schematic netlists, with the kit's models. The worst value over the corners, temperatures and samples that the row names is given.
 
 | Row | Limit | Value | Corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -63,6 +63,34 @@ The model's rows come from the model bench, which fits every parameter of the Ve
 
 compress also prints the share of the LO cycle in which an LO follower carries under a tenth of its standing current. It is zero or near it at 125 C (2.6% at slow) and 10.7 to 21.5% at -40 C, which signoff/pending keeps open (doc/attempts/lo_follower_cut.md). The IF output's DC offset over the isolation samples is -40.8 to +84.3 mV (differential, iso bench, no row). doc/crossings.md, doc/bleed_sweep.md, doc/curves/ and doc/twotone.md come from runs of the circuit before the LO follower pull-downs, the quad base mirror, the redrawn core and the present model fit, and were not run again.
 
+## Quadrature pair
+
+AMREL_IQ is the second top level: two AMREL cores, I and Q, on one RF port and one LO chain, for a receiver that rejects its image in baseband. The LO port is terminated by an RC-CR splitter of rppd and cap_cmim, driven by the source's sine through an L match, and each of its two outputs drives a limiter of its own, built as the single mixer's LO pair and followers. The two cores are the drawn core, one bias block serves both cores and both limiters, and the top level design/amrel_iq.spice carries the estimated series inductance and shunt capacitance of the RF split and of both LO paths.
+
+```
+ RF 50 ohm -- L match --> rf_p/rf_n --+--> amrel_core (I) --> mixi --> amrel_if_buffer (I) --> ifi_p/ifi_n
+                                      +--> amrel_core (Q) --> mixq --> amrel_if_buffer (Q) --> ifq_p/ifq_n
+ LO 50 ohm -- L match --> lo_p/lo_n --> amrel_lo_quadrature --+--> amrel_lo_limiter (I) --> lobi_p/lobi_n
+                                                              +--> amrel_lo_limiter (Q) --> lobq_p/lobq_n
+ iref --> amrel_bias (one, for both cores and both limiters)
+```
+
+| Port | Direction | Level |
+|---|---|---|
+| vdd, vss | supply | as the single mixer |
+| rf_p, rf_n | input | RF, 57 to 64 GHz, AC-coupled, the two cores' ports in parallel behind 70 um of line each, about 15.6 - j2.0 ohm differential at 60 GHz |
+| lo_p, lo_n | input | LO, 7 dBm available from 50 ohm through an L match, AC-coupled, the splitter's port at about 41 - j58 ohm differential at 59.9 GHz. The LO's amplitude must rise over at least 200 ps when it is switched on (doc/attempts/iq_vce_onset.md). |
+| ifi_p, ifi_n, ifq_p, ifq_n | output | IF of the I and Q paths, as the single mixer's if_p and if_n. With the RF above the LO, I leads Q by 90 degrees. |
+| iref | input | 100 uA, as the single mixer |
+
+Sign-off is `signoff run signoff/amrel_iq.toml` (kind models, both cores extracted). Its verdict is @IQ_VERDICT@. The figures come from the sign-off run of `.ci/run` in a fresh clone, with both cores drawn and extracted and the other blocks as schematic netlists.
+
+| Row | Limit | Value | Corner | Bench |
+|---|---|---|---|---|
+@IQ_TABLE@
+
+`make iq-sweep` runs the LO bench at all 81 conditions of the three corners, the three LO frequencies and the 8 samples, outside CI, and writes doc/iq_sweep.md with the datasheet's quadrature curves.
+
 ## Use
 
 The main job netlists the leaves and runs the conversion bench at typical, printing the gain and the supply power:
@@ -84,6 +112,7 @@ The tests and the sign-off of every configuration in signoff/ run with:
 | `make iso-floor` | build/signoff/ | two isolation samples at reltol 1e-5 beside the default, to show that the figure is not a numerical floor |
 | `make noref-ramp` | build/signoff/ | a 500 ns supply ramp with the reference absent and the LO present, about 50 minutes, against the settled state of startup_noref |
 | `make friis` | standard output | the LNA gain of the receiver budget, from the last sign-off record |
+| `make iq-sweep` | doc/iq_sweep.md, doc/curves/iq_sweep_*.png | the quadrature pair's LO phase and amplitude at 81 conditions (3 corners, 56.9, 59.9 and 63.9 GHz LO, 8 samples and one run without mismatch each), about 30 minutes on 3 cores |
 
 The Friis budget takes AMREL's conversion gain and DSB noise figure from a sign-off record and prints the LNA gain that a 6 dB receiver noise figure needs behind a 4 dB LNA. The receiver wants one sideband, so the budget uses the SSB noise figure, which is the DSB figure plus 3.01 dB when both sidebands have equal conversion gain.
 

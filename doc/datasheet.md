@@ -167,3 +167,31 @@ The core is drawn by layout/amrel_core.py from the kit's PCells and the kit's np
 
 ![Core layout](amrel_core_layout.png)
 
+
+## Quadrature pair
+
+AMREL_IQ puts two AMREL cores, I and Q, on one RF port and one LO chain, so that a receiver can reject its image in baseband. Both cores are the drawn core, and one amrel_bias serves both cores and both limiters.
+
+The LO port is terminated by an RC-CR splitter (amrel_lo_quadrature) and driven by the source's sine through an L match. Each side couples in through about 400 fF. The low-pass branch is a 44 ohm rppd into 59 fF of cap_cmim to vss, and the high-pass branch is 59 fF into 44 ohm to vb_lo. The low-pass shunt capacitance equals the high-pass series capacitance, and each of the four outputs has the same 2 kohm rppd to vb_lo, which also biases the limiter bases. With equal loads both outputs share one pole, so they stay 90 degrees apart whatever the limiters' input capacitance. Their amplitudes are equal at 62 GHz at typical, which the slow passives pull to about 50 GHz and the fast ones push to about 77 GHz. The splitter's port is about 41 - j58 ohm at 59.9 GHz, and its L match puts 95.4 pH on the port side and about 32 fF on the source side.
+
+Each splitter output drives a limiter (amrel_lo_limiter), which is the single mixer's LO pair with its 240 ohm loads and its followers with 470 ohm pull-downs, without the input coupling and termination. Its tail is four Nx = 5 devices, which average four mismatch draws. Each limiter drives its core's quad bases through about 300 fF and 100 um of line.
+
+The top level carries the estimated lines as 0.5 pH and 0.1 fF per um, 70 um from the RF pads to each core and 30 um and 100 um on each LO path, drawn equal for I and Q. Two 20 by 20 um MIM capacitors take the Gm base line to vdd, as much as the two cores hold to vss, so that the line follows a fast supply ramp (doc/design_notes.md).
+
+| Block | Supply current at typical |
+|---|---|
+@DS_IQ_CURRENTS@
+
+The figures below are the worst over the temperatures and samples that each row names, from the sign-off run of `.ci/run` with both cores extracted and the other blocks as schematics. The LO rows come from short LO-only runs of the whole pair (iq_lo) at the quad-base pins of both cores, and the IF rows from full conversion runs (iq_conv), where the cores' own mismatch enters.
+
+| Row | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|
+@DS_IQ_TABLE@
+
+@DS_IQ_NOTES@
+
+The curves come from `make iq-sweep` (doc/iq_sweep.md names every run), the LO bench at 56.9, 59.9 and 63.9 GHz at each corner over 8 mismatch samples and one run without mismatch.
+
+![Phase departure and amplitude imbalance against frequency](curves/iq_sweep_quadrature.png)
+
+![Image rejection against frequency](curves/iq_sweep_image_rejection.png)

@@ -267,3 +267,33 @@ With neither the reference nor the LO there, a 30 ns supply ramp to 2.8 V at -40
 Cause: the LO pair base line (vb_lo) is a divider with about 800 fF to vss (its decoupling capacitor and the LO termination's coupling caps), so it lagged the supply by about 4 ns while the LO pair collectors followed it. The Gm base line lags in the same way, while the quad base line, decoupled to vdd, followed the supply at once and took the quad emitters with it.
 
 Fix: the LO pair line's decoupling capacitor (24 by 24 um, 860 fF) goes to vdd, which pulls vb_lo up with the ramp, and the quad base line's capacitor goes to vss, so that the quad line lags with the Gm base line. Both lines stay at LO ground. The ramp with the reference and the LO absent (row startup_noref_ramp) now peaks at 1.45 to 1.59 V over the corners and both temperature ends at 2.8 V.
+
+## The pair's Gm base line lagging the supply ramp
+
+The first run of iq_startup, with the pair's two cores on one bias block, put the Q core's Gm pair at 1.61 V at typical and 125 C and 1.68 V at typical and -40 C, about 30 ns into the ramp (schematic LO chain of a first cut, cores extracted). The single mixer's Gm pair peaks near 1.33 V at typical and 125 C in the same bench.
+
+Cause: each core decouples the Gm base line with 20 by 20 um of MIM to vss, so two cores double the capacitance that the bias block's divider must charge. At the end of the 30 ns ramp vb_rf stood at 0.69 V in the pair against 1.02 V in the single mixer, while the quad base line, and with it the Gm collectors, followed the supply (a 40 ns copy of iq_startup that saves the bias lines, typical, 125 C).
+
+Fix: the pair's top level puts two 20 by 20 um MIM capacitors from vb_rf to vdd, as much as the two cores hold to vss, so that the line follows the ramp in part at once. In that copy the Gm pair's largest VCE at fast and -40 C fell to 1.53 V with one such capacitor and to 1.43 V with two (1.35 V in the single mixer there), and at typical and 125 C to 1.46 V with one. The bias block itself is unchanged, so the single mixer's rows are not touched.
+
+## Limiter delay mismatch in the pair
+
+Over the 8 mismatch samples the LO phase departure at the quad bases reached 4.2 degrees at typical and 4.4 degrees at fast, against 3 degrees, with the first limiter (two Nx = 10 tails, one Nx = 1 device in each other place). Without mismatch the departure stays within 1.5 degrees at every corner and band edge.
+
+Cause: the kit draws one emitter area for each npn instance, with 10% sigma whatever its Nx, so a larger device matches no better. One device 10% larger moves its limiter's LO phase by about 0.15 degrees in the pair, 0.4 in a follower and 0.4 in one of the two tails. The quads load the LO lines too, and each quad device 10% larger moves its core's LO phase by 0.3 degrees. A fixed 0.5 fF on one quad base line moves it by 0.23 degrees, whether the follower output has a 50 ohm series resistor or not. With area draws of our own on these devices and no other mismatch, the limiters alone spread the phase by about 1.3 degrees sigma and the cores' quad and Gm devices by about 1.1.
+
+Fix: the tail is four Nx = 5 devices, which average four draws at no cost in current. Two Nx = 1 devices in each pair and follower position also averaged their draws, but raised the nominal departure at the band edges to 4.0 degrees (slow, 63.9 GHz), since each follower then ran at half its peak-fT current and the pair bases carried twice the load, so those stay single. Sample 2 still departs by 3.7 degrees at typical and 4.4 at fast, and it was the worst sample with every limiter tried, which points at draws in the cores. The phase row over the samples stays open.
+
+## The pair's AM-to-PM at the slow corner
+
+At slow and -40 C the departure is largest at the band edges (1.5 degrees at 63.9 GHz), where the splitter's outputs differ by about 2 dB.
+
+Cause: with ideal sine drive, a limiter driven 1.9 dB weaker than the other leads it by 1.0 degree at slow and -40 C and by 0.5 degree at typical. The follower's falling edge is slew-limited by its pull-down (cut off for 13% of the cycle at typical in an early top level of the pair), so a larger collector swing adds delay. A 4% third harmonic on one limiter input moved the phase by 0.26 degrees at most, so the harmonics of the limiters' own base current do not explain it.
+
+Fix: none in the circuit. The splitter's corner sits at 62 GHz at typical rather than at the band centre, which keeps the slow corner's edge imbalance down. A pair tail of 1.6 mA with 2.8 mA pull-downs and 280 ohm loads, at the same supply current, lowered the LO at the quad bases by 8% without changing either sensitivity, so it was not kept.
+
+## The splitter's bias line
+
+The limiter bases take their bias from vb_lo through the splitter. The cell has no vdd pin, so vb_lo cannot have a capacitor to vdd as in the single mixer's buffer, which pulls it up with a fast supply ramp.
+
+Fix: vb_lo has only about 150 fF to vss in the splitter. The differential return currents of the four outputs cancel on it, so it needs little capacitance at the LO. The low-pass outputs reach vb_lo through their 2 kohm feeds alone, so by estimate they lag it by about 1 ns (2 kohm and about 0.5 pF), and the high-pass outputs follow it through 44 ohm.
