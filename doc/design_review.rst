@@ -352,7 +352,8 @@ cores extracted, unless the row names another run.
      - serious
      - The splitter terminates the LO port and is driven by the 7 dBm source through its L
        match, and each path has a limiter of its own.
-     - Project row iq_power: @Q1@
+     - Project row iq_power: 61.57 mW at typical. iq_conv prints each block's supply current
+       there: 4.02 mA a core, 7.30 mA a limiter, 0.71 mA an IF buffer and 0.46 mA of bias.
    * - Q2
      - A limiter ahead of the splitter would give it a third harmonic, which the low-pass and
        high-pass outputs pass with opposite weight, parting their zero crossings by 2.6 to 5.0
@@ -360,7 +361,11 @@ cores extracted, unless the row names another run.
      - serious
      - The splitter is driven by the source's sine, and the limiters average their tail draws
        over four devices. The phase rows hold 3 degrees at 57, 60 and 64 GHz.
-     - @Q2@
+     - iq_phase_edges without mismatch: 1.65 degrees at worst (slow, 63.9
+       GHz LO). iq_phase over the 8 samples at 59.9 GHz: 4.44 degrees (fast, sample 2),
+       missed and listed in signoff/pending with three attempts in
+       doc/attempts/iq_phase_mismatch.md. The IF rows over the samples at typical miss by
+       sample 2 as well (5.68 degrees, 0.63 dB, 24.2 dB).
    * - Q3
      - Full conversion runs for 3 frequencies, 3 corners and 8 samples would not fit CI.
      - serious
@@ -375,11 +380,14 @@ cores extracted, unless the row names another run.
      - moderate
      - At least 0.3 V peak differential at the weaker limiter input, held as the project row
        iq_limiter_input at the band edges, and printed by iq_conv.
-     - @Q4@
+     - iq_limiter_input: 0.456 V at worst (slow, 63.9 GHz LO), and 0.486 V
+       or more at 59.9 GHz over the samples.
    * - Q5
      - Trimming the limiter's input capacitance out of the low-pass shunt C splits the two
        poles and moves the phase by 3 to 6 degrees.
      - moderate
      - The low-pass shunt C equals the high-pass series C, and all four splitter outputs carry
        equal loads. The trimmed_splitter fault plants a low-pass C a quarter smaller.
-     - @Q5@
+     - Faults check: the trimmed_splitter fault moves the band-edge
+       departure from 1.65 degrees at worst to 3.0 to 6.2 degrees at all six conditions, so
+       it is caught by iq_phase_edges.

@@ -118,7 +118,7 @@ The Friis budget takes AMREL's conversion gain and DSB noise figure from a sign-
 
 ## CI time
 
-`make check` runs the tests beside both sign-offs, and the two configurations side by side. Every ngspice run has one thread. The counts below are those of one `.ci/run`, with the accepted time points of each run and the wall time of one run as the CI run measured it, with its neighbours on the other cores.
+`make check` runs the tests beside the three sign-offs, and the three configurations side by side, each starting up to 20 runs at once. Every ngspice run has one thread. The counts below are those of one `.ci/run`, with the accepted time points of each run and the wall time of one run as @CIRUN@ measured it, with its neighbours on the other cores.
 
 | Bench | Runs for the rows | Runs for the faults | Time points a run | Wall time a run |
 |---|---|---|---|---|
@@ -135,6 +135,6 @@ The Friis budget takes AMREL's conversion gain and DSB noise figure from a sign-
 | model | 4 | 3 (model_fit) and 1 (short_degeneration) | ports AC; Gm 4 x 3,761; LO drive 40,060; conversion of the transistors and of the model 37,511 each; model two-tone 420,024 | 279 to 345 s, the faults' 187 to 240 s |
 | noise | 1 | 0 | 37,511, then .noise at one frequency at 16 frozen LO phases | 237 s |
 
-The last `.ci/run` in a fresh clone, with an empty HOME, took 1,461 s (24.3 minutes) of wall time on 8 cores: the package installs, the netlists, the drawn core, 300 tests in 108 s beside the sign-offs, the whole circuit's rows in 1,138 s and its faults in 308 s, and the drawn core's sign-off with its 6 conversion runs in 231 s. That is within the 40 minutes that CI is held to.
+@CITIME@
 
 This needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, OpenVAF, xschem, KLayout with its Python module, Magic and netgen, and the Python packages in requirements.txt. It also needs `signoff`, the project's sign-off tool, which judges every row of the specification over the corners and the planted faults. Only SIGNOFF PASS is signed off. .ci/run installs the packages, checks the tools and runs `make check`.

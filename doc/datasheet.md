@@ -180,7 +180,11 @@ The top level carries the estimated lines as 0.5 pH and 0.1 fF per um, 70 um fro
 
 | Block | Supply current at typical |
 |---|---|
-@DS_IQ_CURRENTS@
+| Each core | 4.02 mA |
+| Each limiter | 7.30 mA |
+| Each IF buffer | 0.71 mA |
+| Bias | 0.46 mA |
+| Whole pair | 61.57 mW at 2.5 V |
 
 The figures below are the worst over the temperatures and samples that each row names, from the sign-off run of `.ci/run` with both cores extracted and the other blocks as schematics. The LO rows come from short LO-only runs of the whole pair (iq_lo) at the quad-base pins of both cores, and the IF rows from full conversion runs (iq_conv), where the cores' own mismatch enters.
 
@@ -188,7 +192,7 @@ The figures below are the worst over the temperatures and samples that each row 
 |---|---|---|---|---|---|
 @DS_IQ_TABLE@
 
-@DS_IQ_NOTES@
+Without mismatch the pair meets every quadrature row at 57, 60 and 64 GHz at every corner, and with the RF above the LO the I output leads the Q output. Four rows over the mismatch samples miss, all by sample 2: the LO phase at the quad bases at typical and fast, and the phase, amplitude and image rejection at the IF at typical, where the cores' own mismatch adds to the LO's. The largest VCE at -12 dBm misses at fast and typical when cold, by the I limiter's follower in the first LO period after the bench switches the 7 dBm LO on at full amplitude. From 2.5 ns on that follower peaks at 1.48 V, and a copy of the LO bench with the LO rising over 200 ps peaks at 1.51 V, so the LO source must rise over at least 200 ps. signoff/pending lists each of these with its figure, and doc/attempts/ holds the attempts.
 
 The curves come from `make iq-sweep` (doc/iq_sweep.md names every run), the LO bench at 56.9, 59.9 and 63.9 GHz at each corner over 8 mismatch samples and one run without mismatch.
 
