@@ -333,8 +333,8 @@ Review of the quadrature pair plan
 
 The plan of the quadrature pair was reviewed once before any circuit of it existed, and each
 case was fixed in the plan. The figures of this table are from the pair as built, from the
-sign-off run of ``signoff/amrel_iq.toml`` that ``.ci/run`` makes in a fresh clone, with both
-cores extracted, unless the row names another run.
+one run of the pair's configuration (now ``bench/amrel_iq.toml``, run by ``make iq-signoff``),
+with both cores extracted, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +373,13 @@ cores extracted, unless the row names another run.
        quad-base pins, at 59.9 GHz with 8 samples at every corner and at the band edges without
        mismatch. Full conversion runs are made at the gain rows' conditions and with the 8
        samples at typical. All 81 LO-only conditions run in ``make iq-sweep``.
-     - @Q3@
+     - The LO-only runs take about 50 s each against about 200 s for a conversion run
+       (iq_lo and iq_conv at typical, with few runs beside them). ``make iq-sweep`` ran its 81
+       conditions and wrote doc/iq_sweep.md. The pair does not fit CI yet: a fresh clone's
+       ``.ci/run`` with all three configurations side by side and the LO sweep beside it ran 59
+       minutes on 8 cores, and its
+       longest runs passed signoff's 30-minute time-out, so the pair's configuration runs
+       outside CI for now and signoff/pending says so.
    * - Q4
      - With 0.2 V at the weaker limiter input a 3 dB input difference would leave 0.45 to 0.79
        dB at the limiter outputs.
@@ -388,6 +394,7 @@ cores extracted, unless the row names another run.
      - moderate
      - The low-pass shunt C equals the high-pass series C, and all four splitter outputs carry
        equal loads. The trimmed_splitter fault plants a low-pass C a quarter smaller.
-     - Faults check: the trimmed_splitter fault moves the band-edge
-       departure from 1.65 degrees at worst to 3.0 to 6.2 degrees at all six conditions, so
-       it is caught by iq_phase_edges.
+     - The trimmed_splitter patch, run by hand on a patched copy (iq_lo at the
+       band edges), moves the departure from 1.65 degrees at worst to 3.0 to 6.2 degrees at
+       all six conditions, so iq_phase_edges catches it. The faults check of the
+       timed-out ``.ci/run`` of Q3 gave the same figures and caught it.

@@ -83,11 +83,30 @@ AMREL_IQ is the second top level: two AMREL cores, I and Q, on one RF port and o
 | ifi_p, ifi_n, ifq_p, ifq_n | output | IF of the I and Q paths, as the single mixer's if_p and if_n. With the RF above the LO, I leads Q by 90 degrees. |
 | iref | input | 100 uA, as the single mixer |
 
-Sign-off is `signoff run signoff/amrel_iq.toml` (kind models, both cores extracted). Its verdict is @IQ_VERDICT@. The figures come from the sign-off run of `.ci/run` in a fresh clone, with both cores drawn and extracted and the other blocks as schematic netlists.
+The pair's sign-off is `make iq-signoff`, which runs `signoff run bench/amrel_iq.toml` (kind models, both cores extracted) outside CI. It does not yet fit CI beside the single mixer's, and signoff/pending says so. The figures below come from one run of that configuration, when it stood in signoff/ (build/signoff/amrel_iq, before the itl1 option and the trimmed_splitter fault were added), with both cores drawn and extracted and the other blocks as schematic netlists. Its verdict was SIGNOFF FAIL, since the rows that it missed were not yet in signoff/pending. They are listed there now with their attempts. The trimmed_splitter fault moves the LO phase departure at the band edges to 3.0 to 6.2 degrees at all six conditions and is caught by iq_phase_edges, both in a run by hand on a patched copy and in the faults check of a fresh-clone `.ci/run` that held the pair's configuration in signoff/ (see CI time).
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|
-@IQ_TABLE@
+| iq_gain_typical | at least 6 dB | 12.87 dB | typical | iq_conv |
+| iq_gain | at least 3 dB | 7.84 dB | slow, 125 C | iq_conv |
+| iq_vce | at most 1.6 V | 1.654 V, missed | fast, -40 C | iq_compress |
+| iq_bias_loop | at most 20% | 1.34% | fast, 125 C | iq_stability |
+| iq_startup | at most 1.6 V | 1.553 V | slow, -40 C | iq_startup |
+| iq_power | at most 64 mW | 61.57 mW | typical | iq_conv |
+| iq_compression | at most 1 dB | 0.30 dB | slow, -40 C | iq_compress |
+| iq_phase | at most 3 degrees | 4.44 degrees, missed | fast, sample 2 | iq_lo |
+| iq_phase_edges | at most 3 degrees | 1.65 degrees | slow, 63.9 GHz LO | iq_lo |
+| iq_amplitude | at most 0.5 dB | 0.39 dB | slow, sample 2 | iq_lo |
+| iq_amplitude_edges | at most 0.5 dB | 0.17 dB | fast, 56.9 GHz LO | iq_lo |
+| iq_image_rejection | at least 25 dB | 27.96 dB | fast, sample 2 | iq_lo |
+| iq_image_rejection_edges | at least 25 dB | 36.29 dB | slow, 63.9 GHz LO | iq_lo |
+| iq_limiter_input | at least 0.3 V | 0.456 V | slow, 63.9 GHz LO | iq_lo |
+| iq_phase_if | at most 3 degrees | 2.76 degrees | fast, -40 C | iq_conv |
+| iq_phase_if_mismatch | at most 3 degrees | 5.68 degrees, missed | typical, sample 2 | iq_conv |
+| iq_amplitude_if | at most 0.5 dB | 0.10 dB | slow, 125 C | iq_conv |
+| iq_amplitude_if_mismatch | at most 0.5 dB | 0.63 dB, missed | typical, sample 2 | iq_conv |
+| iq_image_rejection_if | at least 25 dB | 32.38 dB | fast, -40 C | iq_conv |
+| iq_image_rejection_if_mismatch | at least 25 dB | 24.24 dB, missed | typical, sample 2 | iq_conv |
 
 `make iq-sweep` runs the LO bench at all 81 conditions of the three corners, the three LO frequencies and the 8 samples, outside CI, and writes doc/iq_sweep.md with the datasheet's quadrature curves.
 
@@ -118,7 +137,7 @@ The Friis budget takes AMREL's conversion gain and DSB noise figure from a sign-
 
 ## CI time
 
-`make check` runs the tests beside the three sign-offs, and the three configurations side by side, each starting up to 20 runs at once. Every ngspice run has one thread. The counts below are those of one `.ci/run`, with the accepted time points of each run and the wall time of one run as @CIRUN@ measured it, with its neighbours on the other cores.
+`make check` runs the tests beside both sign-offs, and the two configurations side by side. Every ngspice run has one thread. The counts below are those of one `.ci/run`, with the accepted time points of each run and the wall time of one run as the CI run measured it, with its neighbours on the other cores. The figures of the single mixer's benches are from the fresh-clone `.ci/run` of the repaired single mixer, before the pair was added, and the pair's from the run of its configuration that the pair's results name, which ran on 6 cores with the LO sweep beside it.
 
 | Bench | Runs for the rows | Runs for the faults | Time points a run | Wall time a run |
 |---|---|---|---|---|
@@ -134,6 +153,11 @@ The Friis budget takes AMREL's conversion gain and DSB noise figure from a sign-
 | startup_noref_ramp | 6 | 0 | 1,050 to 1,056 | 3 to 8 s |
 | model | 4 | 3 (model_fit) and 1 (short_degeneration) | ports AC; Gm 4 x 3,761; LO drive 40,060; conversion of the transistors and of the model 37,511 each; model two-tone 420,024 | 279 to 345 s, the faults' 187 to 240 s |
 | noise | 1 | 0 | 37,511, then .noise at one frequency at 16 frozen LO phases | 237 s |
+| iq_conv (pair, outside CI) | 15 (8 of them mismatch samples) | 0 | 37,511 | 218 to 1,044 s |
+| iq_lo (pair, outside CI) | 30 (24 of them mismatch samples) | 6 (trimmed_splitter) | 10,261 to 10,263 | 56 to 148 s |
+| iq_compress (pair, outside CI) | 6 | 0 | 37,511 at -12 dBm and 18,795 to 21,573 at -40 dBm | 404 to 676 s |
+| iq_stability (pair, outside CI) | 6 | 0 | 8,014 | 34 to 63 s |
+| iq_startup (pair, outside CI) | 6 | 0 | 142,872 to 155,640 | 905 to 1,785 s |
 
 @CITIME@
 

@@ -186,11 +186,30 @@ The top level carries the estimated lines as 0.5 pH and 0.1 fF per um, 70 um fro
 | Bias | 0.46 mA |
 | Whole pair | 61.57 mW at 2.5 V |
 
-The figures below are the worst over the temperatures and samples that each row names, from the sign-off run of `.ci/run` with both cores extracted and the other blocks as schematics. The LO rows come from short LO-only runs of the whole pair (iq_lo) at the quad-base pins of both cores, and the IF rows from full conversion runs (iq_conv), where the cores' own mismatch enters.
+The figures below are the worst over the temperatures and samples that each row names, from one run of the pair's configuration with both cores extracted and the other blocks as schematics (build/signoff/amrel_iq, the run that the README names). The LO rows come from short LO-only runs of the whole pair (iq_lo) at the quad-base pins of both cores, and the IF rows from full conversion runs (iq_conv), where the cores' own mismatch enters.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-@DS_IQ_TABLE@
+| Gain of the weaker path, 27 C | at least 6 dB | 12.87 dB | - | - | iq_conv |
+| Gain of the weaker path, -40 and 125 C | at least 3 dB | 10.18 dB | 7.84 dB | 11.18 dB | iq_conv |
+| Largest VCE at -12 dBm, -40 and 125 C | at most 1.6 V | 1.608 V | 1.533 V | 1.654 V | iq_compress |
+| Tail overshoot after a reference step | at most 20% | 0.14% | 0.02% | 1.34% | iq_stability |
+| Largest VCE during start-up | at most 1.6 V | 1.517 V | 1.553 V | 1.480 V | iq_startup |
+| Supply power, 2.5 V, 27 C | at most 64 mW | 61.57 mW | - | - | iq_conv |
+| Gain change at -12 dBm, either path | at most 1 dB | 0.24 dB | 0.30 dB | 0.25 dB | iq_compress |
+| LO phase departure, 59.9 GHz, 8 samples | at most 3 degrees | 3.68 degrees | 2.90 degrees | 4.44 degrees | iq_lo |
+| LO phase departure, 56.9 and 63.9 GHz | at most 3 degrees | 0.55 degrees | 1.65 degrees | 0.80 degrees | iq_lo |
+| LO amplitude imbalance, 59.9 GHz, 8 samples | at most 0.5 dB | 0.26 dB | 0.39 dB | 0.39 dB | iq_lo |
+| LO amplitude imbalance, 56.9 and 63.9 GHz | at most 0.5 dB | 0.04 dB | 0.09 dB | 0.17 dB | iq_lo |
+| Image rejection from the LO, 59.9 GHz, 8 samples | at least 25 dB | 29.46 dB | 30.61 dB | 27.96 dB | iq_lo |
+| Image rejection from the LO, 56.9 and 63.9 GHz | at least 25 dB | 45.56 dB | 36.29 dB | 38.34 dB | iq_lo |
+| Weaker limiter input, 56.9 and 63.9 GHz | at least 0.3 V | 0.518 V | 0.456 V | 0.498 V | iq_lo |
+| IF phase departure, -40 and 125 C | at most 3 degrees | 0.43 degrees | 0.68 degrees | 2.76 degrees | iq_conv |
+| IF phase departure, 8 samples | at most 3 degrees | 5.68 degrees | - | - | iq_conv |
+| IF amplitude imbalance, -40 and 125 C | at most 0.5 dB | 0.02 dB | 0.10 dB | 0.02 dB | iq_conv |
+| IF amplitude imbalance, 8 samples | at most 0.5 dB | 0.63 dB | - | - | iq_conv |
+| Image rejection at the IF, -40 and 125 C | at least 25 dB | 48.30 dB | 41.54 dB | 32.38 dB | iq_conv |
+| Image rejection at the IF, 8 samples | at least 25 dB | 24.24 dB | - | - | iq_conv |
 
 Without mismatch the pair meets every quadrature row at 57, 60 and 64 GHz at every corner, and with the RF above the LO the I output leads the Q output. Four rows over the mismatch samples miss, all by sample 2: the LO phase at the quad bases at typical and fast, and the phase, amplitude and image rejection at the IF at typical, where the cores' own mismatch adds to the LO's. The largest VCE at -12 dBm misses at fast and typical when cold, by the I limiter's follower in the first LO period after the bench switches the 7 dBm LO on at full amplitude. From 2.5 ns on that follower peaks at 1.48 V, and a copy of the LO bench with the LO rising over 200 ps peaks at 1.51 V, so the LO source must rise over at least 200 ps. signoff/pending lists each of these with its figure, and doc/attempts/ holds the attempts.
 
