@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists layout model picture conv iso-floor twotone friis curves curves-plot iq-sweep iq-signoff bleed-sweep noref-ramp test signoff check crossings clean
+.PHONY: all netlists layout model picture conv iso-floor twotone friis curves curves-plot iq-sweep bleed-sweep noref-ramp test signoff check crossings clean
 
 all: netlists layout model
 
@@ -78,10 +78,6 @@ curves: netlists layout
 curves-plot:
 	$(PYTHON) -m amrel.curves --sweeps $(CURVES_SWEEPS) --temperature $(CURVES_TEMPERATURE)
 
-# The quadrature pair's sign-off, outside CI until it fits beside the single mixer's
-iq-signoff: netlists layout
-	signoff run -j $(SIGNOFF_CORES) bench/amrel_iq.toml
-
 # The quadrature pair's LO phase and amplitude at every corner, LO frequency and mismatch sample,
 # outside CI. The rows without samples add a run without mismatch at each corner and frequency,
 # so there are 81 runs. The run's status is kept so that a failed run is still written up.
@@ -89,7 +85,7 @@ IQ_SWEEP := build/signoff/iq-sweep
 
 iq-sweep: netlists layout
 	@mkdir -p $(dir $(IQ_SWEEP))
-	signoff sim bench/amrel_iq.toml iq_lo --corner typical,slow,fast --samples 8 \
+	signoff sim signoff/amrel_iq.toml iq_lo --corner typical,slow,fast --samples 8 \
 		--at flo=56.9e9,59.9e9,63.9e9 -j 3 --out $(IQ_SWEEP) > $(IQ_SWEEP).log 2>&1; echo $$? > $(IQ_SWEEP).status
 	$(PYTHON) -m amrel.iq_sweep --run $(IQ_SWEEP)
 
@@ -99,11 +95,12 @@ test:
 # every configuration but the locked limits that they include
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The configurations run side by side, so that the drawn core's short run fills the cores that
-# the whole circuit leaves idle, and their reports are printed one after the other. signoff shares
-# its cores among the faults (each ran two simulations at a time when given 8), so it is given 12
-# to let the compression fault's six runs go three at a time. Every run keeps one thread.
-SIGNOFF_CORES ?= 12
+# The configurations run side by side, so that the drawn core's short run and the pair's long
+# start-up runs fill the cores that the single mixer leaves idle, and their reports are printed
+# one after the other. Each may start 8 runs at once: 24 at first on 8 cores, 16 once the drawn
+# core's short sign-off is done, so that no run of the single mixer is slowed past its 30-minute
+# time-out. Every run keeps one thread.
+SIGNOFF_CORES ?= 8
 
 signoff: netlists layout model
 	@status=0; pids=""; \

@@ -12,7 +12,7 @@ from amrel.curves import figure, relative, run_status, save
 from amrel.signoff_output import Printed, exit_failure, read_lines, read_post, same_number
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = Path("bench/amrel_iq.toml")
+CONFIG = Path("signoff/amrel_iq.toml")
 BENCH = "iq_lo"
 RUN = Path("build/signoff/iq-sweep")
 DOC = Path("doc/iq_sweep.md")

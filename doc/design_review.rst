@@ -333,8 +333,8 @@ Review of the quadrature pair plan
 
 The plan of the quadrature pair was reviewed once before any circuit of it existed, and each
 case was fixed in the plan. The figures of this table are from the pair as built, from the
-one run of the pair's configuration (now ``bench/amrel_iq.toml``, run by ``make iq-signoff``),
-with both cores extracted, unless the row names another run.
+run of the pair's sign-off, ``signoff run signoff/amrel_iq.toml``, with both cores extracted,
+unless the row names another run.
 
 .. list-table::
    :header-rows: 1

@@ -79,7 +79,7 @@ def generate(root):
 
 
 def worst(run, corner, lo, name):
-    limits, _, _ = read_config(ROOT, Path("bench/amrel_iq.toml"))
+    limits, _, _ = read_config(ROOT, Path("signoff/amrel_iq.toml"))
     runs, _ = read_sweep(run)
     return worst_values(runs, limits)[(corner, lo, name)]
 

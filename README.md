@@ -83,7 +83,7 @@ AMREL_IQ is the second top level: two AMREL cores, I and Q, on one RF port and o
 | ifi_p, ifi_n, ifq_p, ifq_n | output | IF of the I and Q paths, as the single mixer's if_p and if_n. With the RF above the LO, I leads Q by 90 degrees. |
 | iref | input | 100 uA, as the single mixer |
 
-The pair's sign-off is `make iq-signoff`, which runs `signoff run bench/amrel_iq.toml` (kind models, both cores extracted) outside CI. It does not yet fit CI beside the single mixer's, and signoff/pending says so. The figures below come from one run of that configuration, when it stood in signoff/ (build/signoff/amrel_iq, before the itl1 option and the trimmed_splitter fault were added), with both cores drawn and extracted and the other blocks as schematic netlists. Its verdict was SIGNOFF FAIL, since the rows that it missed were not yet in signoff/pending. They are listed there now with their attempts. The trimmed_splitter fault moves the LO phase departure at the band edges to 3.0 to 6.2 degrees at all six conditions and is caught by iq_phase_edges, both in a run by hand on a patched copy and in the faults check of a fresh-clone `.ci/run` that held the pair's configuration in signoff/ (see CI time).
+The pair's sign-off is `signoff run signoff/amrel_iq.toml` (kind models, both cores drawn and extracted, the other blocks as schematic netlists), which `make check` runs in CI beside the single mixer's. Its verdict is SIGNOFF OPEN: every other row holds, the trimmed_splitter fault is caught (it moves the LO phase departure at the band edges to 3.0 to 6.2 degrees, against the 3 degree row iq_phase_edges), and signoff/pending lists the five rows that it misses with their attempts. The figures below come from a run of that configuration by itself (`signoff run -j 6 signoff/amrel_iq.toml`, build/signoff/amrel_iq), with the same figures to the digits given as the run before the KLU solver was chosen.
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|
@@ -108,7 +108,7 @@ The pair's sign-off is `make iq-signoff`, which runs `signoff run bench/amrel_iq
 | iq_image_rejection_if | at least 25 dB | 32.38 dB | fast, -40 C | iq_conv |
 | iq_image_rejection_if_mismatch | at least 25 dB | 24.24 dB, missed | typical, sample 2 | iq_conv |
 
-`make iq-sweep` runs the LO bench at all 81 conditions of the three corners, the three LO frequencies and the 8 samples, outside CI, and writes doc/iq_sweep.md with the datasheet's quadrature curves.
+`make iq-sweep` runs the LO bench at all 81 conditions of the three corners, the three LO frequencies and the 8 samples, outside CI, with the configuration of the sign-off, and writes doc/iq_sweep.md with the datasheet's quadrature curves.
 
 ## Use
 

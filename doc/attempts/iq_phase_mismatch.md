@@ -1,6 +1,6 @@
 # Quadrature phase over mismatch
 
-The LO phases at the two cores' quad bases must stay within 3 degrees of quadrature at 59.9 GHz over 8 fixed-seed mismatch samples at every corner (row iq_phase of bench/amrel_iq.toml). Without mismatch the departure is at most 1.65 degrees at every corner and band edge. The runs below are `signoff sim` of iq_lo in the pair's configuration with the drawn cores extracted and the LO chain as schematics, each corner at its own temperature.
+The LO phases at the two cores' quad bases must stay within 3 degrees of quadrature at 59.9 GHz over 8 fixed-seed mismatch samples at every corner (row iq_phase of signoff/amrel_iq.toml). Without mismatch the departure is at most 1.65 degrees at every corner and band edge. The runs below are `signoff sim` of iq_lo in the pair's configuration with the drawn cores extracted and the LO chain as schematics, each corner at its own temperature.
 
 The kit draws one emitter area for each npn instance, with 10% sigma whatever its Nx, so a larger device matches no better and only repeated instances average their draws. One device 10% larger moves its limiter's LO phase by about 0.15 degrees in the pair, 0.4 in a follower and 0.4 in one of the two tails. Each quad device of a core loads its LO line, and 10% more area there moves that core's LO phase by 0.3 degrees, since every femtofarad on a quad base line moves it by about 0.46 degrees. With area draws of our own on these devices and no other mismatch, the limiters spread the phase by about 1.3 degrees sigma and the cores' quad and Gm devices by about 1.1.
 
