@@ -373,13 +373,14 @@ unless the row names another run.
        quad-base pins, at 59.9 GHz with 8 samples at every corner and at the band edges without
        mismatch. Full conversion runs are made at the gain rows' conditions and with the 8
        samples at typical. All 81 LO-only conditions run in ``make iq-sweep``.
-     - The LO-only runs take about 50 s each against about 200 s for a conversion run
-       (iq_lo and iq_conv at typical, with few runs beside them). ``make iq-sweep`` ran its 81
-       conditions and wrote doc/iq_sweep.md. The pair does not fit CI yet: a fresh clone's
-       ``.ci/run`` with all three configurations side by side and the LO sweep beside it ran 59
-       minutes on 8 cores, and its
-       longest runs passed signoff's 30-minute time-out, so the pair's configuration runs
-       outside CI for now and signoff/pending says so.
+     - In the fresh-clone ``.ci/run`` an LO-only run took 62 to 110 s against 126 to 469 s for a
+       conversion run, each beside the other runs on 8 cores. ``make iq-sweep`` ran its 81
+       conditions and wrote doc/iq_sweep.md. The whole pair configuration runs in CI beside the
+       single mixer's, and that ``.ci/run`` took 46.0 minutes on 8 cores. It fits since the pair
+       solves with KLU, which took 329 s of CPU for 10 iq_lo runs at typical against 537 s with
+       Sparse 1.3, and since no configuration starts more than 8 runs at once. An earlier run
+       with 20 runs a configuration, Sparse 1.3 and the LO sweep beside it took 59 minutes and
+       failed on signoff's 30-minute limit for a run.
    * - Q4
      - With 0.2 V at the weaker limiter input a 3 dB input difference would leave 0.45 to 0.79
        dB at the limiter outputs.

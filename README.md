@@ -83,7 +83,7 @@ AMREL_IQ is the second top level: two AMREL cores, I and Q, on one RF port and o
 | ifi_p, ifi_n, ifq_p, ifq_n | output | IF of the I and Q paths, as the single mixer's if_p and if_n. With the RF above the LO, I leads Q by 90 degrees. |
 | iref | input | 100 uA, as the single mixer |
 
-The pair's sign-off is `signoff run signoff/amrel_iq.toml` (kind models, both cores drawn and extracted, the other blocks as schematic netlists), which `make check` runs in CI beside the single mixer's. Its verdict is SIGNOFF OPEN: every other row holds, the trimmed_splitter fault is caught (it moves the LO phase departure at the band edges to 3.0 to 6.2 degrees, against the 3 degree row iq_phase_edges), and signoff/pending lists the five rows that it misses with their attempts. The figures below come from a run of that configuration by itself (`signoff run -j 6 signoff/amrel_iq.toml`, build/signoff/amrel_iq), with the same figures to the digits given as the run before the KLU solver was chosen.
+The pair's sign-off is `signoff run signoff/amrel_iq.toml` (kind models, both cores drawn and extracted, the other blocks as schematic netlists), which `make check` runs in CI beside the single mixer's. Its verdict is SIGNOFF OPEN: every other row holds, the trimmed_splitter fault is caught (it moves the LO phase departure at the band edges to 3.0 to 6.2 degrees, against the 3 degree row iq_phase_edges), and signoff/pending lists the five rows that it misses with their attempts. The figures below come from the pair's sign-off in the fresh-clone `.ci/run` of the CI time section, with both cores drawn and extracted and the other blocks as schematic netlists. A run of the configuration by itself gave the same figures to the digits given, and so did its first run, made with Sparse 1.3 before KLU was chosen.
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|
@@ -137,28 +137,28 @@ The Friis budget takes AMREL's conversion gain and DSB noise figure from a sign-
 
 ## CI time
 
-`make check` runs the tests beside both sign-offs, and the two configurations side by side. Every ngspice run has one thread. The counts below are those of one `.ci/run`, with the accepted time points of each run and the wall time of one run as the CI run measured it, with its neighbours on the other cores. The figures of the single mixer's benches are from the fresh-clone `.ci/run` of the repaired single mixer, before the pair was added, and the pair's from the run of its configuration that the pair's results name, which ran on 6 cores with the LO sweep beside it.
+`make check` runs the tests beside the three sign-offs (the whole single mixer, its drawn core and the quadrature pair), and the three configurations side by side, each starting at most 8 runs at once. Every ngspice run has one thread. The counts below are those of one fresh-clone `.ci/run` on 8 cores, with the accepted time points of each run and the wall time of one run as that CI run measured it, with its neighbours on the other cores. The pair's configuration solves with KLU, and the single mixer's with ngspice's default, Sparse 1.3.
 
 | Bench | Runs for the rows | Runs for the faults | Time points a run | Wall time a run |
 |---|---|---|---|---|
-| conv | 7 (and 6 in amrel_core) | 0 | 37,511 | 168 to 217 s |
-| spread | 1 | 0 | 3 x 37,511 (57, 60 and 64 GHz in one deck) | 373 s |
-| compress | 14 (8 of them mismatch samples) | 6 (short_degeneration_compression) | 37,511 at -12 dBm and 18,761 at -40 dBm | 226 to 291 s, the fault's 106 to 191 s |
-| vce | 6 | 0 | 37,511 | 112 to 157 s |
-| iso | 24 (mismatch samples) | 0 | 10,261 | 22 to 40 s |
+| conv | 7 (and 6 in amrel_core) | 0 | 37,511 | 219 to 280 s |
+| spread | 1 | 0 | 3 x 37,511 (57, 60 and 64 GHz in one deck) | 533 s |
+| compress | 14 (8 of them mismatch samples) | 6 (short_degeneration_compression) | 37,511 at -12 dBm and 18,761 at -40 dBm | 253 to 347 s, the fault's 110 to 194 s |
+| vce | 6 | 0 | 37,511 | 162 to 225 s |
+| iso | 24 (mismatch samples) | 0 | 10,261 | 38 to 54 s |
 | bias | 33 (24 of them mismatch samples) | 9 (bleed_mirror) | 211 | 1 to 2 s |
-| stability | 6 | 0 | 8,014 | 15 to 27 s |
-| startup | 6 | 0 | 142,871 | 455 to 584 s |
-| startup_noref | 6 | 0 | 90 for the one-second hold, then 51,440 | 147 to 220 s |
-| startup_noref_ramp | 6 | 0 | 1,050 to 1,056 | 3 to 8 s |
-| model | 4 | 3 (model_fit) and 1 (short_degeneration) | ports AC; Gm 4 x 3,761; LO drive 40,060; conversion of the transistors and of the model 37,511 each; model two-tone 420,024 | 279 to 345 s, the faults' 187 to 240 s |
-| noise | 1 | 0 | 37,511, then .noise at one frequency at 16 frozen LO phases | 237 s |
-| iq_conv (pair, outside CI) | 15 (8 of them mismatch samples) | 0 | 37,511 | 218 to 1,044 s |
-| iq_lo (pair, outside CI) | 30 (24 of them mismatch samples) | 6 (trimmed_splitter) | 10,261 to 10,263 | 56 to 148 s |
-| iq_compress (pair, outside CI) | 6 | 0 | 37,511 at -12 dBm and 18,795 to 21,573 at -40 dBm | 404 to 676 s |
-| iq_stability (pair, outside CI) | 6 | 0 | 8,014 | 34 to 63 s |
-| iq_startup (pair, outside CI) | 6 | 0 | 142,872 to 155,640 | 905 to 1,785 s |
+| stability | 6 | 0 | 8,014 | 23 to 38 s |
+| startup | 6 | 0 | 142,871 | 632 to 796 s |
+| startup_noref | 6 | 0 | 90 for the one-second hold, then 51,440 | 211 to 281 s |
+| startup_noref_ramp | 6 | 0 | 1,050 to 1,056 | 4 to 6 s |
+| model | 4 | 3 (model_fit) and 1 (short_degeneration) | ports AC; Gm 4 x 3,761; LO drive 40,060; conversion of the transistors and of the model 37,511 each; model two-tone 420,024 | 409 to 533 s, the faults' 207 to 261 s |
+| noise | 1 | 0 | 37,511, then .noise at one frequency at 16 frozen LO phases | 360 s |
+| iq_conv | 15 (8 of them mismatch samples) | 0 | 37,511 to 37,513 | 126 to 469 s |
+| iq_lo | 30 (24 of them mismatch samples) | 6 (trimmed_splitter) | 10,261 to 10,269 | 62 to 110 s, the fault's 44 to 63 s |
+| iq_compress | 6 | 0 | 37,511 to 37,513 at -12 dBm and 18,795 to 26,965 at -40 dBm | 417 to 849 s |
+| iq_stability | 6 | 0 | 8,014 | 47 to 52 s |
+| iq_startup | 6 | 0 | 142,872 to 155,641 | 1,076 to 1,616 s |
 
-@CITIME@
+That `.ci/run` took 46.0 minutes (2,761 s) from a clean clone on 8 cores, with 372 tests. The pair's start-up runs are the longest, and its bench may take 60 minutes a run so that a slow neighbour cannot time it out. An earlier fresh-clone run with all three configurations starting 20 runs each, the pair solving with Sparse 1.3 and the LO sweep beside them took 59 minutes and failed, since the single mixer's startup, spread and model runs and the pair's conversion and start-up runs passed signoff's 30-minute limit for a run.
 
 This needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, OpenVAF, xschem, KLayout with its Python module, Magic and netgen, and the Python packages in requirements.txt. It also needs `signoff`, the project's sign-off tool, which judges every row of the specification over the corners and the planted faults. Only SIGNOFF PASS is signed off. .ci/run installs the packages, checks the tools and runs `make check`.

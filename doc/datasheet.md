@@ -186,7 +186,7 @@ The top level carries the estimated lines as 0.5 pH and 0.1 fF per um, 70 um fro
 | Bias | 0.46 mA |
 | Whole pair | 61.57 mW at 2.5 V |
 
-The figures below are the worst over the temperatures and samples that each row names, from one run of the pair's configuration with both cores extracted and the other blocks as schematics (build/signoff/amrel_iq, the run that the README names). The LO rows come from short LO-only runs of the whole pair (iq_lo) at the quad-base pins of both cores, and the IF rows from full conversion runs (iq_conv), where the cores' own mismatch enters.
+The figures below are the worst over the temperatures and samples that each row names, from the pair's sign-off in the fresh-clone `.ci/run` that the README names, with both cores extracted and the other blocks as schematics. The LO rows come from short LO-only runs of the whole pair (iq_lo) at the quad-base pins of both cores, and the IF rows from full conversion runs (iq_conv), where the cores' own mismatch enters.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|

@@ -297,3 +297,11 @@ Fix: none in the circuit. The splitter's corner sits at 62 GHz at typical rather
 The limiter bases take their bias from vb_lo through the splitter. The cell has no vdd pin, so vb_lo cannot have a capacitor to vdd as in the single mixer's buffer, which pulls it up with a fast supply ramp.
 
 Fix: vb_lo has only about 150 fF to vss in the splitter. The differential return currents of the four outputs cancel on it, so it needs little capacitance at the LO. The low-pass outputs reach vb_lo through their 2 kohm feeds alone, so by estimate they lag it by about 1 ns (2 kohm and about 0.5 pF), and the high-pass outputs follow it through 44 ohm.
+
+## The pair's sign-off past CI's time
+
+A fresh clone's `.ci/run` with the pair's configuration beside the single mixer's and the drawn core's, each starting 20 runs, and the LO sweep beside them, ran 59 minutes on 8 cores and failed. The single mixer's startup, spread and model runs and the pair's conversion and start-up runs each passed signoff's 30-minute limit for a run.
+
+Cause: about 60 runs shared 8 cores, so each run took several times its own CPU time, and the pair's runs spend most of theirs factoring the matrix of two extracted cores and their wiring with Sparse 1.3.
+
+Fix: the pair's configuration solves with KLU, which took 329 s of CPU for 10 iq_lo runs at typical against 537 s with Sparse 1.3, with figures equal to the fifth digit. Each configuration starts at most 8 runs at once, the pair's start-up bench may take 60 minutes a run, and the LO sweep stays a make target. The next fresh-clone `.ci/run` passed in 46.0 minutes, and the pair's longest start-up run took 1,616 s in it. The single mixer keeps Sparse 1.3, so its figures are those of its own sign-off as before.
