@@ -61,7 +61,7 @@ The noise figure is an estimate from .noise at 16 frozen LO phases. The frozen c
 
 The model's rows come from the model bench, which fits every parameter of the Verilog-A model from block runs of the extracted core and the schematic blocks at each corner, none of them a conversion, and then runs it beside the transistors. Its IIP3 at typical is 2.40 dBm. The transistors' own two-tone run (`make twotone`, doc/twotone.md) gave 1.85 dBm on the circuit before the LO follower, bias and layout changes and was not run again.
 
-compress also prints the share of the LO cycle in which an LO follower carries under a tenth of its standing current. It is zero or near it at 125 C (2.6% at slow) and 10.7 to 21.5% at -40 C, which signoff/pending keeps open (doc/attempts/lo_follower_cut.md). The IF output's DC offset over the isolation samples is -40.8 to +84.3 mV (differential, iso bench, no row). doc/crossings.md, doc/bleed_sweep.md, doc/curves/ and doc/twotone.md come from runs of the circuit before the LO follower pull-downs, the quad base mirror, the redrawn core and the present model fit, and were not run again.
+compress also prints the share of the LO cycle in which an LO follower carries under a tenth of its standing current. It is zero or near it at 125 C (2.6% at slow) and 10.7 to 21.5% at -40 C, which signoff/pending keeps open (doc/attempts/lo_follower_cut.md). The IF output's DC offset over the isolation samples is -40.8 to +84.3 mV (differential, iso bench, no row). doc/crossings.md, doc/bleed_sweep.md, doc/curves/ and doc/twotone.md come from runs of the circuit before the LO follower pull-downs, the quad base mirror, the redrawn core and the present model fit, and were not run again. signoff/pending keeps the crossings and the bleed sweep open for that reason, and the noise estimate's miss of its stretch level as well.
 
 ## Quadrature pair
 
