@@ -304,4 +304,6 @@ A fresh clone's `.ci/run` with the pair's configuration beside the single mixer'
 
 Cause: about 60 runs shared 8 cores, so each run took several times its own CPU time, and the pair's runs spend most of theirs factoring the matrix of two extracted cores and their wiring with Sparse 1.3.
 
-Fix: the pair's configuration solves with KLU, which took 329 s of CPU for 10 iq_lo runs at typical against 537 s with Sparse 1.3, with figures equal to the fifth digit. Each configuration starts at most 8 runs at once, the pair's start-up bench may take 60 minutes a run, and the LO sweep stays a make target. The next fresh-clone `.ci/run` passed in 46.0 minutes, and the pair's longest start-up run took 1,616 s in it. The single mixer keeps Sparse 1.3, so its figures are those of its own sign-off as before.
+Fix: the pair's configuration solves with KLU, which took 329 s of CPU for 10 iq_lo runs at typical against 537 s with Sparse 1.3, with figures equal to the fifth digit. Each configuration starts at most 8 runs at once, the pair's start-up bench may take 60 minutes a run, and the LO sweep stays a make target. The next fresh-clone `.ci/run` passed in 46.0 minutes, and the pair's longest start-up run took 1,616 s in it. A second one with the same runs and time points took 59.7 minutes, every run about 30% slower, so the budget is not yet met with margin.
+
+The single mixer keeps Sparse 1.3. With KLU at typical its noise bench stopped, since ngspice does not run .noise with KLU, the startup_noref run at 125 C lost its operating point (timestep too small), and the model bench's Gm block run at 125 C printed no output (`signoff sim` of a copy of its configuration with `options = "klu"`, model, noise, startup, bias and startup_noref at typical).
