@@ -89,8 +89,11 @@ iq-sweep: netlists layout
 		--at flo=56.9e9,59.9e9,63.9e9 -j 3 --out $(IQ_SWEEP) > $(IQ_SWEEP).log 2>&1; echo $$? > $(IQ_SWEEP).status
 	$(PYTHON) -m amrel.iq_sweep --run $(IQ_SWEEP)
 
+# The tests' output is kept in build/test.log, so that .ci/run can repeat their outcome at its end.
 test:
-	$(PYTHON) -m pytest -q tests
+	@mkdir -p build
+	@status=0; $(PYTHON) -m pytest -q tests > build/test.log 2>&1 || status=$$?; \
+	cat build/test.log; exit $$status
 
 # every configuration but the locked limits that they include
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -197,7 +197,8 @@ def run_detail(folder):
     log = Path(folder) / "run.log"
     if log.exists():
         counts = [int(count) for count in DATA_ROWS.findall(log.read_text(errors="replace"))]
-    records = sorted(Path(folder).glob("*.dat"))
+    # a record of over a megabyte is kept compressed once its post has read it
+    records = sorted([*Path(folder).glob("*.dat"), *Path(folder).glob("*.dat.gz")])
     minutes = None
     deck = Path(folder) / "run.sp"
     if records and deck.exists():

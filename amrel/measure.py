@@ -1,5 +1,7 @@
 import argparse
 import cmath
+import contextlib
+import gzip
 import math
 import os
 import re
@@ -27,13 +29,26 @@ class MeasureError(ValueError):
 
 
 # RECORDS
+# A record is ngspice's wrdata text. Once a measure has taken its figures, each record of over
+# PACK_BYTES that it read is kept gzip-compressed as NAME.gz in place of NAME, which holds a run
+# folder of the sign-off to about a third of its size; read_record reads either.
+PACK_BYTES = 1_000_000
+records_read = []
+
 
 def read_record(path):
+    path = os.fspath(path)
+    packed = path + ".gz"
     try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+        if not os.path.exists(path) and os.path.exists(packed):
+            with gzip.open(packed, "rt", encoding="utf-8", errors="replace") as handle:
+                lines = handle.read().splitlines()
+        else:
+            with open(path, encoding="utf-8", errors="replace") as handle:
+                lines = handle.read().splitlines()
+    except (OSError, EOFError) as error:
+        raise MeasureError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from None
+    records_read.append(path)
 
     numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if not numbered:
@@ -63,6 +78,25 @@ def read_record(path):
 
     table = np.array(rows, dtype=float)
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def pack_records(paths):
+    """Replaces each plain record of over PACK_BYTES in paths by its gzip-compressed copy."""
+    for path in dict.fromkeys(paths):
+        if not os.path.isfile(path) or os.path.getsize(path) <= PACK_BYTES:
+            continue
+        packed = path + ".gz"
+        partial = packed + ".part"
+        try:
+            with open(path, "rb") as source, gzip.open(partial, "wb", compresslevel=1) as target:
+                while block := source.read(1 << 20):
+                    target.write(block)
+            os.replace(partial, packed)
+            os.remove(path)
+        except OSError as error:
+            with contextlib.suppress(OSError):
+                os.remove(partial)
+            raise MeasureError(f"cannot compress {path}: {error.strerror}") from None
 
 
 def parse_number(text, path, line):
@@ -1270,7 +1304,9 @@ def main(argv=None):
         directory = arguments.dir or os.environ.get("SIGNOFF_DIR")
         if not directory:
             raise MeasureError("no data folder: set SIGNOFF_DIR or pass --dir")
+        del records_read[:]
         figures = arguments.measure(arguments, directory)
+        pack_records(records_read)
     except MeasureError as error:
         print(f"amrel.measure {arguments.command}: error: {error}", file=sys.stderr)
         return 1

@@ -23,6 +23,7 @@ save v(vdd)
 tran 0.7p 100n 0 0.7p
 .include device_columns.spice
 let vsupply = v(vdd)
-wrdata startup.dat vsupply $columns
+* The row reads VCE alone, so the record holds no VBE.
+wrdata startup.dat vsupply $vce_columns
 .endc
 .end

@@ -35,19 +35,17 @@ end
 tran 0.7p 100n 0 0.7p
 
 * DEVICE VOLTAGES
+* The row reads VCE alone, so the record holds no VBE.
 set columns = ( )
 let index = 1
 while index <= $#bipolars
   set name = $bipolars[$&index]
   let position = index + 1
   set collector = $bipolars[$&position]
-  let position = index + 2
-  set base = $bipolars[$&position]
   let position = index + 3
   set emitter = $bipolars[$&position]
   let vce_$name = v($collector) - v($emitter)
-  let vbe_$name = v($base) - v($emitter)
-  set columns = ( $columns vce_$name vbe_$name )
+  set columns = ( $columns vce_$name )
   let index = index + 4
 end
 let vsupply = v(vdd)

@@ -615,6 +615,54 @@ def test_startup_needs_device_columns(tmp_path):
     assert_fails(run("startup", "--stop", 40e-9, directory=tmp_path), "no column starts with vce_")
 
 
+# RECORDS KEPT COMPRESSED
+
+def many_devices(count, peak_at=8e-9):
+    return {f"core_q{index}": (1.2 + 0.01 * index, peak_at) for index in range(count)}
+
+
+def test_large_record_is_kept_compressed_and_measures_again(tmp_path):
+    write_startup(tmp_path / "startup.dat", many_devices(20))
+    assert (tmp_path / "startup.dat").stat().st_size > 1_000_000
+
+    first = figures(run("startup", "--stop", 40e-9, directory=tmp_path))
+
+    assert not (tmp_path / "startup.dat").exists()
+    assert (tmp_path / "startup.dat.gz").is_file()
+    assert not list(tmp_path.glob("*.part"))
+    again = figures(run("startup", "--stop", 40e-9, directory=tmp_path))
+    assert again == first
+    assert first["vce_max_at"] == "vce_core_q19"
+
+
+def test_small_record_stays_plain(tmp_path):
+    write_startup(tmp_path / "startup.dat", many_devices(2))
+
+    figures(run("startup", "--stop", 40e-9, directory=tmp_path))
+
+    assert (tmp_path / "startup.dat").is_file()
+    assert not (tmp_path / "startup.dat.gz").exists()
+
+
+def test_failed_measure_leaves_large_record_plain(tmp_path):
+    write_startup(tmp_path / "startup.dat", many_devices(20), end=30e-9)
+    assert (tmp_path / "startup.dat").stat().st_size > 1_000_000
+
+    assert_fails(run("startup", "--stop", 40e-9, directory=tmp_path), "truncated")
+
+    assert (tmp_path / "startup.dat").is_file()
+    assert not (tmp_path / "startup.dat.gz").exists()
+
+
+def test_truncated_compressed_record_fails(tmp_path):
+    write_startup(tmp_path / "startup.dat", many_devices(20))
+    figures(run("startup", "--stop", 40e-9, directory=tmp_path))
+    packed = tmp_path / "startup.dat.gz"
+    packed.write_bytes(packed.read_bytes()[: packed.stat().st_size // 2])
+
+    assert_fails(run("startup", "--stop", 40e-9, directory=tmp_path), "cannot read")
+
+
 # START-UP, REFERENCE ABSENT
 
 NOREF_LO = 1e9

@@ -307,3 +307,17 @@ Cause: about 60 runs shared 8 cores, so each run took several times its own CPU 
 Fix: the pair's configuration solves with KLU, which took 329 s of CPU for 10 iq_lo runs at typical against 537 s with Sparse 1.3, with figures equal to the fifth digit. Each configuration starts at most 8 runs at once, the pair's start-up bench may take 60 minutes a run, and the LO sweep stays a make target. The next fresh-clone `.ci/run` passed in 46.0 minutes, and the pair's longest start-up run took 1,616 s in it. A second one with the same runs and time points took 59.7 minutes, every run about 30% slower, so the budget is not yet met with margin.
 
 The single mixer keeps Sparse 1.3. With KLU at typical its noise bench stopped, since ngspice does not run .noise with KLU, the startup_noref run at 125 C lost its operating point (timestep too small), and the model bench's Gm block run at 125 C printed no output (`signoff sim` of a copy of its configuration with `options = "klu"`, model, noise, startup, bias and startup_noref at typical).
+
+## A failed CI run that did not name its configuration
+
+The project's CI on the commit that put the pair's configuration back into signoff/ exited with status 2 after 43.1 minutes. The part of its output that was kept ends with the pair's report and then make's error for the signoff target. The pair's report was SIGNOFF OPEN, with every failed row on the pending list and every figure equal, to the printed digits, to those of the fresh-clone runs made here. So the single mixer's configuration or the drawn core's ended in FAIL or ERROR, and their lines were not in the kept part.
+
+Cause: not found. Three fresh-clone `.ci/run` of the same work passed here. Three things differ on the CI machine. First, its clone has the lock beside it, so the lock check runs; `signoff lock` and `signoff run ... --only lock` pass for all three configurations here. Second, the run folders held 3.9 GB of text records. Each planted fault works on a copy of the project with its build (up to 3 GB), and the free space on the disk varies. Third, each run's wall time, with 24 runs on 8 cores.
+
+Fix: `.ci/run` now ends by printing the outcome once more: the tests' closing lines, and each configuration's verdict with the checks that did not pass and their failed items. The end of the log then names the configuration. The run folders are also smaller:
+- A record of over 1 MB is kept gzip-compressed once its post step has read it.
+- The two start-up benches no longer write VBE, which their row does not read.
+
+The single mixer's start-up record at typical went from 129 MB of text to 22 MB compressed (`signoff sim signoff/amrel.toml startup --corner typical`), with the same figures and time points.
+
+KLU was also tried on that bench alone, in a copy of the deck with `.options klu`. At typical it took 543 s of CPU against 650 s with Sparse 1.3 and gave the same figures. It was not kept: it saves about 16% of one bench, and the bench has not been run with KLU at the other corners.
