@@ -318,6 +318,6 @@ Fix: `.ci/run` now ends by printing the outcome once more: the tests' closing li
 - A record of over 1 MB is kept gzip-compressed once its post step has read it.
 - The two start-up benches no longer write VBE, which their row does not read.
 
-The single mixer's start-up record at typical went from 129 MB of text to 22 MB compressed (`signoff sim signoff/amrel.toml startup --corner typical`), with the same figures and time points.
+The single mixer's start-up record at typical went from 129 MB of text to 22 MB compressed (`signoff sim signoff/amrel.toml startup --corner typical`), with the same figures and time points. A fresh-clone `.ci/run` from a clone beside the lock then passed, with the lock check run in all three configurations. It gave the same figures and verdicts as the earlier runs, and its run folders held at most 1.2 GB, against 3.9 GB before. The earlier failure was not seen again, and its cause is still not known.
 
 KLU was also tried on that bench alone, in a copy of the deck with `.options klu`. At typical it took 543 s of CPU against 650 s with Sparse 1.3 and gave the same figures. It was not kept: it saves about 16% of one bench, and the bench has not been run with KLU at the other corners.
