@@ -30,10 +30,9 @@ class MeasureError(ValueError):
 
 # RECORDS
 # A record is ngspice's wrdata text. Once a measure has taken its figures, each record of over
-# PACK_BYTES that it read is kept gzip-compressed as NAME.gz in place of NAME, which holds a run
-# folder of the sign-off to about a third of its size; read_record reads either.
+# PACK_BYTES in its run folder is kept gzip-compressed as NAME.dat.gz in place of NAME.dat, which
+# holds a run folder of the sign-off to about a third of its size; read_record reads either.
 PACK_BYTES = 1_000_000
-records_read = []
 
 
 def read_record(path):
@@ -48,7 +47,6 @@ def read_record(path):
                 lines = handle.read().splitlines()
     except (OSError, EOFError) as error:
         raise MeasureError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from None
-    records_read.append(path)
 
     numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if not numbered:
@@ -80,10 +78,11 @@ def read_record(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def pack_records(paths):
-    """Replaces each plain record of over PACK_BYTES in paths by its gzip-compressed copy."""
-    for path in dict.fromkeys(paths):
-        if not os.path.isfile(path) or os.path.getsize(path) <= PACK_BYTES:
+def pack_records(directory):
+    """Replaces each plain record of over PACK_BYTES in directory by its gzip-compressed copy."""
+    for name in sorted(os.listdir(directory)):
+        path = os.path.join(directory, name)
+        if not name.endswith(".dat") or not os.path.isfile(path) or os.path.getsize(path) <= PACK_BYTES:
             continue
         packed = path + ".gz"
         partial = packed + ".part"
@@ -1304,9 +1303,8 @@ def main(argv=None):
         directory = arguments.dir or os.environ.get("SIGNOFF_DIR")
         if not directory:
             raise MeasureError("no data folder: set SIGNOFF_DIR or pass --dir")
-        del records_read[:]
         figures = arguments.measure(arguments, directory)
-        pack_records(records_read)
+        pack_records(directory)
     except MeasureError as error:
         print(f"amrel.measure {arguments.command}: error: {error}", file=sys.stderr)
         return 1

@@ -16,39 +16,16 @@ set wr_singlescale
 set wr_vecnames
 .include bipolars.spice
 
-* DEVICE NODES
+.include save_bipolars.spice
 save v(vdd)
-let index = 1
-while index <= $#bipolars
-  let position = index + 1
-  set collector = $bipolars[$&position]
-  let position = index + 2
-  set base = $bipolars[$&position]
-  let position = index + 3
-  set emitter = $bipolars[$&position]
-  save v($collector) v($base) v($emitter)
-  let index = index + 4
-end
 
 * The bias lines take about 50 ns to come up once the reference is there. Steps of 0.7 ps
 * keep 24 points in each LO period and the 100 ns record near 143,000 points.
 tran 0.7p 100n 0 0.7p
 
-* DEVICE VOLTAGES
-* The row reads VCE alone, so the record holds no VBE.
-set columns = ( )
-let index = 1
-while index <= $#bipolars
-  set name = $bipolars[$&index]
-  let position = index + 1
-  set collector = $bipolars[$&position]
-  let position = index + 3
-  set emitter = $bipolars[$&position]
-  let vce_$name = v($collector) - v($emitter)
-  set columns = ( $columns vce_$name )
-  let index = index + 4
-end
+.include device_columns.spice
 let vsupply = v(vdd)
-wrdata startup.dat vsupply $columns
+* The row reads VCE alone, so the record holds no VBE.
+wrdata startup.dat vsupply $vce_columns
 .endc
 .end

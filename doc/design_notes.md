@@ -312,12 +312,12 @@ The single mixer keeps Sparse 1.3. With KLU at typical its noise bench stopped, 
 
 The project's CI on the commit that put the pair's configuration back into signoff/ exited with status 2 after 43.1 minutes. The part of its output that was kept ends with the pair's report and then make's error for the signoff target. The pair's report was SIGNOFF OPEN, with every failed row on the pending list and every figure equal, to the printed digits, to those of the fresh-clone runs made here. So the single mixer's configuration or the drawn core's ended in FAIL or ERROR, and their lines were not in the kept part.
 
-Cause: not found. Three fresh-clone `.ci/run` of the same work passed here. Three things differ on the CI machine. First, its clone has the lock beside it, so the lock check runs; `signoff lock` and `signoff run ... --only lock` pass for all three configurations here. Second, the run folders held 3.9 GB of text records. Each planted fault works on a copy of the project with its build (up to 3 GB), and the free space on the disk varies. Third, each run's wall time, with 24 runs on 8 cores.
+Cause: not found. Three fresh-clone `.ci/run` of the same work passed here. Three things differ on the CI machine. First, its clone has the lock beside it, so the lock check runs; `signoff lock` and `signoff run ... --only lock` pass for all three configurations here. Second, the run folders held 3.9 GB of text records, and the free space on the disk varies. Third, each run's wall time, with 24 runs on 8 cores.
 
 Fix: `.ci/run` now ends by printing the outcome once more: the tests' closing lines, and each configuration's verdict with the checks that did not pass and their failed items. The end of the log then names the configuration. The run folders are also smaller:
-- A record of over 1 MB is kept gzip-compressed once its post step has read it.
+- A record of over 1 MB is kept gzip-compressed once its post step has taken its figures.
 - The two start-up benches no longer write VBE, which their row does not read.
 
-The single mixer's start-up record at typical went from 129 MB of text to 22 MB compressed (`signoff sim signoff/amrel.toml startup --corner typical`), with the same figures and time points. A fresh-clone `.ci/run` from a clone beside the lock then passed, with the lock check run in all three configurations. It gave the same figures and verdicts as the earlier runs, and its run folders held at most 1.2 GB, against 3.9 GB before. The earlier failure was not seen again, and its cause is still not known.
+The single mixer's start-up record at typical went from 129 MB of text to 22 MB compressed (`signoff sim signoff/amrel.toml startup --corner typical`), with the same figures and time points. A fresh-clone `.ci/run` from a clone beside the lock then passed, with the lock check run in all three configurations. It gave the same figures and verdicts as the earlier runs, and its run folders held at most 1.2 GB, against 3.9 GB before. The planted faults' copies of the project held at most 16 MB in all (read every 20 s), so as sampled the copies did not take the records along. The earlier failure was not seen again, and its cause is still not known.
 
-KLU was also tried on that bench alone, in a copy of the deck with `.options klu`. At typical it took 543 s of CPU against 650 s with Sparse 1.3 and gave the same figures. It was not kept: it saves about 16% of one bench, and the bench has not been run with KLU at the other corners.
+KLU in the single mixer's largest decks alone is attempt 3 in doc/attempts/ci_time.md.
