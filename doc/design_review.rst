@@ -376,8 +376,8 @@ unless the row names another run.
      - In the fresh-clone ``.ci/run`` an LO-only run took 62 to 110 s against 126 to 469 s for a
        conversion run, each beside the other runs on 8 cores. ``make iq-sweep`` ran its 81
        conditions and wrote doc/iq_sweep.md. The whole pair configuration runs in CI beside the
-       single mixer's, and that ``.ci/run`` took 46.0 minutes on 8 cores, and two more with the
-       same runs 59.7 and 55.6 minutes, over the 50 minutes that CI is held to (doc/attempts/ci_time.md).
+       single mixer's, and that ``.ci/run`` took 46.0 minutes on 8 cores, and three more with the
+       same runs 59.7, 55.6 and 56.7 minutes, over the 50 minutes that CI is held to (doc/attempts/ci_time.md).
        It comes near since the pair
        solves with KLU, which took 329 s of CPU for 10 iq_lo runs at typical against 537 s with
        Sparse 1.3, and since no configuration starts more than 8 runs at once. An earlier run

@@ -159,7 +159,7 @@ The Friis budget takes AMREL's conversion gain and DSB noise figure from a sign-
 | iq_stability | 6 | 0 | 8,014 | 47 to 52 s |
 | iq_startup | 6 | 0 | 142,872 to 155,641 | 1,076 to 1,616 s |
 
-That `.ci/run` took 46.0 minutes (2,761 s) from a clean clone on 8 cores, with 372 tests. A second fresh-clone `.ci/run` of the same configurations, on a later commit that changed only documents and signoff/pending, made the same runs with the same time points but took 59.7 minutes (441 CPU minutes), each run about 30% longer than in the first, and the pair's longest start-up run 2,252 s. A third, of the commit that keeps the records compressed, ran from a clone beside the lock, so that the lock check ran too. It made the same runs with the same time points and gave the same figures and verdicts. It took 55.6 minutes (412 CPU minutes, 376 tests), and its run folders held at most 1.2 GB. At 412 CPU minutes, 8 cores need 51.5 minutes even if no core is ever idle. CI therefore does not stay within its 50 minutes on this machine, and signoff/pending keeps that open. doc/attempts/ci_time.md records where the time goes and the attempts to cut it. The pair's start-up runs are the longest, and its bench may take 60 minutes a run so that a slow neighbour cannot time it out. An earlier fresh-clone run with all three configurations starting 20 runs each, the pair solving with Sparse 1.3 and the LO sweep beside them took 59 minutes and failed, since the single mixer's startup, spread and model runs and the pair's conversion and start-up runs passed signoff's 30-minute limit for a run.
+That `.ci/run` took 46.0 minutes (2,761 s) from a clean clone on 8 cores, with 372 tests. A second fresh-clone `.ci/run` of the same configurations, on a later commit that changed only documents and signoff/pending, made the same runs with the same time points but took 59.7 minutes (441 CPU minutes), each run about 30% longer than in the first, and the pair's longest start-up run 2,252 s. A third, of the commit that keeps the records compressed, ran from a clone beside the lock, so that the lock check ran too. It made the same runs with the same time points and gave the same figures and verdicts. It took 55.6 minutes (412 CPU minutes, 376 tests), and its run folders held at most 1.2 GB. A fourth, in a temporary folder, of the commit that takes the start-up deck's columns from the shared includes, took 56.7 minutes (418 CPU minutes) with the same figures and verdicts. At 412 CPU minutes, 8 cores need 51.5 minutes even if no core is ever idle. CI therefore does not stay within its 50 minutes on this machine, and signoff/pending keeps that open. doc/attempts/ci_time.md records where the time goes and the attempts to cut it. The pair's start-up runs are the longest, and its bench may take 60 minutes a run so that a slow neighbour cannot time it out. An earlier fresh-clone run with all three configurations starting 20 runs each, the pair solving with Sparse 1.3 and the LO sweep beside them took 59 minutes and failed, since the single mixer's startup, spread and model runs and the pair's conversion and start-up runs passed signoff's 30-minute limit for a run.
 
 Each run folder keeps its records: a record of over 1 MB is kept gzip-compressed once its post step has taken its figures, and the start-up benches write VCE alone, the only voltage their row reads. `.ci/run` prints signoff/pending and then the outcome once more: the tests' closing lines, and each configuration's verdict with the checks that did not pass and their failed items.
 

@@ -20,7 +20,7 @@ The time is in the runs' wall times, summed from that run's folders, with 2 to 3
 
 The post steps took 547 s of the run folders' time in all. The cores stood idle for about 2,400 core-seconds at the end. That is when the single mixer's faults run, after its rows, two runs at a time for each fault. The disk held at most 1.2 GB of run folders, and the faults' copies of the project at most 16 MB in all (both read every 20 s).
 
-The same work took 46.0, 59.7 and 55.6 minutes in three fresh-clone runs on this machine, which gives 30% between the fastest and the slowest run. In the project's CI it took 43.1 minutes (2,585 s). The machine there is not known, so that figure is not taken as a run on 8 cores.
+The same work took 46.0, 59.7, 55.6 and 56.7 minutes (418 CPU minutes in the last) in four fresh-clone runs on this machine, which gives 30% between the fastest and the slowest run. In the project's CI it took 43.1 minutes (2,585 s). The machine there is not known, so that figure is not taken as a run on 8 cores.
 
 ## Attempt 1: KLU for the pair (kept)
 
