@@ -213,6 +213,123 @@ def check_sampling(time, frequency):
         )
 
 
+# PEAK OVER EACH LO PERIOD
+# A crest that falls between time points is missed by up to 3.4% of the LO swing at 12 points a
+# period, so a peak is read from a least-squares fit over each LO period of a constant, a linear
+# drift and the LO's harmonics.
+PEAK_HARMONICS = 3
+PEAK_MIN_SAMPLES_PER_PERIOD = 10  # two beyond the eight unknowns, so that a misfit shows
+PEAK_GRID_POINTS = 256
+PEAK_REFINE_POINTS = 65
+PEAK_REFINED_WINDOWS = 8
+
+
+def period_peak(time, values, frequency):
+    """Largest value of a record, its time and the largest rms residual of the fits.
+
+    The peak is never below the largest sample. The residual is in the record's units.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    check_record(time, values)
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"the LO frequency {frequency:g} Hz is not positive")
+    period = 1 / frequency
+
+    # sampling and length
+    largest_step = np.max(np.diff(time))
+    samples_per_period = period / largest_step
+    if samples_per_period < PEAK_MIN_SAMPLES_PER_PERIOD:
+        raise MeasureError(
+            f"a step of {largest_step:g} s gives {samples_per_period:.2f} samples per LO period of "
+            f"{frequency:g} Hz, fewer than the {PEAK_MIN_SAMPLES_PER_PERIOD} that the fit over each "
+            "period needs"
+        )
+    span = time[-1] - time[0]
+    whole = math.floor(span / period + PERIOD_TOLERANCE)
+    if whole < 1:
+        raise MeasureError(f"the record spans {span:g} s, less than one LO period of {period:g} s")
+
+    # Windows are whole LO periods. The stretch after the last whole period is fitted over the
+    # period that ends with the record, because a fit over part of a period is ill-conditioned.
+    starts = time[0] + period * np.arange(whole)
+    if span - whole * period > PERIOD_TOLERANCE * period:
+        starts = np.append(starts, time[-1] - period)
+
+    # samples of each window and the neighbour past each edge
+    first = np.maximum(np.searchsorted(time, starts, side="right") - 1, 0)
+    last = np.minimum(np.searchsorted(time, starts + period, side="left"), time.size - 1)
+    counts = last - first + 1
+    offsets = np.concatenate(([0], np.cumsum(counts)[:-1]))
+    window = np.repeat(np.arange(starts.size), counts)
+    rows = first[window] + np.arange(window.size) - offsets[window]
+    functions = period_basis((time[rows] - starts[window]) / period - 0.5)
+    samples = values[rows]
+
+    # normal equations of each window
+    size = len(functions)
+    gram = np.empty((starts.size, size, size))
+    moments = np.empty((starts.size, size))
+    for row in range(size):
+        moments[:, row] = np.add.reduceat(functions[row] * samples, offsets)
+        for column in range(row, size):
+            gram[:, row, column] = np.add.reduceat(functions[row] * functions[column], offsets)
+            gram[:, column, row] = gram[:, row, column]
+    coefficients = np.linalg.solve(gram, moments[:, :, None])[:, :, 0]
+
+    # residual
+    misfit = samples - np.einsum("ir,ri->r", functions, coefficients[window])
+    residual = np.sqrt(np.add.reduceat(misfit**2, offsets) / counts)
+
+    # grid search, then around the best points of the highest windows
+    grid = np.linspace(-0.5, 0.5, PEAK_GRID_POINTS + 1)
+    coarse = coefficients @ period_basis(grid)
+    highest = np.argsort(np.max(coarse, axis=1))[-PEAK_REFINED_WINDOWS:]
+    spread = np.linspace(-1, 1, PEAK_REFINE_POINTS) / PEAK_GRID_POINTS
+    fine = np.clip(grid[np.argmax(coarse[highest], axis=1)][:, None] + spread, -0.5, 0.5)
+    fitted = np.einsum("iwp,wi->wp", period_basis(fine), coefficients[highest])
+    index, point = np.unravel_index(np.argmax(fitted), fitted.shape)
+    peak = fitted[index, point]
+    at = starts[highest[index]] + (fine[index, point] + 0.5) * period
+
+    # never below the samples
+    sample = int(np.argmax(values))
+    if values[sample] > peak:
+        peak, at = values[sample], time[sample]
+    return float(peak), float(at), float(np.max(residual))
+
+
+def period_basis(phase):
+    """Constant, drift and LO harmonics, one a row, at a phase in periods from a window's middle."""
+    phase = np.asarray(phase, dtype=float)
+    cosine, sine = np.cos(2 * np.pi * phase), np.sin(2 * np.pi * phase)
+    rows = [np.ones_like(phase), phase, cosine, sine]
+
+    # higher harmonics by angle addition
+    for _ in range(PEAK_HARMONICS - 1):
+        below_cosine, below_sine = rows[-2], rows[-1]
+        rows += [below_cosine * cosine - below_sine * sine, below_sine * cosine + below_cosine * sine]
+    return np.array(rows)
+
+
+def vce_peaks(time, columns, frequency, path):
+    peaks = {}
+    for name, values in columns.items():
+        try:
+            peaks[name] = period_peak(time, values, frequency)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {name}: {error}") from None
+    return peaks
+
+
+def fit_figures(columns, peaks):
+    """The largest VCE sample and the largest residual of the fits, printed beside the peak."""
+    return [
+        ("vce_sampled_max_v", max(np.max(values) for values in columns.values())),
+        ("vce_fit_residual_mv", 1e3 * max(residual for _, _, residual in peaks.values())),
+    ]
+
+
 def decibels(numerator, denominator, what):
     if numerator == 0 or denominator == 0:
         raise MeasureError(f"{what}: a tone amplitude is zero, so the ratio has no dB value")
@@ -275,7 +392,7 @@ def compress(arguments, directory):
         ("gain_small_db", gain_small),
         ("gain_large_db", gain_large),
         ("gain_change_db", abs(gain_large - gain_small)),
-        *device_extremes(large, large_path),
+        *device_extremes(large, large_path, arguments.lo),
         ("quad_current_min_ma", 1e3 * np.min(quad[quad_column])),
         ("quad_current_min_at", quad_column),
         ("quad_margin_pct", margin[margin_column]),
@@ -286,17 +403,19 @@ def compress(arguments, directory):
     ]
 
 
-def device_extremes(record, path):
+def device_extremes(record, path, lo_frequency):
     vce = prefixed(record, "vce_", path)
     vbe = prefixed(record, "vbe_", path)
-    for values in list(vce.values()) + list(vbe.values()):
+    for values in vbe.values():
         check_record(record["time"], values)
 
-    vce_column = max(vce, key=lambda name: np.max(vce[name]))
+    peaks = vce_peaks(record["time"], vce, lo_frequency, path)
+    vce_column = max(peaks, key=lambda name: peaks[name][0])
     vbe_column = max(vbe, key=lambda name: -np.min(vbe[name]))
     return [
-        ("vce_max_v", np.max(vce[vce_column])),
+        ("vce_max_v", peaks[vce_column][0]),
         ("vce_max_at", vce_column),
+        *fit_figures(vce, peaks),
         ("vbe_reverse_max_v", -np.min(vbe[vbe_column])),
         ("vbe_reverse_max_at", vbe_column),
     ]
@@ -308,7 +427,7 @@ def device_voltages(arguments, directory):
         raise MeasureError(
             f"{path}: the record ends at {record['time'][-1]:g} s, before {arguments.stop:g} s (truncated run)"
         )
-    return device_extremes(record, path)
+    return device_extremes(record, path, arguments.lo)
 
 
 def window_samples(time, value, start, stop):
@@ -648,14 +767,14 @@ def startup(arguments, directory):
         )
 
     vce = prefixed(record, "vce_", path)
-    for values in vce.values():
-        check_record(time, values)
-    worst = max(vce, key=lambda name: np.max(vce[name]))
-    index = int(np.argmax(vce[worst]))
+    peaks = vce_peaks(time, vce, arguments.lo, path)
+    worst = max(peaks, key=lambda name: peaks[name][0])
+    peak, at, _ = peaks[worst]
     return [
-        ("vce_max_v", vce[worst][index]),
+        ("vce_max_v", peak),
         ("vce_max_at", worst),
-        ("vce_max_time_ns", 1e9 * time[index]),
+        ("vce_max_time_ns", 1e9 * at),
+        *fit_figures(vce, peaks),
         ("time_points", time.size),
     ]
 
@@ -721,14 +840,16 @@ def startup_noref(arguments, directory):
             "over the middle third"
         )
 
-    worst = max(vce, key=lambda name: np.max(vce[name]))
-    index = int(np.argmax(vce[worst]))
+    peaks = vce_peaks(time, vce, arguments.lo, path)
+    worst = max(peaks, key=lambda name: peaks[name][0])
+    peak, at, _ = peaks[worst]
     last_third = time >= time[-1] - (time[-1] - time[0]) / 3
     settled = max(np.max(values[last_third]) for values in vce.values())
     return [
-        ("vce_max_v", vce[worst][index]),
+        ("vce_max_v", peak),
         ("vce_max_at", worst),
-        ("vce_max_time_ns", 1e9 * time[index]),
+        ("vce_max_time_ns", 1e9 * at),
+        *fit_figures(vce, peaks),
         ("vce_settled_max_v", settled),
         ("settle_move_mv", 1e3 * max(last for last, _ in moves.values())),
         ("time_points", time.size),
@@ -1046,7 +1167,7 @@ def iq_compress(arguments, directory):
         ("gain_change_i_db", changes["i"]),
         ("gain_change_q_db", changes["q"]),
         ("gain_change_db", max(changes.values())),
-        *device_extremes(large, large_path),
+        *device_extremes(large, large_path, arguments.lo),
     ]
 
 
@@ -1177,7 +1298,7 @@ def build_parser():
 
     command = commands.add_parser("compress", parents=[common, tones, levels], help="gain compression")
     command.add_argument("--lo", type=positive_number, required=True, metavar="HZ",
-                         help="LO frequency, for its fundamental at the quad bases")
+                         help="LO frequency, for its fundamental at the quad bases and the VCE fit")
     command.set_defaults(measure=compress)
 
     command = commands.add_parser("vce", help="largest collector-emitter and reverse base-emitter voltages")
@@ -1185,6 +1306,8 @@ def build_parser():
                          help="data folder, overrides SIGNOFF_DIR")
     command.add_argument("--stop", type=finite_number, required=True, metavar="S",
                          help="least length of the record")
+    command.add_argument("--lo", type=positive_number, required=True, metavar="HZ",
+                         help="LO frequency, for the fit over each period")
     command.add_argument("--file", default="vce.dat")
     command.set_defaults(measure=device_voltages)
 
@@ -1233,6 +1356,8 @@ def build_parser():
                          help="data folder, overrides SIGNOFF_DIR")
     command.add_argument("--stop", type=finite_number, required=True, metavar="S",
                          help="least length of the record")
+    command.add_argument("--lo", type=positive_number, required=True, metavar="HZ",
+                         help="LO frequency, for the fit over each period")
     command.add_argument("--file", default="startup.dat")
     command.set_defaults(measure=startup)
 

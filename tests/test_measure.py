@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from amrel.measure import MeasureError, image_rejection, read_record, running_integral, tone
+from amrel.measure import (MeasureError, image_rejection, period_peak, read_record, running_integral,
+                           tone)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -159,6 +160,117 @@ def test_tone_refuses_bad_samples():
         tone(time, value, 1.0, 0, 1)
 
 
+# PEAK OVER EACH LO PERIOD
+
+PEAK_SWING = 0.3
+PEAK_TOLERANCE = 1e-3 * PEAK_SWING
+PEAK_RAMP = 0.2e-9
+LAST_CREST = 39  # in LO periods; the record ends half a period later
+
+
+def crest_wave(time, crest, shape):
+    phase = 2 * np.pi * LO * (time - crest)
+    values = 1.0 + PEAK_SWING * np.cos(phase)
+    if shape == "ripple":
+        values += 0.2 * PEAK_SWING * np.cos(2 * phase)
+    elif shape == "drift":
+        values += 0.5 * (1 - np.exp(-time / PEAK_RAMP))
+    return values
+
+
+def crest_times(samples_per_period, offset):
+    """Even steps, and the last crest, offset steps after a sample."""
+    step = 1 / LO / samples_per_period
+    time = step * np.arange(int((LAST_CREST + 0.5) * samples_per_period) + 1)
+    return time, step * (LAST_CREST * samples_per_period + offset)
+
+
+# The drift moves the peak off the crest, so it is found on a fine grid.
+def true_peak(crest, shape):
+    dense = crest + np.linspace(-0.25, 0.25, 20001) / LO
+    values = crest_wave(dense, crest, shape)
+    index = int(np.argmax(values))
+    return values[index], dense[index]
+
+
+@pytest.mark.parametrize("shape", ["sine", "ripple", "drift"])
+@pytest.mark.parametrize("offset", [0.0, 0.5])
+@pytest.mark.parametrize("samples_per_period", [21, 12])
+def test_period_peak_reads_the_crest_between_samples(samples_per_period, offset, shape):
+    time, crest = crest_times(samples_per_period, offset)
+    values = crest_wave(time, crest, shape)
+    expected, expected_at = true_peak(crest, shape)
+
+    peak, at, residual = period_peak(time, values, LO)
+
+    if shape != "drift":
+        assert expected == pytest.approx({"sine": 1.3, "ripple": 1.36}[shape], abs=1e-12)
+    assert peak == pytest.approx(expected, abs=PEAK_TOLERANCE)
+    assert residual < 1e-4
+
+    # A steady wave crests as high in every period, so only its phase is checked there.
+    if shape == "drift":
+        assert at == pytest.approx(expected_at, abs=1e-3 / LO)
+    else:
+        assert abs(math.remainder((at - expected_at) * LO, 1)) < 1e-3
+
+    sampled_miss = expected - np.max(values)
+    if offset:
+        assert sampled_miss > PEAK_TOLERANCE
+    else:
+        assert sampled_miss < PEAK_TOLERANCE
+
+
+def test_period_peak_with_shortened_steps():
+    time, crest = crest_times(21, 0.5)
+    expected, expected_at = true_peak(crest, "drift")
+
+    # ngspice shortens a step here and there
+    rng = np.random.default_rng(14)
+    shortened = time[:-1][rng.uniform(size=time.size - 1) < 0.2] + 0.3 * (time[1] - time[0])
+    time = np.sort(np.concatenate((time, shortened)))
+
+    peak, at, _ = period_peak(time, crest_wave(time, crest, "drift"), LO)
+
+    assert peak == pytest.approx(expected, abs=PEAK_TOLERANCE)
+    assert at == pytest.approx(expected_at, abs=1e-3 / LO)
+
+
+def test_period_peak_is_never_below_the_samples():
+    time, crest = crest_times(21, 0.0)
+    values = crest_wave(time, crest, "sine")
+    values[100] += 0.5
+
+    peak, at, residual = period_peak(time, values, LO)
+
+    assert peak == values[100]
+    assert at == time[100]
+    assert residual > 0.01
+
+
+@pytest.mark.parametrize(
+    ("change", "message"),
+    [
+        ("coarse", "8.00 samples per LO period of 5.99e[+]10 Hz, fewer than the 10"),
+        ("gap", "4.20 samples per LO period"),
+        ("short", "less than one LO period"),
+        ("nan", "NaN or inf"),
+    ],
+)
+def test_period_peak_refuses_bad_record(change, message):
+    time, crest = crest_times(8 if change == "coarse" else 21, 0.0)
+    values = crest_wave(time, crest, "sine")
+    if change == "gap":
+        time, values = np.delete(time, range(100, 104)), np.delete(values, range(100, 104))
+    elif change == "short":
+        time, values = time[:17], values[:17]
+    elif change == "nan":
+        values[50] = np.nan
+
+    with pytest.raises(MeasureError, match=message):
+        period_peak(time, values, LO)
+
+
 # RECORDS
 
 def test_read_record_returns_named_columns():
@@ -209,17 +321,26 @@ def test_dir_option_wins_over_environment(tmp_path):
 
 # COMPRESSION AND DEVICE LIMITS
 
+DEVICES = ["q1", "q2", "q3"]
+VCE_CREST = 60 / LO  # an LO crest near 1 ns, before the window
+
+# The fit over the period that begins at the crest of a bump 0.2 ns wide reads 0.06 mV high.
+VCE_TOLERANCE = 1e-4
+
+
 def device_columns(time, vce_worst, vbe_worst, quad_worst):
     columns = {}
-    for index, device in enumerate(["q1", "q2", "q3"]):
-        columns[f"vce_{device}"] = 1.0 + 0.1 * index + cosine(0.2, RF, time)
+    for index, device in enumerate(DEVICES):
+        columns[f"vce_{device}"] = 1.0 + 0.1 * index + cosine(0.2, LO, time)
         columns[f"vbe_{device}"] = np.full_like(time, 0.82 + 0.02 * index)
         columns[f"iq_{device}"] = 2e-3 + cosine(0.5e-3, IF, time)
         columns[f"igm_{device}"] = 2.4e-3 + cosine(0.5e-3, IF, time)
 
     # Place each extreme outside the window, so that a search held to the window misses it.
+    # The VCE bump is smooth and centred on an LO crest, so that the peak is exactly 1.55 V.
     if vce_worst:
-        columns[f"vce_{vce_worst}"][np.abs(time - 1e-9) < 0.1e-9] = 1.55
+        crest = 1.2 + 0.1 * DEVICES.index(vce_worst)
+        columns[f"vce_{vce_worst}"] += (1.55 - crest) * np.exp(-(((time - VCE_CREST) / 0.2e-9) ** 2))
     if vbe_worst:
         columns[f"vbe_{vbe_worst}"][np.abs(time - 12.5e-9) < 0.1e-9] = -0.45
     if quad_worst:
@@ -256,8 +377,9 @@ def test_compress_change_and_device_extremes(tmp_path, change, worst, expected):
     assert float(values["gain_large_db"]) == pytest.approx(8.0 + change, abs=0.01)
     assert float(values["gain_change_db"]) == pytest.approx(0.6, abs=0.01)
     vce, vce_at, vbe, vbe_at, quad, quad_at = expected
-    assert float(values["vce_max_v"]) == pytest.approx(vce)
+    assert float(values["vce_max_v"]) == pytest.approx(vce, abs=VCE_TOLERANCE)
     assert values["vce_max_at"] == vce_at
+    assert float(values["vce_sampled_max_v"]) <= float(values["vce_max_v"])
     assert float(values["vbe_reverse_max_v"]) == pytest.approx(vbe)
     assert values["vbe_reverse_max_at"] == vbe_at
     assert float(values["quad_current_min_ma"]) == pytest.approx(quad)
@@ -386,20 +508,45 @@ def test_vce_takes_worst_device_over_whole_record(tmp_path, vce_worst, vbe_worst
                     if not name.startswith(("iq_", "igm_"))})
     write_record(tmp_path / "vce.dat", columns)
 
-    values = figures(run("vce", "--stop", STOP, directory=tmp_path))
+    values = figures(run("vce", "--lo", LO, "--stop", STOP, directory=tmp_path))
 
-    assert float(values["vce_max_v"]) == pytest.approx(1.55)
+    assert float(values["vce_max_v"]) == pytest.approx(1.55, abs=VCE_TOLERANCE)
     assert values["vce_max_at"] == f"vce_{vce_worst}"
     assert float(values["vbe_reverse_max_v"]) == pytest.approx(0.45)
     assert values["vbe_reverse_max_at"] == f"vbe_{vbe_worst}"
 
 
+# One device crests half a step after a sample and the other on a sample, so that the samples
+# alone would rank the second higher.
+@pytest.mark.parametrize(("hidden", "shown"), [("q1", "q3"), ("q3", "q1")])
+def test_vce_ranks_devices_by_their_fitted_crest(tmp_path, hidden, shown):
+    step = 1 / LO / 12
+    time = step * np.arange(int(END / step) + 1)
+    columns = {
+        "time": time,
+        f"vce_{hidden}": 1.0 + cosine(0.5, LO, time - step / 2),
+        f"vce_{shown}": 1.0 + cosine(0.49, LO, time),
+        "vbe_q1": np.full_like(time, 0.8),
+    }
+    write_record(tmp_path / "vce.dat", columns)
+
+    values = figures(run("vce", "--lo", LO, "--stop", STOP, directory=tmp_path))
+
+    assert float(values["vce_max_v"]) == pytest.approx(1.5, abs=1e-3 * 0.5)
+    assert values["vce_max_at"] == f"vce_{hidden}"
+    assert float(values["vce_sampled_max_v"]) == pytest.approx(1.49, abs=1e-6)
+    assert float(values["vce_fit_residual_mv"]) < 0.01
+
+
 @pytest.mark.parametrize(("change", "message"),
                          [("truncated", "truncated run"), ("no_vbe", "no column starts with vbe_"),
-                          ("nan", "holds nan")])
+                          ("nan", "holds nan"),
+                          ("coarse", "vce_q1: a step of 2.0869e-12 s gives 8.00 samples per LO period")])
 def test_vce_refuses_bad_record(tmp_path, change, message):
     rng = np.random.default_rng(38)
     time = uneven_time(END, 1 / RF / SAMPLES_PER_PERIOD, rng)
+    if change == "coarse":
+        time = np.arange(int(END * LO * 8) + 1) / LO / 8
     columns = {"time": time}
     columns.update({name: values for name, values in device_columns(time, "q2", "q2", None).items()
                     if not name.startswith(("iq_", "igm_"))})
@@ -415,7 +562,7 @@ def test_vce_refuses_bad_record(tmp_path, change, message):
         lines[20] = " ".join(fields)
         path.write_text("\n".join(lines) + "\n")
 
-    assert_fails(run("vce", "--stop", STOP, directory=tmp_path), message)
+    assert_fails(run("vce", "--lo", LO, "--stop", STOP, directory=tmp_path), message)
 
 
 # SPREAD
@@ -567,14 +714,21 @@ def test_stability_refuses_missing_record(tmp_path):
 
 # START-UP
 
-def write_startup(path, peaks, end=40e-9, supply_start=0.0):
+STARTUP_STOP = 6e-9
+STARTUP = ["startup", "--lo", LO, "--stop", STARTUP_STOP]
+STARTUP_TOLERANCE = 1e-4  # the fit over a bump 0.4 ns wide reads 0.05 mV high
+
+
+# Each VCE follows the supply to 0.9 V with an LO swing of 0.1 V, and a smooth bump centred on
+# the LO crest nearest its given time lifts that crest to the given peak.
+def write_startup(path, peaks, end=STARTUP_STOP, supply_start=0.0):
     rng = np.random.default_rng(91)
-    time = uneven_time(end, 20e-12, rng)
-    columns = {"time": time, "vsupply": np.interp(time, [0, 5e-9], [supply_start, 2.5])}
+    time = uneven_time(end, 1 / LO / 21, rng)
+    columns = {"time": time, "vsupply": np.interp(time, [0, 1e-9], [supply_start, 2.5])}
     for name, (peak, at) in peaks.items():
-        values = 0.9 * columns["vsupply"] / 2.5 + cosine(0.1, 59.9e9, time)
-        values[np.argmin(np.abs(time - at))] = peak
-        columns[f"vce_{name}"] = values
+        crest = round(at * LO) / LO
+        bump = (peak - 1.0) * np.exp(-(((time - crest) / 0.4e-9) ** 2))
+        columns[f"vce_{name}"] = 0.9 * columns["vsupply"] / 2.5 + cosine(0.1, LO, time) + bump
         columns[f"vbe_{name}"] = np.full_like(time, 0.8)
     write_record(path, columns)
     return time.size
@@ -583,41 +737,52 @@ def write_startup(path, peaks, end=40e-9, supply_start=0.0):
 @pytest.mark.parametrize(
     ("peaks", "worst", "at"),
     [
-        ({"core_qg1": (2.39, 8e-9), "lo_qt1": (1.68, 22e-9)}, "vce_core_qg1", 8e-9),
-        ({"core_qg1": (1.68, 8e-9), "lo_qt1": (2.39, 22e-9)}, "vce_lo_qt1", 22e-9),
+        ({"core_qg1": (2.39, 2.5e-9), "lo_qt1": (1.68, 4.5e-9)}, "vce_core_qg1", 2.5e-9),
+        ({"core_qg1": (1.68, 2.5e-9), "lo_qt1": (2.39, 4.5e-9)}, "vce_lo_qt1", 4.5e-9),
     ],
 )
 def test_startup_takes_worst_device(tmp_path, peaks, worst, at):
     count = write_startup(tmp_path / "startup.dat", peaks)
 
-    values = figures(run("startup", "--stop", 40e-9, directory=tmp_path))
+    values = figures(run(*STARTUP, directory=tmp_path))
 
-    assert float(values["vce_max_v"]) == pytest.approx(2.39)
+    assert float(values["vce_max_v"]) == pytest.approx(2.39, abs=STARTUP_TOLERANCE)
     assert float(values["time_points"]) == count
     assert values["vce_max_at"] == worst
-    assert float(values["vce_max_time_ns"]) == pytest.approx(1e9 * at, abs=0.05)
+    assert float(values["vce_max_time_ns"]) == pytest.approx(1e9 * round(at * LO) / LO, abs=1e-3)
+    assert float(values["vce_sampled_max_v"]) <= float(values["vce_max_v"])
+    assert 0 < float(values["vce_fit_residual_mv"]) < 1
 
 
 @pytest.mark.parametrize(
     ("end", "supply_start", "message"),
-    [(30e-9, 0.0, "truncated"), (40e-9, 2.5, "not up from zero")],
+    [(4.5e-9, 0.0, "truncated"), (STARTUP_STOP, 2.5, "not up from zero")],
 )
 def test_startup_refuses_bad_record(tmp_path, end, supply_start, message):
-    peaks = {"core_qg1": (1.9, 8e-9)}
+    peaks = {"core_qg1": (1.9, 2.5e-9)}
     write_startup(tmp_path / "startup.dat", peaks, end=end, supply_start=supply_start)
 
-    assert_fails(run("startup", "--stop", 40e-9, directory=tmp_path), message)
+    assert_fails(run(*STARTUP, directory=tmp_path), message)
 
 
 def test_startup_needs_device_columns(tmp_path):
     write_startup(tmp_path / "startup.dat", {})
 
-    assert_fails(run("startup", "--stop", 40e-9, directory=tmp_path), "no column starts with vce_")
+    assert_fails(run(*STARTUP, directory=tmp_path), "no column starts with vce_")
+
+
+def test_startup_needs_the_lo(tmp_path):
+    write_startup(tmp_path / "startup.dat", {"core_qg1": (1.9, 2.5e-9)})
+
+    result = run("startup", "--stop", STARTUP_STOP, directory=tmp_path)
+
+    assert result.returncode != 0
+    assert "--lo" in result.stderr
 
 
 # RECORDS KEPT COMPRESSED
 
-def many_devices(count, peak_at=8e-9):
+def many_devices(count, peak_at=2.5e-9):
     return {f"core_q{index}": (1.2 + 0.01 * index, peak_at) for index in range(count)}
 
 
@@ -625,12 +790,12 @@ def test_large_record_is_kept_compressed_and_measures_again(tmp_path):
     write_startup(tmp_path / "startup.dat", many_devices(20))
     assert (tmp_path / "startup.dat").stat().st_size > 1_000_000
 
-    first = figures(run("startup", "--stop", 40e-9, directory=tmp_path))
+    first = figures(run(*STARTUP, directory=tmp_path))
 
     assert not (tmp_path / "startup.dat").exists()
     assert (tmp_path / "startup.dat.gz").is_file()
     assert not list(tmp_path.glob("*.part"))
-    again = figures(run("startup", "--stop", 40e-9, directory=tmp_path))
+    again = figures(run(*STARTUP, directory=tmp_path))
     assert again == first
     assert first["vce_max_at"] == "vce_core_q19"
 
@@ -638,17 +803,17 @@ def test_large_record_is_kept_compressed_and_measures_again(tmp_path):
 def test_small_record_stays_plain(tmp_path):
     write_startup(tmp_path / "startup.dat", many_devices(2))
 
-    figures(run("startup", "--stop", 40e-9, directory=tmp_path))
+    figures(run(*STARTUP, directory=tmp_path))
 
     assert (tmp_path / "startup.dat").is_file()
     assert not (tmp_path / "startup.dat.gz").exists()
 
 
 def test_failed_measure_leaves_large_record_plain(tmp_path):
-    write_startup(tmp_path / "startup.dat", many_devices(20), end=30e-9)
+    write_startup(tmp_path / "startup.dat", many_devices(20), end=4.5e-9)
     assert (tmp_path / "startup.dat").stat().st_size > 1_000_000
 
-    assert_fails(run("startup", "--stop", 40e-9, directory=tmp_path), "truncated")
+    assert_fails(run(*STARTUP, directory=tmp_path), "truncated")
 
     assert (tmp_path / "startup.dat").is_file()
     assert not (tmp_path / "startup.dat.gz").exists()
@@ -656,11 +821,11 @@ def test_failed_measure_leaves_large_record_plain(tmp_path):
 
 def test_truncated_compressed_record_fails(tmp_path):
     write_startup(tmp_path / "startup.dat", many_devices(20))
-    figures(run("startup", "--stop", 40e-9, directory=tmp_path))
+    figures(run(*STARTUP, directory=tmp_path))
     packed = tmp_path / "startup.dat.gz"
     packed.write_bytes(packed.read_bytes()[: packed.stat().st_size // 2])
 
-    assert_fails(run("startup", "--stop", 40e-9, directory=tmp_path), "cannot read")
+    assert_fails(run(*STARTUP, directory=tmp_path), "cannot read")
 
 
 # START-UP, REFERENCE ABSENT
@@ -712,6 +877,7 @@ def test_startup_noref_takes_worst_device(tmp_path, devices, worst, peak):
 
     assert values["vce_max_at"] == worst
     assert float(values["vce_max_v"]) == pytest.approx(peak, abs=1e-3)
+    assert float(values["vce_sampled_max_v"]) <= float(values["vce_max_v"])
     assert float(values["vce_settled_max_v"]) == pytest.approx(peak, abs=1e-3)
     assert float(values["time_points"]) == count
     assert float(values["hold_points"]) == 61
@@ -1143,7 +1309,7 @@ def test_iq_compress_known_changes(tmp_path, change_i, change_q):
     assert float(values["gain_change_i_db"]) == pytest.approx(change_i, abs=1e-5)
     assert float(values["gain_change_q_db"]) == pytest.approx(change_q, abs=1e-5)
     assert float(values["gain_change_db"]) == pytest.approx(max(change_i, change_q), abs=1e-5)
-    assert float(values["vce_max_v"]) == pytest.approx(1.55)
+    assert float(values["vce_max_v"]) == pytest.approx(1.55, abs=VCE_TOLERANCE)
     assert values["vce_max_at"] == "vce_q2"
     assert float(values["vbe_reverse_max_v"]) == pytest.approx(0.45)
     assert values["vbe_reverse_max_at"] == "vbe_q3"
