@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists layout model picture conv iso-floor twotone friis curves curves-plot iq-sweep bleed-sweep noref-ramp test signoff check crossings clean
+.PHONY: all netlists layout model picture conv step-study iso-floor twotone friis curves curves-plot iq-sweep bleed-sweep noref-ramp test signoff check crossings clean
 
 all: netlists layout model
 
@@ -33,6 +33,11 @@ picture: build/gds/amrel_core.gds
 
 conv: netlists
 	signoff sim signoff/amrel.toml conv --corner typical
+
+# Each transient bench at three steps, each twice the one before, at its tightest condition,
+# outside CI; writes doc/step_study.md. Five runs go at once, one thread each.
+step-study: netlists layout model
+	$(PYTHON) -m amrel.step_study
 
 # Isolation at typical with reltol 1e-5 and with the default, outside CI, to show how much
 # of the figure is the transient's numerical floor. signoff takes no fewer than two samples,

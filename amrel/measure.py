@@ -224,11 +224,8 @@ PEAK_REFINE_POINTS = 65
 PEAK_REFINED_WINDOWS = 8
 
 
-def period_peak(time, values, frequency):
-    """Largest value of a record, its time and the largest rms residual of the fits.
-
-    The peak is never below the largest sample. The residual is in the record's units.
-    """
+def period_fits(time, values, frequency):
+    """Start, fitted coefficients and rms residual of each LO-period window of a record."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     check_record(time, values)
@@ -280,6 +277,25 @@ def period_peak(time, values, frequency):
     # residual
     misfit = samples - np.einsum("ir,ri->r", functions, coefficients[window])
     residual = np.sqrt(np.add.reduceat(misfit**2, offsets) / counts)
+    return starts, coefficients, residual
+
+
+def window_peaks(time, values, frequency):
+    """Start and fitted peak of each LO-period window, read on the search grid."""
+    starts, coefficients, _ = period_fits(time, values, frequency)
+    grid = np.linspace(-0.5, 0.5, PEAK_GRID_POINTS + 1)
+    return starts, np.max(coefficients @ period_basis(grid), axis=1)
+
+
+def period_peak(time, values, frequency):
+    """Largest value of a record, its time and the largest rms residual of the fits.
+
+    The peak is never below the largest sample. The residual is in the record's units.
+    """
+    starts, coefficients, residual = period_fits(time, values, frequency)
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    period = 1 / frequency
 
     # grid search, then around the best points of the highest windows
     grid = np.linspace(-0.5, 0.5, PEAK_GRID_POINTS + 1)

@@ -20,6 +20,9 @@ xreplica_rsil replica_rsil 0 0 rsil w=2u l=7.9u m=1 b=0
 ireplica_sense 0 replica_sense dc 100u
 xreplica_sense replica_sense 0 0 rppd w=2u l=2.6u m=1 b=0
 
+.param tstep=0.4p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -46,7 +49,7 @@ save v(xdut.lob_p) v(xdut.lob_n) @q.xdut.xlo.xqf1.qnpn13g2[ic] @q.xdut.xlo.xqf2.
 * -12 DBM
 * Run first, because device probes stay stale after reset. Every figure taken at any instant
 * comes from this run.
-tran 0.4p 15n 0 0.4p
+tran $&tstep 15n 0 $&tstep
 let vif = v(if_p) - v(if_n)
 let vrf = v(rf_p) - v(rf_n)
 let vlob = v(xdut.lob_p) - v(xdut.lob_n)
@@ -84,7 +87,7 @@ wrdata large.dat vif vrf $columns iq_p iq_n igm_p igm_n vlob ifol_p ifol_n
 * and -40 C the small-signal gain moves by 0.006 dB against steps of 0.4 ps.
 alterparam prf=-40
 reset
-tran 0.8p 15n 0 0.8p
+tran $&tstep 15n 0 $&tstep
 let vif = v(if_p) - v(if_n)
 let vrf = v(rf_p) - v(rf_n)
 wrdata small.dat vif vrf

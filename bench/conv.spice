@@ -15,13 +15,16 @@ xrf rf_p rf_n amrel_rf_source power={prf} freq={frf}
 xlo lo_p lo_n amrel_lo_source power=7 freq={flo}
 xload if_p if_n amrel_if_load
 
+.param tstep=0.4p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(supply) vmeter#branch vpin#branch
 
 * 5 ns to settle, then one 10 ns IF period
-tran 0.4p 15n 0 0.4p
+tran $&tstep 15n 0 $&tstep
 
 let vif = v(if_p) - v(if_n)
 let vrf = v(rf_p) - v(rf_n)

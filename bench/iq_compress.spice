@@ -13,6 +13,9 @@ xlo lo_p lo_n amrel_lo_source_iq power=7 freq={flo}
 xloadi ifi_p ifi_n amrel_if_load
 xloadq ifq_p ifq_n amrel_if_load
 
+.param tstep=0.4p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -22,7 +25,7 @@ save v(rf_p) v(rf_n) v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n)
 
 * -12 DBM
 * Run first, because device probes stay stale after reset.
-tran 0.4p 15n 0 0.4p
+tran $&tstep 15n 0 $&tstep
 let vifi = v(ifi_p) - v(ifi_n)
 let vifq = v(ifq_p) - v(ifq_n)
 let vrf = v(rf_p) - v(rf_n)
@@ -33,7 +36,7 @@ wrdata large.dat vifi vifq vrf $columns
 * Only the gains are read here, so steps of 0.8 ps suffice, as in the single mixer's compress.
 alterparam prf=-40
 reset
-tran 0.8p 15n 0 0.8p
+tran $&tstep 15n 0 $&tstep
 let vifi = v(ifi_p) - v(ifi_n)
 let vifq = v(ifq_p) - v(ifq_n)
 let vrf = v(rf_p) - v(rf_n)

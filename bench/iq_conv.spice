@@ -16,6 +16,9 @@ xloadi ifi_p ifi_n amrel_if_load
 xloadq ifq_p ifq_n amrel_if_load
 vfrequency frequency 0 dc {flo}
 
+.param tstep=0.4p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -26,7 +29,7 @@ save v.xdut.vmcorei#branch v.xdut.vmcoreq#branch v.xdut.vmifi#branch v.xdut.vmif
 save v.xdut.vmlimi#branch v.xdut.vmlimq#branch v.xdut.vmbias#branch
 
 * 5 ns to settle, then one 10 ns IF period
-tran 0.4p 15n 0 0.4p
+tran $&tstep 15n 0 $&tstep
 
 let vifi = v(ifi_p) - v(ifi_n)
 let vifq = v(ifq_p) - v(ifq_n)

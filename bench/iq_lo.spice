@@ -16,6 +16,9 @@ xloadq ifq_p ifq_n amrel_if_load
 * The LO frequency goes into the record, so that the reduction reads the band edge it was run at.
 vfrequency frequency 0 dc {flo}
 
+.param tstep=0.4p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -23,7 +26,7 @@ save v(xdut.lobi_p) v(xdut.lobi_n) v(xdut.lobq_p) v(xdut.lobq_n)
 save v(xdut.lini_p) v(xdut.lini_n) v(xdut.linq_p) v(xdut.linq_n) v(frequency)
 
 * 3 ns to settle, then 60 LO periods
-tran 0.4p 4.1n 0 0.4p
+tran $&tstep 4.1n 0 $&tstep
 let vlobi = v(xdut.lobi_p) - v(xdut.lobi_n)
 let vlobq = v(xdut.lobq_p) - v(xdut.lobq_n)
 let vlqi = v(xdut.lini_p) - v(xdut.lini_n)

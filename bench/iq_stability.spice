@@ -16,13 +16,16 @@ xlo lo_p lo_n amrel_lo_source_iq power=-1000 freq=59.9e9
 xloadi ifi_p ifi_n amrel_if_load
 xloadq ifq_p ifq_n amrel_if_load
 
+.param tstep=5p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.xcorei.sense_tail)
 
 * 5 ps steps resolve the loop's ringing near 1 GHz
-tran 5p 40n 0 5p
+tran $&tstep 40n 0 $&tstep
 let vtail = v(xdut.xcorei.sense_tail)
 wrdata stability.dat vtail
 .endc

@@ -12,6 +12,9 @@ xlo lo_p lo_n amrel_lo_source_iq power=7 freq=59.9e9
 xloadi ifi_p ifi_n amrel_if_load
 xloadq ifq_p ifq_n amrel_if_load
 
+.param tstep=0.7p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -20,7 +23,7 @@ set wr_vecnames
 save v(vdd)
 
 * Steps of 0.7 ps keep 24 points in each LO period, as in the single mixer's startup.
-tran 0.7p 100n 0 0.7p
+tran $&tstep 100n 0 $&tstep
 .include device_columns.spice
 let vsupply = v(vdd)
 * The row reads VCE alone, so the record holds no VBE.

@@ -10,13 +10,16 @@ xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9
 xlo lo_p lo_n amrel_lo_source power=7 freq=59.9e9
 xload if_p if_n amrel_if_load
 
+.param tstep=0.4p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n) v(lo_p) v(lo_n)
 
 * 3 ns to settle, then 60 LO periods
-tran 0.4p 4.1n 0 0.4p
+tran $&tstep 4.1n 0 $&tstep
 let vif = v(if_p) - v(if_n)
 let vlo = v(lo_p) - v(lo_n)
 wrdata iso.dat vlo vif

@@ -58,6 +58,9 @@ rzc zc 0 1g noisy=0
 bkelvin kelvin 0 v=temper+273.15
 rkelvin kelvin 0 1meg noisy=0
 
+.param tstep=0.4p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -65,7 +68,7 @@ set width=1000
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.lob_p) v(xdut.lob_n)
 save @q.xdut.xcore.xqq1.qnpn13g2[ic] @q.xdut.xcore.xqq2.qnpn13g2[ic]
 
-tran 0.4p 15n 0 0.4p
+tran $&tstep 15n 0 $&tstep
 let vif = v(if_p) - v(if_n)
 let vrf = v(rf_p) - v(rf_n)
 wrdata noise_conv.dat vif vrf

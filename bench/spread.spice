@@ -11,13 +11,16 @@ xrf rf_p rf_n amrel_rf_source power=-40 freq={frf}
 xlo lo_p lo_n amrel_lo_source power=7 freq={flo}
 xload if_p if_n amrel_if_load
 
+.param tstep=0.4p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n) v(rf_p) v(rf_n)
 
 * 57 GHZ
-tran 0.4p 15n 0 0.4p
+tran $&tstep 15n 0 $&tstep
 let vif = v(if_p) - v(if_n)
 let vrf = v(rf_p) - v(rf_n)
 wrdata spread_57.dat vif vrf
@@ -26,7 +29,7 @@ wrdata spread_57.dat vif vrf
 alterparam frf=60e9
 alterparam flo=59.9e9
 reset
-tran 0.4p 15n 0 0.4p
+tran $&tstep 15n 0 $&tstep
 let vif = v(if_p) - v(if_n)
 let vrf = v(rf_p) - v(rf_n)
 wrdata spread_60.dat vif vrf
@@ -35,7 +38,7 @@ wrdata spread_60.dat vif vrf
 alterparam frf=64e9
 alterparam flo=63.9e9
 reset
-tran 0.4p 15n 0 0.4p
+tran $&tstep 15n 0 $&tstep
 let vif = v(if_p) - v(if_n)
 let vrf = v(rf_p) - v(rf_n)
 wrdata spread_64.dat vif vrf

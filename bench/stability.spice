@@ -17,13 +17,16 @@ xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9
 xlo lo_p lo_n amrel_lo_source power=-1000 freq=59.9e9
 xload if_p if_n amrel_if_load
 
+.param tstep=5p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.xcore.sense_tail)
 
 * 5 ps steps resolve the loop's ringing near 1 GHz
-tran 5p 40n 0 5p
+tran $&tstep 40n 0 $&tstep
 let vtail = v(xdut.xcore.sense_tail)
 wrdata stability.dat vtail
 .endc

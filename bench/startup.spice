@@ -11,6 +11,9 @@ xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9
 xlo lo_p lo_n amrel_lo_source power=7 freq=59.9e9
 xload if_p if_n amrel_if_load
 
+.param tstep=0.7p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -21,7 +24,7 @@ save v(vdd)
 
 * The bias lines take about 50 ns to come up once the reference is there. Steps of 0.7 ps
 * keep 24 points in each LO period and the 100 ns record near 143,000 points.
-tran 0.7p 100n 0 0.7p
+tran $&tstep 100n 0 $&tstep
 
 .include device_columns.spice
 let vsupply = v(vdd)

@@ -12,6 +12,9 @@ xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9
 xlo lo_p lo_n amrel_lo_source power={lo_power} freq=59.9e9
 xload if_p if_n amrel_if_load
 
+.param tstep=0.7p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -43,7 +46,7 @@ set analyses = ( $curplot )
 * as the settling rule asks. Steps of 0.7 ps keep 24 points in each LO period.
 alterparam lo_power=7
 reset
-tran 0.7p 36n 0 0.7p
+tran $&tstep 36n 0 $&tstep
 set analyses = ( $analyses $curplot )
 
 * DEVICE VOLTAGES

@@ -10,6 +10,9 @@ xrf rf_p rf_n amrel_rf_source power=-12 freq=60e9
 xlo lo_p lo_n amrel_lo_source power=7 freq=59.9e9
 xload if_p if_n amrel_if_load
 
+.param tstep=0.4p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -29,7 +32,7 @@ while index <= $#bipolars
 end
 
 * The same record as the large-signal run of compress, without its small-signal run.
-tran 0.4p 15n 0 0.4p
+tran $&tstep 15n 0 $&tstep
 
 set columns = ( )
 let index = 1

@@ -23,6 +23,9 @@ bqn xdut.lob_n 0 v = v(xdut.vb_quad) - v(quad) / 2
 irf rf_n rf_p dc 0 ac 0
 imix xdut.mix_n xdut.mix_p dc 0 ac 0
 
+.param tstep=0.4p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -68,7 +71,7 @@ save v(rf_p) v(rf_n) v(xdut.mix_p) v(xdut.mix_n)
 foreach level -40 -16 -10 -6
   alterparam prf = $level
   reset
-  tran 0.4p 1.5n 0 0.4p
+  tran $&tstep 1.5n 0 $&tstep
   let vrf = v(rf_p) - v(rf_n)
   let vmix = v(xdut.mix_p) - v(xdut.mix_n)
   wrdata gm_{$level}.dat vrf vmix

@@ -10,6 +10,9 @@ xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9
 xlo lo_p lo_n amrel_lo_source power={plo} freq=59.9e9
 xload if_p if_n amrel_if_load
 
+.param tstep=0.4p
+.csparam tstep={tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -19,7 +22,7 @@ save v(lo_p) v(lo_n) v(xdut.lob_p) v(xdut.lob_n)
 foreach level 1 4 7 10
   alterparam plo = $level
   reset
-  tran 0.4p 4.0016694491n 0 0.4p
+  tran $&tstep 4.0016694491n 0 $&tstep
   let vlo = v(lo_p) - v(lo_n)
   let vq = v(xdut.lob_p) - v(xdut.lob_n)
   wrdata lo_{$level}.dat vlo vq

@@ -1,0 +1,236 @@
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from amrel.signoff_output import read_number, read_post
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = Path("build/study")
+REPORT = Path("doc/step_study.md")
+RUNS_AT_ONCE = 5
+
+
+@dataclasses.dataclass
+class Case:
+    bench: str
+    corner: str
+    conditions: tuple = ()
+    samples: int = 0
+    steps: tuple = ("0.4p", "0.8p", "1.6p")
+    reason: str = ""
+
+    @property
+    def config(self):
+        return "signoff/amrel_iq.toml" if self.bench.startswith("iq_") else "signoff/amrel.toml"
+
+    @property
+    def label(self):
+        words = [f"{name}={value}" for name, value in self.conditions]
+        if self.samples:
+            words.append(f"samples={self.samples}")
+        return ",".join(words) or "-"
+
+    def folder(self, step):
+        return RUNS / f"{self.bench}_{self.corner}_{re.sub('[=,]', '_', self.label)}_{step}"
+
+    def command(self, step):
+        command = ["signoff", "sim", self.config, self.bench, "--corner", self.corner,
+                   "--at", f"tstep={step}", "-j", "1", "--samples", str(self.samples)]
+        for name, value in self.conditions:
+            command += ["--at", f"{name}={value}"]
+        return command + ["--out", str(self.folder(step))]
+
+
+# Each bench at the condition where its tightest row has least margin.
+CASES = [
+    Case("conv", "slow", (("temp", 125),), reason="gain and core_gain"),
+    Case("compress", "slow", (("temp", -40),), reason="compression"),
+    Case("vce", "slow", (("temp", -40), ("vdd", 2.8)), reason="vce_2v8"),
+    Case("spread", "typical", reason="gain_spread"),
+    Case("iso", "fast", samples=4, steps=("0.4p", "0.8p", "1.6p", "3.2p"), reason="isolation, sample 4"),
+    Case("noise", "typical", reason="noise_figure"),
+    Case("model", "fast", reason="model_agreement"),
+    Case("stability", "fast", (("temp", -40),), steps=("5p", "10p", "20p"), reason="bias_loop"),
+    Case("startup", "fast", (("temp", -40),), steps=("0.7p", "1.4p"), reason="startup"),
+    Case("startup_noref", "fast", (("temp", 125), ("vdd", 2.8)), steps=("0.7p", "1.4p"),
+         reason="startup_noref"),
+    Case("iq_conv", "fast", (("temp", -40),), reason="iq_phase_if"),
+    Case("iq_lo", "fast", samples=2, steps=("0.4p", "0.8p", "1.6p", "3.2p"), reason="iq_phase, sample 2"),
+    Case("iq_compress", "fast", (("temp", -40),), reason="iq_vce"),
+    Case("iq_stability", "fast", (("temp", 125),), steps=("5p", "10p", "20p"), reason="iq_bias_loop"),
+    Case("iq_startup", "slow", (("temp", -40),), steps=("0.7p", "1.4p"), reason="iq_startup"),
+]
+
+# How far a figure may move from half the step to the step. Figures not named here are shown
+# beside the others and not judged.
+TOLERANCES = [
+    (re.compile(r"isolation_db"), 1.0, "dB"),
+    (re.compile(r"nf_\w*db|noise\w*_db"), 0.05, "dB"),
+    (re.compile(r"\w*_deg"), 0.1, "degree"),
+    (re.compile(r"\w*(gain|change|amplitude|spread)\w*_db"), 0.02, "dB"),
+    (re.compile(r"overshoot_pct"), 0.5, "%"),
+    (re.compile(r"vce\w*_v"), 0.005, "V"),
+]
+
+PRINTED = re.compile(r"(?P<name>[a-z]\w*)\s*=\s*(?P<value>[-+0-9.eE]+)(\s|$)")
+
+
+def tolerance(name):
+    for pattern, value, unit in TOLERANCES:
+        if pattern.fullmatch(name):
+            return value, unit
+    return None, ""
+
+
+def step_value(text):
+    return float(text.rstrip("p")) * 1e-12
+
+
+def run_folders(folder):
+    """The run folders of one signoff sim, one a sample."""
+    spec = folder / "spec"
+    return sorted(path for path in spec.glob("*/*") if path.is_dir()) if spec.is_dir() else []
+
+
+def figures_of(run):
+    """Figures printed by ngspice (run.log) and by the post step (post.log) of one run."""
+    figures, failures = {}, []
+    log = run / "run.log"
+    if not log.is_file():
+        return figures, [f"{run.name}: no run.log"]
+    for line in log.read_text(errors="replace").splitlines():
+        if (match := PRINTED.match(line.strip())) and (value := read_number(match["value"])) is not None:
+            figures.setdefault(match["name"], value)
+    if (run / "post.log").is_file():
+        posted, failures = read_post(run / "post.log")
+        figures.update(posted)
+    return figures, failures
+
+
+def sample_of(run):
+    match = re.search(r"sample_(\d+)$", run.name)
+    return int(match[1]) if match else 0
+
+
+def compare(case):
+    """Rows of the table for each pair of neighbouring steps of a case."""
+    rows, notes = [], []
+    by_step = {}
+    for step in case.steps:
+        runs = run_folders(case.folder(step))
+        if not runs:
+            notes.append(f"{case.bench} at {step}: no run folder in {case.folder(step)}")
+            continue
+        by_step[step] = {}
+        for run in runs:
+            figures, failures = figures_of(run)
+            notes += [f"{case.bench} at {step}, {run.name}: {failure}" for failure in failures]
+            by_step[step][sample_of(run)] = figures
+
+    ordered = sorted(by_step, key=step_value)
+    for fine, coarse in zip(ordered, ordered[1:]):
+        if not math.isclose(step_value(coarse), 2 * step_value(fine), rel_tol=1e-6):
+            continue
+        for sample in sorted(set(by_step[fine]) & set(by_step[coarse])):
+            half, whole = by_step[fine][sample], by_step[coarse][sample]
+            for name in sorted(set(half) & set(whole)):
+                limit, unit = tolerance(name)
+                difference = whole[name] - half[name]
+                holds = None if limit is None else abs(difference) < limit
+                rows.append((case, sample, coarse, fine, name, whole[name], half[name], difference, limit, unit, holds))
+            missing = set(half) ^ set(whole)
+            if missing:
+                notes.append(f"{case.bench} sample {sample}: printed at one step only: {', '.join(sorted(missing))}")
+    return rows, notes
+
+
+def largest_step(case, rows):
+    """The largest step whose judged figures all hold against half that step, or None."""
+    held = None
+    for step in sorted({row[2] for row in rows}, key=step_value):
+        judged = [row[10] for row in rows if row[2] == step and row[10] is not None]
+        if judged and all(judged):
+            held = step
+        else:
+            break
+    return held
+
+
+def write_report(path):
+    lines = [
+        "This file is generated by `make step-study` with amrel/step_study.py and is not edited by hand.",
+        "",
+        "# Transient step study",
+        "",
+        "Each transient bench was run by `signoff sim` at the condition where its tightest row has least margin, "
+        "at three steps, each twice the one before. ngspice takes no step longer than the step, which the decks "
+        "read from the parameter tstep. A step holds when every judged figure that the bench prints moves by less "
+        "than its tolerance against half that step: gain, compression, spread and amplitude 0.02 dB, phase 0.1 "
+        "degree, isolation 1 dB, overshoot 0.5 percentage points, VCE 5 mV, noise 0.05 dB. Other figures are "
+        "shown and not judged. Every run has the drawn core extracted and the other blocks as schematic netlists, "
+        "with the kit's models. Run folders are build/study/BENCH_CORNER_CONDITIONS_STEP.",
+        "",
+        "## Steps",
+        "",
+        "| Bench | Corner | Conditions | Tightest row | Largest step that holds |",
+        "|---|---|---|---|---|",
+    ]
+    details, all_notes = [], []
+    for case in CASES:
+        rows, notes = compare(case)
+        all_notes += notes
+        held = largest_step(case, rows)
+        lines.append(f"| {case.bench} | {case.corner} | {case.label} | {case.reason} | "
+                     f"{held or 'none of those run'} |")
+        details += rows
+
+    lines += ["", "## Figures", "",
+              "| Bench | Sample | Step | Half step | Figure | At the step | At half the step | Difference | Tolerance | Holds |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for case, sample, coarse, fine, name, whole, half, difference, limit, unit, holds in details:
+        verdict = "not judged" if holds is None else ("yes" if holds else "no")
+        bound = "" if limit is None else f"{limit:g} {unit}".strip()
+        lines.append(f"| {case.bench} | {sample or '-'} | {coarse} | {fine} | {name} | {whole:.6g} | {half:.6g} | "
+                     f"{difference:+.3g} | {bound} | {verdict} |")
+    if all_notes:
+        lines += ["", "## Runs not read", ""] + [f"- {note}" for note in all_notes]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Benches by their CPU time a run in CI, longest first, so that the longest runs start first.
+LONGEST_FIRST = ["iq_startup", "startup", "iq_compress", "spread", "model", "noise", "compress", "iq_conv",
+                 "conv", "startup_noref", "vce", "iq_lo", "iso", "iq_stability", "stability"]
+
+
+def run_cases(cases):
+    commands = [(case, step) for case in cases for step in case.steps]
+    commands.sort(key=lambda item: (LONGEST_FIRST.index(item[0].bench), step_value(item[1])))
+
+    def one(item):
+        case, step = item
+        folder = case.folder(step)
+        folder.parent.mkdir(parents=True, exist_ok=True)
+        with open(folder.parent / f"{folder.name}.log", "w") as log:
+            return subprocess.run(case.command(step), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+
+    with concurrent.futures.ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        return list(pool.map(one, commands))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m amrel.step_study")
+    parser.add_argument("--report-only", action="store_true", help="write the report from the run folders that exist")
+    arguments = parser.parse_args(argv)
+    if not arguments.report_only:
+        run_cases(CASES)
+    write_report(ROOT / REPORT)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
