@@ -1,5 +1,6 @@
 import concurrent.futures
 import dataclasses
+import re
 import subprocess
 import sys
 import time
@@ -30,6 +31,7 @@ NEEDED = {
 
 
 BENCHES = list(NEEDED)
+TRUNCATED_FAILURE = re.compile(r"signoff left \d+ figures out of its line, so they were not read")
 
 
 class SweepError(ValueError):
@@ -112,6 +114,11 @@ def read_run(text, returncode, fraction, bench, cells):
     printed = read_printed(text, bench, CORNER, {"b": fraction, **PINNED}, ranges=True)
     run = Run(fraction, bench, printed.figures, printed.verdicts, printed.netlists, printed.failures)
     broken = printed.broken
+
+    # signoff shortens a long line ("and 10 more"), as it does for the model bench; the table
+    # reads only NEEDED, so a shortened line fails only where one of those is not shown
+    if not broken and all(name in run.figures for name in NEEDED[bench]):
+        run.failures = [failure for failure in run.failures if not TRUNCATED_FAILURE.fullmatch(failure)]
 
     # figures of the table
     if not broken:

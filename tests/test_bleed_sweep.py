@@ -77,6 +77,20 @@ def test_missing_model_bench_fails_with_the_reason():
     assert "signoff sim exited with 2" in failures
 
 
+def test_shortened_line_with_every_needed_figure_is_read():
+    run = read_case("bleed_sweep_model_truncated.txt", 1, bench="model")
+    assert run.failures == []
+    assert run.figures["iip3_dbm"] == pytest.approx(2.2889)
+    assert run.missed == ["model_agreement", "model_agreement_hot"]
+
+
+def test_shortened_line_without_a_needed_figure_fails():
+    text = (CASES / "bleed_sweep_model_truncated.txt").read_text().replace("iip3_dbm=2.2889, ", "")
+    failures = read_run(text, 1, 0.1, "model", CELLS).failures
+    assert "signoff left 10 figures out of its line, so they were not read" in failures
+    assert "printed no iip3_dbm" in failures
+
+
 def test_exit_status_without_a_reason_fails():
     assert read_case("bleed_sweep_conv_met.txt", 1).failures == ["signoff sim exited with 1"]
     assert read_case("bleed_sweep_conv_met.txt", -9).failures == ["signoff sim exited with -9"]
