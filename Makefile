@@ -73,6 +73,7 @@ CURVES_SWEEPS := build/signoff/curves-sweeps
 CURVES_TEMPERATURE := build/signoff/curves-temperature
 
 curves: netlists layout
+	@mkdir -p build/signoff
 	signoff sim bench/curves.toml frequency power --corner typical -j 2 --out $(CURVES_SWEEPS) \
 		> $(CURVES_SWEEPS).log 2>&1; echo $$? > $(CURVES_SWEEPS).status
 	signoff sim bench/curves.toml temperature --corner typical,slow,fast --at temp=-40,27,125 -j 2 \
@@ -103,17 +104,26 @@ test:
 # every configuration but the locked limits that they include
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The configurations run side by side, so that the drawn core's short run and the pair's long
-# start-up runs fill the cores that the single mixer leaves idle, and their reports are printed
-# one after the other. Each may start 8 runs at once: 24 at first on 8 cores, 16 once the drawn
-# core's short sign-off is done, so that no run of the single mixer is slowed past its 30-minute
-# time-out. Every run keeps one thread.
-SIGNOFF_CORES ?= 8
+# The sign-off runs in two lanes side by side, 4 runs at once in each, so that no more than 8 run
+# at once: the drawn core's short configuration and then the single mixer's in one lane, and the
+# quadrature pair's in the other. The two lanes hold about the same CPU time (README, CI time).
+# signoff has no limit across configurations and no option to order its runs: it starts them in
+# the order of the rows of the configuration, the locked rows first. Every run keeps one thread.
+# The reports are printed one after the other.
+SIGNOFF_LANE_1 := signoff/amrel_core.toml signoff/amrel.toml
+SIGNOFF_LANE_2 := signoff/amrel_iq.toml
+SIGNOFF_CORES_A_LANE ?= 4
 
 signoff: netlists layout model
-	@status=0; pids=""; \
-	for config in $(CONFIGS); do \
-		signoff run -j $(SIGNOFF_CORES) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	@unplaced="$(filter-out $(SIGNOFF_LANE_1) $(SIGNOFF_LANE_2),$(CONFIGS))"; \
+	if [ -n "$$unplaced" ]; then echo "no sign-off lane in the Makefile for $$unplaced"; exit 1; fi; \
+	status=0; pids=""; \
+	for lane in "$(SIGNOFF_LANE_1)" "$(SIGNOFF_LANE_2)"; do \
+		( lane_status=0; \
+		  for config in $$lane; do \
+			signoff run -j $(SIGNOFF_CORES_A_LANE) $$config > build/$$(basename $$config .toml).signoff.log 2>&1 \
+				|| lane_status=1; \
+		  done; exit $$lane_status ) & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \

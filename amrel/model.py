@@ -34,6 +34,7 @@ LO_POLE_RANGE = (0.5, 100)  # times the LO frequency
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 MODEL_CARD = "amrel_fit"
+MODEL_STEP_FRACTION = 0.25
 
 
 class ModelError(RuntimeError):
@@ -81,11 +82,14 @@ class Runner:
         composed[at:at] = parameters
         return "\n".join(composed) + "\n"
 
-    def run(self, name, deck, card=None, osdi=None):
+    def run(self, name, deck, card=None, osdi=None, step_fraction=None):
         folder = os.path.join(self.directory, name)
         os.makedirs(folder, exist_ok=True)
+        text = self.compose(deck, card)
+        if step_fraction is not None:
+            text = with_step(text, step_fraction, name)
         with open(os.path.join(folder, "run.sp"), "w", encoding="utf-8") as handle:
-            handle.write(self.compose(deck, card))
+            handle.write(text)
 
         # the kit's init, one thread, and the model's library where it is used
         kit_init = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
@@ -133,6 +137,22 @@ def take(values, name, where):
 
 def complex_value(values, name, where):
     return complex(take(values, f"{name}_re", where), take(values, f"{name}_im", where))
+
+
+TSTEP = re.compile(r"^\.param\s+tstep\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def with_step(text, fraction, where):
+    """The composed deck with its step, the last .param tstep, scaled by fraction."""
+    steps = TSTEP.findall(text)
+    if not steps:
+        raise ModelError(f"{where}: the deck sets no .param tstep to scale")
+    step = spice_number(steps[-1]) * fraction
+    lines = text.rstrip("\n").split("\n")
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    at = ends[-1] if ends else len(lines)
+    lines[at:at] = [f".param tstep={step:.6g}"]
+    return "\n".join(lines) + "\n"
 
 
 def spice_number(text):
@@ -454,7 +474,10 @@ def run_all(runner, osdi, arguments):
     card = model_card(fit)
     folder, _ = runner.run("conv_transistors", "bench/conv.spice")
     transistor_gain, transistor_rf, points["conv_transistors"] = conversion(folder)
-    folder, _ = runner.run("conv_model", "bench/conv.spice", card=card, osdi=osdi)
+    # The model's quad switches on a tanh that is sharper than the transistors', so its own
+    # conversion takes a quarter of their step: its gain moved by 0.080 dB from 0.4 to 0.2 ps and
+    # by 0.005 dB from 0.1 to 0.05 ps at fast, at about 2 s a run at 0.4 ps.
+    folder, _ = runner.run("conv_model", "bench/conv.spice", card=card, osdi=osdi, step_fraction=MODEL_STEP_FRACTION)
     model_gain, model_rf, points["conv_model"] = conversion(folder)
 
     figures = [

@@ -83,8 +83,7 @@ let iq_n = igm_n - (v(xdut.xcore.bleed_n) - v(xdut.xcore.qe_n)) / rb
 wrdata large.dat vif vrf $columns iq_p iq_n igm_p igm_n vlob ifol_p ifol_n
 
 * SMALL SIGNAL
-* Only the gain is read here, so steps of 0.8 ps (21 a period at 60 GHz) suffice. At fast
-* and -40 C the small-signal gain moves by 0.006 dB against steps of 0.4 ps.
+* Both runs take the same step, so that the gain change compares gains of equal step error.
 alterparam prf=-40
 reset
 tran $&tstep 15n 0 $&tstep

@@ -13,7 +13,9 @@ xlo lo_p lo_n amrel_lo_source_iq power=7 freq={flo}
 xloadi ifi_p ifi_n amrel_if_load
 xloadq ifq_p ifq_n amrel_if_load
 
-.param tstep=0.4p
+* 1.6 ps: gain changes and VCE hold (0.02 dB, 5 mV) against 0.8 ps, and 0.8 ps against
+* 0.4 ps, at fast, -40 C (doc/step_study.md)
+.param tstep=1.6p
 .csparam tstep={tstep}
 
 .control
@@ -33,7 +35,7 @@ let vrf = v(rf_p) - v(rf_n)
 wrdata large.dat vifi vifq vrf $columns
 
 * SMALL SIGNAL
-* Only the gains are read here, so steps of 0.8 ps suffice, as in the single mixer's compress.
+* Both runs take the same step, so that the gain change compares gains of equal step error.
 alterparam prf=-40
 reset
 tran $&tstep 15n 0 $&tstep

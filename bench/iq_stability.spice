@@ -16,7 +16,8 @@ xlo lo_p lo_n amrel_lo_source_iq power=-1000 freq=59.9e9
 xloadi ifi_p ifi_n amrel_if_load
 xloadq ifq_p ifq_n amrel_if_load
 
-.param tstep=5p
+* 20 ps: the overshoot moves by less than 0.5 points against 10 ps at fast, 125 C (doc/step_study.md)
+.param tstep=20p
 .csparam tstep={tstep}
 
 .control
@@ -24,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.xcorei.sense_tail)
 
-* 5 ps steps resolve the loop's ringing near 1 GHz
+* 20 ps steps put 50 points in a period of the loop's ringing near 1 GHz
 tran $&tstep 40n 0 $&tstep
 let vtail = v(xdut.xcorei.sense_tail)
 wrdata stability.dat vtail

@@ -12,7 +12,8 @@ xlo lo_p lo_n amrel_lo_source_iq power=7 freq=59.9e9
 xloadi ifi_p ifi_n amrel_if_load
 xloadq ifq_p ifq_n amrel_if_load
 
-.param tstep=0.7p
+* 1.4 ps: VCE moves by less than 5 mV against 0.7 ps at slow, -40 C (doc/step_study.md)
+.param tstep=1.4p
 .csparam tstep={tstep}
 
 .control
@@ -22,7 +23,6 @@ set wr_vecnames
 .include save_bipolars.spice
 save v(vdd)
 
-* Steps of 0.7 ps keep 24 points in each LO period, as in the single mixer's startup.
 tran $&tstep 100n 0 $&tstep
 .include device_columns.spice
 let vsupply = v(vdd)

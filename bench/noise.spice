@@ -58,7 +58,9 @@ rzc zc 0 1g noisy=0
 bkelvin kelvin 0 v=temper+273.15
 rkelvin kelvin 0 1meg noisy=0
 
-.param tstep=0.4p
+* 0.8 ps: the largest step whose gain and noise estimate hold (0.02 and 0.05 dB) against
+* half of it, at typical (doc/step_study.md)
+.param tstep=0.8p
 .csparam tstep={tstep}
 
 .control

@@ -17,7 +17,8 @@ xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9
 xlo lo_p lo_n amrel_lo_source power=-1000 freq=59.9e9
 xload if_p if_n amrel_if_load
 
-.param tstep=5p
+* 20 ps: the overshoot moves by less than 0.5 points against 10 ps at fast, -40 C (doc/step_study.md)
+.param tstep=20p
 .csparam tstep={tstep}
 
 .control
@@ -25,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.xcore.sense_tail)
 
-* 5 ps steps resolve the loop's ringing near 1 GHz
+* 20 ps steps put 50 points in a period of the loop's ringing near 1 GHz
 tran $&tstep 40n 0 $&tstep
 let vtail = v(xdut.xcore.sense_tail)
 wrdata stability.dat vtail

@@ -11,7 +11,8 @@ xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9
 xlo lo_p lo_n amrel_lo_source power=7 freq=59.9e9
 xload if_p if_n amrel_if_load
 
-.param tstep=0.7p
+* 1.4 ps: VCE moves by less than 5 mV against 0.7 ps at fast, -40 C (doc/step_study.md)
+.param tstep=1.4p
 .csparam tstep={tstep}
 
 .control
@@ -22,8 +23,9 @@ set wr_vecnames
 .include save_bipolars.spice
 save v(vdd)
 
-* The bias lines take about 50 ns to come up once the reference is there. Steps of 0.7 ps
-* keep 24 points in each LO period and the 100 ns record near 143,000 points.
+* The bias lines take about 50 ns to come up once the reference is there. The largest VCE
+* falls by about 86 ns and every bipolar has settled by about 96 ns, so the record is 100 ns
+* (doc/design_notes.md, Transient steps and start-up records).
 tran $&tstep 100n 0 $&tstep
 
 .include device_columns.spice

@@ -12,7 +12,8 @@ xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9
 xlo lo_p lo_n amrel_lo_source power={lo_power} freq=59.9e9
 xload if_p if_n amrel_if_load
 
-.param tstep=0.7p
+* 1.4 ps: VCE moves by less than 5 mV against 0.7 ps at fast, 125 C and 2.8 V (doc/step_study.md)
+.param tstep=1.4p
 .csparam tstep={tstep}
 
 .control
@@ -43,7 +44,7 @@ set analyses = ( $curplot )
 * LO PRESENT
 * The LO's onset kicks vb_tail, which then decays through its pull-down with a time constant
 * near 14 ns at slow, -40 C. Over a third of a 36 ns record that decay falls by more than half,
-* as the settling rule asks. Steps of 0.7 ps keep 24 points in each LO period.
+* as the settling rule asks.
 alterparam lo_power=7
 reset
 tran $&tstep 36n 0 $&tstep

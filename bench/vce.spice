@@ -10,7 +10,9 @@ xrf rf_p rf_n amrel_rf_source power=-12 freq=60e9
 xlo lo_p lo_n amrel_lo_source power=7 freq=59.9e9
 xload if_p if_n amrel_if_load
 
-.param tstep=0.4p
+* 0.8 ps: the largest step whose VCE moves by less than 5 mV against half of it, at slow,
+* -40 C and 2.8 V (doc/step_study.md)
+.param tstep=0.8p
 .csparam tstep={tstep}
 
 .control

@@ -401,3 +401,74 @@ unless the row names another run.
        band edges), moves the departure from 1.65 degrees at worst to 3.0 to 6.2 degrees at
        all six conditions, so iq_phase_edges catches it. The faults check of the
        timed-out ``.ci/run`` of Q3 gave the same figures and caught it.
+
+Review of the pair's LO path change and the CI budget
+-----------------------------------------------------
+
+The plan's change for the pair's LO path and its CI budget was reviewed once before any work
+on either, and each case was fixed in the plan. Y1 to Y3 belong to the pair's LO path after its
+first build, which is not built yet: they are kept here for it and are answered when it is.
+Y4 and Y5 are answered by the step study (doc/step_study.md, ``make step-study``, run folders
+build/study/) and by the fresh-clone ``.ci/run`` of the README's CI time section, with the
+cores extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - Y1
+     - Without limiters the plan reduced the low-pass shunt C by the quads' load, 0.6 to 0.7
+       of C, which parts the two outputs by about 12 to 14 degrees with 2.2 to 2.5 dB of
+       imbalance at typical; the trimmed_splitter slip removes only a quarter of C.
+     - serious
+     - The shunt C stays equal to the series C with equal loads on all four outputs.
+     - Not run: the pair's LO path without limiters is not built. The pair as built keeps its
+       limiters, and its splitter already has equal C and equal loads (Q5).
+   * - Y2
+     - Wired straight to the lob pins, the splitter's resistors and feeds pull the quad bases
+       towards vb_lo, 0.44 to 0.56 V below vb_quad on the Q side, so at slow, 2.3 V, -40 C the
+       Q core's Gm VCE falls to about 0.16 V.
+     - serious
+     - The high-pass resistors return to vb_quad and the splitter's own feeds go, or all four
+       outputs reach the lob pins through equal series caps.
+     - Not run: the pair's LO path without limiters is not built. iq_conv at slow, -40 C and
+       the quad-base levels in the design notes are to answer it.
+   * - Y3
+     - Without limiters the splitter's 2.0 to 2.5 dB of band-edge imbalance reaches the quad
+       bases whole, so image rejection judged there gives 17.0 and 18.7 dB against 25 dB.
+     - serious
+     - Amplitude and image rejection judged at the IF at 57, 60 and 64 GHz at every corner,
+       the quad-base rows keep the phase only, and the 6 band-edge IF runs are counted in the
+       budget.
+     - Not run: the rows and runs of the pair's LO path are not built yet.
+   * - Y4
+     - The listed means leave CI near 255 CPU minutes, about 33 minutes on 8 busy cores; the
+       start-up benches hold about 145 of 418 CPU minutes at 0.7 ps, and a VCE maximum sampled
+       at 21 points an LO period reads low by 1.1% of the LO swing and 4.5% of a 2 f_LO
+       ripple, against vce_2v8's 10 mV of margin.
+     - serious
+     - Each transient bench at the largest step that holds against half of it, the start-up
+       records as long as their waveforms need, runs started no more than 8 at once, and VCE
+       peaks fitted over each LO period.
+     - The step study set vce, iso and noise to 0.8 ps, iq_conv and iq_compress to 1.6 ps,
+       the three start-up benches to 1.4 ps and both stability benches to 20 ps. conv,
+       compress, spread, iq_lo and the model bench stay at 0.4 ps, where 0.8 ps moved a gain
+       or an amplitude by 0.023 to 0.046 dB. vce_2v8 at slow, -40 C, 2.8 V: 1.5876 V at 0.8 ps
+       against 1.5898 V at 0.4 ps, with the peak fitted over each LO period. The start-up
+       records stay 100 ns (design notes, Transient steps and start-up records). The pair's
+       transients barely shrink, since ngspice's own error control already takes steps near
+       0.56 ps there. @@CI_Y4@@
+   * - Y5
+     - A core-alone bench for core_gain with a stiff LO drive would pass a layout that loads
+       the quad bases, which V5 showed costs 1.4 dB at slow, 125 C for 10 fF.
+     - serious
+     - core_gain stays on the whole-circuit conversion bench, with the LO and IF buffers
+       around the extracted core.
+     - signoff/amrel_core.toml reads core_gain from bench/conv.spice, the whole circuit with
+       the extracted core, at 0.4 ps, the step that holds for conv at slow, 125 C (0.005 dB
+       against 0.2 ps). @@CI_Y5@@

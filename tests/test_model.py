@@ -298,3 +298,16 @@ def test_record_names_carry_spice_suffixes(tmp_path):
 def test_missing_records_fail(tmp_path):
     with pytest.raises(ModelError, match="no gm"):
         model.records(str(tmp_path), "gm")
+
+
+# STEP OF THE MODEL'S OWN RUNS
+
+def test_model_step_is_a_fraction_of_the_decks_last_step():
+    deck = "title\n.param tstep=0.4p\n.control\ntran $&tstep 15n\n.endc\n.param tstep=0.8p\n.end\n"
+    scaled = model.with_step(deck, 0.25, "case")
+    assert scaled.splitlines()[-2:] == [".param tstep=2e-13", ".end"]
+
+
+def test_model_step_without_a_step_fails():
+    with pytest.raises(ModelError, match="no .param tstep"):
+        model.with_step("title\ntran 0.4p 15n\n.end\n", 0.25, "case")

@@ -6,7 +6,7 @@ The sign-off corners keep process, passives and supply together (slow with wcs p
 
 Every figure comes from the extracted layout of amrel_core, with the schematic netlists of amrel_lo_buffer, amrel_if_buffer and amrel_bias with the kit's models.
 
-The 35 runs took 31.1 minutes, 3 at a time with one ngspice thread each, from commit 6eb1c9c. Each run's command and output are kept in build/crossings/CROSSING/BENCH.log.
+The 35 runs took 25.1 minutes, 3 at a time with one ngspice thread each, from commit c5459b9 with uncommitted changes. Each run's command and output are kept in build/crossings/CROSSING/BENCH.log.
 
 ## Crossings
 
@@ -28,45 +28,52 @@ None of the 35 runs failed. Each printed its figures, and every figure with a li
 
 | Figure | Limit | slow_cold | fast_hot_low | slow_cold_top | slow_rc_bcs_cold | slow_rc_bcs_hot | fast_rc_wcs_cold | fast_rc_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| power_w | no row | 0.023421 | 0.027425 | 0.033867 | 0.025824 | 0.026873 | 0.032188 | 0.033058 |
-| power_mw | at most 32 mW, typical only (power) | 23.421 | 27.425 | 33.867 | 25.824 | 26.873 | 32.188 | 33.058 |
-| gain_db | at least 3 dB (gain); at least 6 dB, typical only (gain_typical) | 10.326 | 8.1053 | 11.13 | 9.6621 | 4.7843 | 13.943 | 9.2882 |
-| vrf_peak_v | no row | 0.0032205 | 0.0031734 | 0.0032212 | 0.0030837 | 0.0030863 | 0.0033286 | 0.0033326 |
-| vif_peak_v | no row | 0.010573 | 0.0080684 | 0.011601 | 0.0093794 | 0.0053537 | 0.016574 | 0.0097094 |
+| power_w | no row | 0.024736 | 0.029232 | 0.036158 | 0.027322 | 0.028533 | 0.034422 | 0.035446 |
+| power_mw | at most 32 mW, typical only (power) | 24.736 | 29.232 | 36.158 | 27.322 | 28.533 | 34.422 | 35.446 |
+| gain_db | at least 3 dB (gain); at least 6 dB, typical only (gain_typical) | 10.45 | 8.0365 | 11.135 | 9.6414 | 4.7595 | 13.908 | 9.2966 |
+| vrf_peak_v | no row | 0.0032242 | 0.0031892 | 0.0032304 | 0.0030913 | 0.0031002 | 0.0033411 | 0.0033507 |
+| vif_peak_v | no row | 0.010738 | 0.0080446 | 0.011642 | 0.0093803 | 0.0053625 | 0.016568 | 0.0097715 |
 
 ## compress
 
 | Figure | Limit | slow_cold | fast_hot_low | slow_cold_top | slow_rc_bcs_cold | slow_rc_bcs_hot | fast_rc_wcs_cold | fast_rc_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| gain_small_db | no row | 10.326 | 8.1053 | 11.13 | 9.6621 | 4.7843 | 13.943 | 9.2882 |
-| gain_large_db | no row | 9.8441 | 7.8298 | 10.748 | 9.2515 | 4.5684 | 13.461 | 8.9007 |
-| gain_change_db | at most 1 dB (compression) | 0.48154 | 0.27559 | 0.3814 | 0.41069 | 0.21585 | 0.48199 | 0.38746 |
-| vce_max_v | at most 1.6 V (vce, vce_2v8) | 1.4492 | 1.3253 | 1.5498 | 1.4447 | 1.3174 | 1.5369 | 1.41 |
-| vbe_reverse_max_v | no row | -0.55242 | -0.39024 | -0.55471 | -0.57665 | -0.47167 | -0.44816 | -0.36272 |
-| quad_current_min_ma | no row | 0.25971 | 0.51958 | 0.23902 | 0.22334 | 0.66114 | 0.067187 | 0.55867 |
+| gain_small_db | no row | 10.45 | 8.0365 | 11.135 | 9.6414 | 4.7595 | 13.908 | 9.2966 |
+| gain_large_db | no row | 9.8987 | 7.6979 | 10.732 | 9.2068 | 4.5226 | 13.335 | 8.773 |
+| gain_change_db | at most 1 dB (compression); at most 1 dB, fast only (compression_mismatch) | 0.55137 | 0.33863 | 0.40369 | 0.43461 | 0.23685 | 0.57229 | 0.5236 |
+| vce_max_v | at most 1.6 V (vce) | 1.5005 | 1.3613 | 1.5898 | 1.4799 | 1.3526 | 1.5904 | 1.4507 |
+| vce_sampled_max_v | no row | 1.5005 | 1.3613 | 1.5898 | 1.4799 | 1.3526 | 1.5904 | 1.4507 |
+| vce_fit_residual_mv | no row | 5.6176 | 5.2506 | 6.376 | 5.0045 | 5.2257 | 7.6208 | 7.1299 |
+| vbe_reverse_max_v | no row | -0.55412 | -0.39402 | -0.55147 | -0.57826 | -0.47387 | -0.424 | -0.35843 |
+| quad_current_min_ma | no row | 0.25344 | 0.52863 | 0.2434 | 0.22479 | 0.67605 | 0.063161 | 0.56865 |
+| quad_margin_pct | no row | 3.2306 | 35.333 | 2.0002 | 0.96521 | 60.463 | -15.072 | 37.569 |
+| lo_quad_base_v | no row | 0.27714 | 0.34915 | 0.32449 | 0.30574 | 0.26592 | 0.38583 | 0.35627 |
+| follower_cut_pct | no row | 21.524 | 8.4823 | 7.6218 | 11.156 | 0 | 21.057 | 11.383 |
 
 ## bias
 
 | Figure | Limit | slow_cold | fast_hot_low | slow_cold_top | slow_rc_bcs_cold | slow_rc_bcs_hot | fast_rc_wcs_cold | fast_rc_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| reference_pin_v | no row | 2.027 | 1.593 | 2.019 | 2.0057 | 1.7887 | 1.8599 | 1.6071 |
-| reference_headroom_v | no row | 0.273 | 0.70695 | 0.78098 | 0.29425 | 0.51131 | 0.84007 | 1.0929 |
-| bleed_fraction_p | no row | 0.12456 | 0.12447 | 0.12473 | 0.1246 | 0.124 | 0.125 | 0.12458 |
-| bleed_fraction_n | no row | 0.12456 | 0.12447 | 0.12473 | 0.1246 | 0.124 | 0.125 | 0.12458 |
-| bleed_error_pct | at most 10% (bleed); at most 10%, typical, slow and fast only (bleed_mismatch) | 0.35116 | 0.425 | 0.21913 | 0.32124 | 0.80098 | 0.0027324 | 0.33885 |
+| reference_pin_v | no row | 2.0271 | 1.5933 | 2.0192 | 2.0059 | 1.7893 | 1.8599 | 1.6074 |
+| reference_headroom_v | no row | 0.27285 | 0.70675 | 0.78084 | 0.29413 | 0.51066 | 0.84007 | 1.0926 |
+| bleed_fraction_p | no row | 0.12461 | 0.12443 | 0.1247 | 0.12458 | 0.12398 | 0.12499 | 0.12457 |
+| bleed_fraction_n | no row | 0.12461 | 0.12443 | 0.1247 | 0.12458 | 0.12398 | 0.12499 | 0.12457 |
+| bleed_error_pct | at most 10% (bleed); at most 10%, typical, slow and fast only (bleed_mismatch) | 0.30927 | 0.45698 | 0.23869 | 0.33879 | 0.81884 | 0.0085663 | 0.34662 |
 
 ## startup
 
 | Figure | Limit | slow_cold | fast_hot_low | slow_cold_top | slow_rc_bcs_cold | slow_rc_bcs_hot | fast_rc_wcs_cold | fast_rc_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| vce_max_v | at most 1.6 V (startup) | 1.4159 | 1.2351 | 1.5603 | 1.4301 | 1.2862 | 1.5041 | 1.3768 |
-| vce_max_time_ns | no row | 29.997 | 71.28 | 29.997 | 75.846 | 77.082 | 30.013 | 65.989 |
-| time_points | no row | 1.4287e+05 | 1.4287e+05 | 1.4287e+05 | 1.4287e+05 | 1.4287e+05 | 1.4287e+05 | 1.4287e+05 |
+| vce_max_v | at most 1.6 V (startup) | 1.4038 | 1.2787 | 1.5351 | 1.3989 | 1.2729 | 1.4822 | 1.5216 |
+| vce_max_time_ns | no row | 81.702 | 79.643 | 30.098 | 99.334 | 88.183 | 30.089 | 30.139 |
+| vce_sampled_max_v | no row | 1.4038 | 1.2787 | 1.535 | 1.3989 | 1.2729 | 1.4822 | 1.5216 |
+| vce_fit_residual_mv | no row | 3.6639 | 2.9936 | 3.9188 | 3.1454 | 2.0528 | 4.9564 | 3.8208 |
+| time_points | no row | 74094 | 73418 | 75053 | 72683 | 71450 | 75536 | 75814 |
 
 ## stability
 
 | Figure | Limit | slow_cold | fast_hot_low | slow_cold_top | slow_rc_bcs_cold | slow_rc_bcs_hot | fast_rc_wcs_cold | fast_rc_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
-| overshoot_pct | at most 20% (bias_loop) | 0.00074983 | 0.011363 | 0.0050604 | 0.0023646 | 0.032701 | 0.0073865 | 0.0047053 |
-| tail_step_pct | no row | 4.9411 | 4.9867 | 4.9984 | 4.9854 | 4.9996 | 4.9892 | 4.969 |
+| overshoot_pct | at most 20% (bias_loop) | 0.0028628 | 0.033054 | 0.010035 | 0.0092864 | 0.048253 | 0.013649 | 0.0084185 |
+| tail_step_pct | no row | 4.9408 | 4.9858 | 4.9986 | 4.9855 | 4.9904 | 4.9894 | 4.9694 |
 

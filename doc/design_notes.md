@@ -321,3 +321,17 @@ Fix: `.ci/run` now ends by printing the outcome once more: the tests' closing li
 The single mixer's start-up record at typical went from 129 MB of text to 22 MB compressed (`signoff sim signoff/amrel.toml startup --corner typical`), with the same figures and time points. A fresh-clone `.ci/run` from a clone beside the lock then passed, with the lock check run in all three configurations. It gave the same figures and verdicts as the earlier runs, and its run folders held at most 1.2 GB, against 3.9 GB before. The planted faults' copies of the project held at most 16 MB in all (read every 20 s), so as sampled the copies did not take the records along. The earlier failure was not seen again, and its cause is still not known.
 
 KLU in the single mixer's largest decks alone is attempt 3 in doc/attempts/ci_time.md.
+
+## The curves target on a fresh build
+
+`make curves` failed at once in a fresh checkout after `make netlists layout model`: its first sweep writes its log and status into build/signoff/, which nothing had made yet, so the shell redirection failed before signoff started.
+
+Fix: the target makes build/signoff/ first. The next `make curves` ran both sweeps from a fresh build.
+
+## The model's own conversion and the step
+
+In the step study the model bench at fast moved its model gain by 0.094 dB between steps of 0.4 and 0.2 ps, against 0.004 dB for the transistors' conversion in the same bench, so the agreement row could not be read at the deck's step (doc/step_study.md; build/study/model_fast_-_0.4p and _0.2p).
+
+Cause: the fitted parameters moved by 0.15% or less, and the model card fitted at 0.4 ps, run by hand in the conversion deck at fast, gave 7.798, 7.879, 7.898 and 7.902 dB at steps of 0.4, 0.2, 0.1 and 0.05 ps. The model's quad is a tanh of the limiter's output with a knee sharper than the transistors', and the trapezoidal steps round its switching edges.
+
+Fix: amrel/model.py runs the model's own conversion at a quarter of the deck's step, 0.1 ps in CI, at about 8 s a run. The bench then moved by 0.019 dB in the model gain and 0.015 dB in the agreement between 0.4 and 0.2 ps, within the 0.02 dB tolerance, and the agreement at fast read 0.60 dB against 0.70 dB before. The model's two-tone run keeps its own 0.5 ps step; its IIP3 has no tolerance in the study and was not judged there.

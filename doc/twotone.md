@@ -16,11 +16,11 @@ The specification sets its IIP3 rows (at least -3 dBm, and 0 dBm as a stretch) o
 
 | Figure | Value (dBm) |
 |---|---|
-| IIP3 | 1.85 |
-| Lower side (90 MHz product) | 1.85 |
-| Upper side (120 MHz product) | 1.91 |
+| IIP3 | 1.46 |
+| Lower side (90 MHz product) | 1.46 |
+| Upper side (120 MHz product) | 1.52 |
 
-The transistors' IIP3 of 1.85 dBm is above the 0 dBm stretch level and above the -3 dBm row.
+The transistors' IIP3 of 1.46 dBm is above the 0 dBm stretch level and above the -3 dBm row.
 
 ## Levels
 
@@ -28,34 +28,33 @@ Peak differential IF amplitudes in dBV. The 50 MHz bin holds only products of el
 
 | Tone power (dBm) | 100 MHz tone | 110 MHz tone | 90 MHz product | 120 MHz product | 50 MHz bin |
 |---|---|---|---|---|---|
-| -26 | -25.82 | -25.88 | -81.53 | -81.71 | -134.6 |
-| -22 | -21.88 | -21.94 | -69.57 | -69.74 | -131.3 |
-| -18 | -18.03 | -18.09 | -57.68 | -57.86 | -126.4 |
+| -26 | -25.81 | -25.87 | -80.73 | -80.91 | -129.2 |
+| -22 | -21.88 | -21.94 | -68.72 | -68.88 | -141.2 |
+| -18 | -18.05 | -18.11 | -56.73 | -56.90 | -131.2 |
 
 ## Slopes
 
 | Levels (dBm) | 100 MHz tone | 110 MHz tone | 90 MHz product | 120 MHz product |
 |---|---|---|---|---|
-| -26 to -22 | 0.985 | 0.985 | 2.989 | 2.993 |
-| -22 to -18 | 0.962 | 0.962 | 2.971 | 2.971 |
+| -26 to -22 | 0.983 | 0.983 | 3.003 | 3.007 |
+| -22 to -18 | 0.957 | 0.957 | 2.997 | 2.996 |
 
 ## Settling
 
-Read over 30 to 130 ns instead, 20 ns earlier, the IIP3 is 1.83 dBm (-0.03 dB), and no product moves by more than 0.05 dB.
+Read over 30 to 130 ns instead, 20 ns earlier, the IIP3 is 1.44 dBm (-0.02 dB), and no product moves by more than 0.04 dB.
 
 ## Run
 
-The run was made with `make twotone`, with the deck, circuit and measurement of commit eeb6e25. The target runs `signoff sim bench/twotone.toml twotone --corner typical -j 1 --out build/signoff/twotone` and then this script. The post step is `python3 -m amrel.measure iip3 --low 100e6 --high 110e6 --start 50e-9 --stop 150e-9 --case=-26:twotone_m26.dat --case=-22:twotone_m22.dat --case=-18:twotone_m18.dat`.
+The run was made with `make twotone`, with the deck, circuit and measurement of commit 43b384b. The target runs `signoff sim bench/twotone.toml twotone --corner typical -j 1 --out build/signoff/twotone` and then this script. The post step is `python3 -m amrel.measure iip3 --low 100e6 --high 110e6 --start 50e-9 --stop 150e-9 --case=-26:twotone_m26.dat --case=-22:twotone_m22.dat --case=-18:twotone_m18.dat`.
 
 The transients wrote 375,011, 375,011, 375,011 time points (1,125,033 in all).
-The deck and its post step took 40.2 minutes.
+The deck and its post step took 38.4 minutes.
 The records and logs are in build/signoff/twotone/spec/twotone/typical and the sign-off output in build/twotone.log.
 
 ## Notices
 
 ngspice printed these notices while it searched for the operating points, and gmin stepping completed 3 times:
 
-- `Warning: singular matrix: check node xdut.xbias.me2` (3 times)
 - `The temperature limiting function received NaN.` (once)
 
 ## Failures

@@ -12,16 +12,16 @@ The RF tone is at -40 dBm, and the LO is 100 MHz below it at 7 dBm. Typical corn
 
 | RF (GHz) | LO (GHz) | Gain (dB) |
 |---|---|---|
-| 57 | 56.9 | 10.27 |
-| 58 | 57.9 | 10.21 |
-| 59 | 58.9 | 10.15 |
-| 60 | 59.9 | 10.09 |
-| 61 | 60.9 | 10.02 |
+| 57 | 56.9 | 10.23 |
+| 58 | 57.9 | 10.18 |
+| 59 | 58.9 | 10.12 |
+| 60 | 59.9 | 10.07 |
+| 61 | 60.9 | 10.01 |
 | 62 | 61.9 | 9.96 |
-| 63 | 62.9 | 9.89 |
-| 64 | 63.9 | 9.82 |
+| 63 | 62.9 | 9.90 |
+| 64 | 63.9 | 9.84 |
 
-The gain spans 9.82 to 10.27 dB, a spread of 0.44 dB. Run folder build/signoff/curves-sweeps/spec/frequency/typical, 8 transients, 300,088 time points, 9.6 minutes, signoff sim exit status 0.
+The gain spans 9.84 to 10.23 dB, a spread of 0.39 dB. Run folder build/signoff/curves-sweeps/spec/frequency/typical, 8 transients, 300,088 time points, 10.7 minutes, signoff sim exit status 0.
 
 ## Gain over RF input power
 
@@ -31,18 +31,18 @@ The RF tone is at 60 GHz and the LO at 59.9 GHz and 7 dBm. Power is the availabl
 
 | RF power (dBm) | Gain (dB) | Change (dB) |
 |---|---|---|
-| -40 | 10.09 | +0.00 |
-| -30 | 10.08 | +0.00 |
-| -20 | 10.04 | -0.05 |
-| -16 | 9.96 | -0.13 |
-| -12 | 9.76 | -0.33 |
-| -10 | 9.56 | -0.53 |
-| -8 | 9.23 | -0.86 |
-| -6 | 8.67 | -1.42 |
-| -4 | 7.80 | -2.29 |
-| -3 | 7.23 | -2.86 |
+| -40 | 10.07 | +0.00 |
+| -30 | 10.06 | -0.01 |
+| -20 | 10.01 | -0.06 |
+| -16 | 9.92 | -0.14 |
+| -12 | 9.70 | -0.37 |
+| -10 | 9.46 | -0.61 |
+| -8 | 9.06 | -1.01 |
+| -6 | 8.39 | -1.68 |
+| -4 | 7.38 | -2.69 |
+| -3 | 6.73 | -3.33 |
 
-The input 1 dB compression point is -7.5 dBm, interpolated in dB between neighbouring levels and referred to the gain at -40 dBm. Run folder build/signoff/curves-sweeps/spec/power/typical, 10 transients, 375,110 time points, 13.3 minutes, signoff sim exit status 0.
+The input 1 dB compression point is -8.1 dBm, interpolated in dB between neighbouring levels and referred to the gain at -40 dBm. Run folder build/signoff/curves-sweeps/spec/power/typical, 10 transients, 375,110 time points, 13.3 minutes, signoff sim exit status 0.
 
 ## Gain over temperature
 
@@ -52,11 +52,11 @@ This is the sign-off's conversion deck (bench/conv.spice, 60 GHz RF at -40 dBm, 
 
 | Corner | Supply (V) | -40 C (dB) | 27 C (dB) | 125 C (dB) | Range (dB) |
 |---|---|---|---|---|---|
-| typical | 2.5 | 12.02 | 10.09 | 7.42 | 7.42 to 12.02 |
-| slow | 2.3 | 10.33 | 8.20 | 4.94 | 4.94 to 10.33 |
-| fast | 2.7 | 13.07 | 11.09 | 8.58 | 8.58 to 13.07 |
+| typical | 2.5 | 11.98 | 10.07 | 7.42 | 7.42 to 11.98 |
+| slow | 2.3 | 10.45 | 8.41 | 5.25 | 5.25 to 10.45 |
+| fast | 2.7 | 13.01 | 11.04 | 8.50 | 8.50 to 13.01 |
 
-Run folder build/signoff/curves-temperature, 9 runs, 15.3 minutes of simulation in all, signoff sim exit status 0.
+Run folder build/signoff/curves-temperature, 9 runs, 13.6 minutes of simulation in all, signoff sim exit status 0.
 
 ## Bleed sweep
 
@@ -75,7 +75,7 @@ The points are read from the table in doc/bleed_sweep.md, whose columns are foun
 
 ## Runs
 
-The decks, circuit and measurement are those of commit df424c9. `make curves` runs:
+The decks, circuit and measurement are those of commit c5459b9. `make curves` runs:
 
     signoff sim bench/curves.toml frequency power --corner typical -j 2 --out build/signoff/curves-sweeps
     signoff sim bench/curves.toml temperature --corner typical,slow,fast --at temp=-40,27,125 -j 2 --out build/signoff/curves-temperature
