@@ -84,7 +84,8 @@ Findings of the first review
        bench prints the RF amplitude error at the port beside the gain error.
      - model bench (signoff sim at each corner, extracted core): gain error 0.09 dB
        (typical and slow), RF amplitude error 0.17 to 0.19 dB, IIP3 2.46 dBm at typical
-       against 1.85 dBm from the transistors' own two-tone run (make twotone).
+       against 1.85 dBm from the transistors' own two-tone run (make twotone). On the present
+       circuit that run gives 1.46 dBm (doc/twotone.md).
    * - R9
      - .noise linearises at DC, where the LO coupling capacitors are open, so every frozen
        phase gave the same balanced quad.

@@ -59,9 +59,9 @@ Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff 
 
 The noise figure is an estimate from .noise at 16 frozen LO phases. The frozen copy's RF port presents the source impedance that the match gives at 60 GHz, and the source's own noise is counted there. It is optimistic by about 0.6 dB for the noise added after the Gm, by hand estimate (doc/design_notes.md).
 
-The model's rows come from the model bench, which fits every parameter of the Verilog-A model from block runs of the extracted core and the schematic blocks at each corner, none of them a conversion, and then runs it beside the transistors. Its IIP3 at typical is 2.40 dBm. The transistors' own two-tone run (`make twotone`, doc/twotone.md) gave 1.85 dBm on the circuit before the LO follower, bias and layout changes and was not run again.
+The model's rows come from the model bench, which fits every parameter of the Verilog-A model from block runs of the extracted core and the schematic blocks at each corner, none of them a conversion, and then runs it beside the transistors. Its IIP3 at typical is 2.40 dBm. The transistors' own two-tone run at typical (`make twotone`, doc/twotone.md, extracted core) gives 1.46 dBm.
 
-compress also prints the share of the LO cycle in which an LO follower carries under a tenth of its standing current. It is zero or near it at 125 C (2.6% at slow) and 10.7 to 21.5% at -40 C, which signoff/pending keeps open (doc/attempts/lo_follower_cut.md). The IF output's DC offset over the isolation samples is -40.8 to +84.3 mV (differential, iso bench, no row). doc/crossings.md, doc/bleed_sweep.md, doc/curves/ and doc/twotone.md come from runs of the circuit before the LO follower pull-downs, the quad base mirror, the redrawn core and the present model fit, and were not run again. signoff/pending keeps the crossings and the bleed sweep open for that reason, and the noise estimate's miss of its stretch level as well.
+compress also prints the share of the LO cycle in which an LO follower carries under a tenth of its standing current. It is zero or near it at 125 C (2.6% at slow) and 10.7 to 21.5% at -40 C, which signoff/pending keeps open (doc/attempts/lo_follower_cut.md). The IF output's DC offset over the isolation samples is -40.8 to +84.3 mV (differential, iso bench, no row). doc/crossings.md, doc/bleed_sweep.md, doc/curves/ and doc/twotone.md come from runs of the present circuit outside CI (`make crossings`, `make bleed-sweep`, `make curves`, `make twotone`), and each names its runs. At the crossings none of the 35 runs failed and every row that holds at every corner was met; the least gain is 4.76 dB at slow transistors with bcs passives at 125 C. signoff/pending keeps open the pair's runs at the crossings, which are not made, and the noise estimate's miss of its stretch level.
 
 ## Quadrature pair
 
@@ -124,8 +124,9 @@ The tests and the sign-off of every configuration in signoff/ run with:
 
 | Target | Writes | What it runs |
 |---|---|---|
-| `make crossings` | doc/crossings.md | the short benches at the crossings of the specification's ranges |
-| `make twotone` | doc/twotone.md | a two-tone IIP3 of the transistors at typical, about 40 minutes |
+| `make crossings` | doc/crossings.md | the short benches at the crossings of the specification's ranges, 35 runs, 25 minutes on 3 cores |
+| `make step-study` | doc/step_study.md | each transient bench at steps twice apart at the condition where its row is tightest, 5 runs at once, about 45 minutes |
+| `make twotone` | doc/twotone.md | a two-tone IIP3 of the transistors at typical, 38 minutes on one core |
 | `make bleed-sweep` | doc/bleed_sweep.md | gain, compression, noise estimate and model IIP3 for b from 0 to 0.25 at typical |
 | `make curves` | doc/curves/ | the datasheet's curves of gain against RF frequency, input power and temperature |
 | `make iso-floor` | build/signoff/ | two isolation samples at reltol 1e-5 beside the default, to show that the figure is not a numerical floor |

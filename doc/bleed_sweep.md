@@ -10,22 +10,20 @@ Every figure comes from the extracted layout of amrel_core, with the schematic n
 
 The noise figure is an estimate from .noise at 16 frozen LO phases, as the noise bench makes it, and not a periodic noise analysis. The frozen copy in that bench places amrel_bias itself, so at b = 0 its bleed diode takes the size of b = 0.001 (a bleed of 0.1% of the tail), since the strap to vdd is in the top level.
 
-The 30 runs took 52.9 minutes, 2 at a time with one ngspice thread each, from commit 429d893. Each run's command, output and time are kept in build/bleed_sweep/bB/BENCH.log, and its files in build/bleed_sweep/bB/BENCH.
+The 30 runs took 33.8 minutes, 2 at a time with one ngspice thread each, from commit c5459b9 with uncommitted changes. Each run's command, output and time are kept in build/bleed_sweep/bB/BENCH.log, and its files in build/bleed_sweep/bB/BENCH.
 
 ## Results
 
 | b | Gain (dB) | Gain at -12 dBm (dB) | Compression (dB) | DSB noise figure, estimate (dB) | IIP3, model (dBm) | Bleed fraction | Bleed error (%) |
 |---|---|---|---|---|---|---|---|
-| 0.00 | 10.18 | 9.58 | 0.61 | failed: the run failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 7 more; see build/bleed_sweep/b0.00/noise/spec/noise/typical_b_0.0_temp_27.0_vdd_2.5/run.log | -0.11 (row iip3_stretch missed) | 8.9e-10 | no set fraction |
-| 0.05 | 10.18 | 9.72 | 0.46 | 14.18 (row noise_figure missed) | 1.41 | 0.0501 | 0.28 |
-| 0.10 | 10.18 | 9.79 | 0.39 | 14.07 (row noise_figure missed) | 2.20 | 0.1001 | 0.10 |
-| 0.15 | 10.16 | 9.81 | 0.35 | 13.96 (row noise_figure missed) | 2.71 | 0.1498 | 0.16 |
-| 0.20 | 10.13 | 9.80 | 0.33 | 13.85 (row noise_figure missed) | 2.61 | 0.1997 | 0.16 |
-| 0.25 | 10.09 | 9.76 | 0.33 | 13.74 (row noise_figure missed) | 2.55 | 0.2493 | 0.29 |
+| 0.00 | 10.21 | 9.35 | 0.86 | 14.03 (row noise_figure missed) | 2.29 (row model_agreement, model_agreement_hot missed) | 6.8e-10 | no set fraction |
+| 0.05 | 10.20 | 9.55 | 0.65 | 13.94 (row noise_figure missed) | 0.27 | 0.0501 | 0.28 |
+| 0.10 | 10.18 | 9.67 | 0.51 | 13.84 (row noise_figure missed) | 1.62 | 0.1001 | 0.10 |
+| 0.15 | 10.16 | 9.73 | 0.43 | 13.75 (row noise_figure missed) | 2.47 | 0.1498 | 0.16 |
+| 0.20 | 10.12 | 9.73 | 0.39 | 13.66 (row noise_figure missed) | 2.53 | 0.1997 | 0.17 |
+| 0.25 | 10.07 | 9.70 | 0.37 | 13.58 (row noise_figure missed) | 2.40 | 0.2492 | 0.30 |
 
 ## Failures
 
-1 of the 30 runs failed, and each failed figure gives its reason in the table. The failed runs are:
-
-- noise at b = 0.00
+None of the 30 runs failed. Each printed every figure of the table.
 

@@ -93,17 +93,17 @@ Extraction is capacitance only. On the schematic core at slow, 125 C, 50 pH in e
 
 ## Curves
 
-The curves come from `make curves` (doc/curves/curves.md names each run folder), with the core extracted and the other blocks as schematics. They were run on the circuit before the LO follower pull-downs, the quad base mirror and the redrawn core, and have not been run again, so their figures are 0.3 dB or so below the present gain at slow and 125 C.
+The curves come from `make curves` (doc/curves/curves.md names each run folder), with the core extracted and the other blocks as schematics. They were run on the present circuit, each point a transient at a largest step of 0.4 ps, the step that holds for the conversion deck in the step study (doc/step_study.md).
 
-Gain against RF frequency at typical, -40 dBm, with the LO 100 MHz below the RF. The gain falls from 10.27 dB at 57 GHz to 9.82 dB at 64 GHz.
+Gain against RF frequency at typical, -40 dBm, with the LO 100 MHz below the RF. The gain falls from 10.23 dB at 57 GHz to 9.84 dB at 64 GHz.
 
 ![Gain against RF frequency](curves/gain_frequency.png)
 
-Gain against RF input power at typical, 60 GHz. The input 1 dB compression point is -7.5 dBm. At -12 dBm, the top of the specification's range, the gain is 0.33 dB below its small-signal value.
+Gain against RF input power at typical, 60 GHz. The input 1 dB compression point is -8.1 dBm. At -12 dBm, the top of the specification's range, the gain is 0.37 dB below its small-signal value.
 
 ![Gain against input power](curves/gain_power.png)
 
-Gain over temperature at each corner. Fast and typical stay above 7.4 dB, and slow at 125 C is the lowest point at 4.94 dB.
+Gain over temperature at each corner. Fast and typical stay above 7.4 dB, and slow at 125 C is the lowest point at 5.25 dB.
 
 ![Gain over temperature](curves/gain_temperature.png)
 
@@ -132,7 +132,7 @@ The model bench (`signoff sim signoff/amrel.toml model --corner NAME`) makes the
 
 The model reads below the transistors at every corner. A run by hand at typical with the quad bases driven by an ideal 314 mV sine gave 0.32 dB more than the static transfer predicts, so most of the difference is the quad's switching at 60 GHz, which a static curve cannot show. The model_fit fault plants a load 24% low in a copy of the fit, and the gain error then reads 2.74 to 2.82 dB at the three corners.
 
-The model's IIP3 comes from two tones at 60.00 and 60.01 GHz through the 50 ohm source, at -25 and -20 dBm of available power a tone, with the slopes checked. The transistors' own two-tone run at typical (`make twotone`, doc/twotone.md, about 40 minutes) gave 1.85 dBm on the circuit before the LO follower, bias and layout changes. Both are above the -3 dBm row and the 0 dBm stretch level.
+The model's IIP3 comes from two tones at 60.00 and 60.01 GHz through the 50 ohm source, at -25 and -20 dBm of available power a tone, with the slopes checked. The transistors' own two-tone run at typical (`make twotone`, doc/twotone.md, 38 minutes on one core, extracted core) gives 1.46 dBm on the present circuit. Both are above the -3 dBm row and the 0 dBm stretch level.
 
 The short_degeneration fault draws the Gm rsil a tenth as long. The model's IIP3 then falls to -1.32 dBm at typical, which still meets -3 dBm, so that entry is listed as not caught. The same slip takes the gain change at -12 dBm past 1 dB at every corner when cold, and its second entry against the compression row catches it.
 
@@ -146,18 +146,18 @@ The receiver wants one sideband, so its budget uses the SSB noise figure, 3.01 d
 
 ## Bleed sweep
 
-The bleed fraction b is a parameter of the top level. `make bleed-sweep` runs conv, compress, noise, the model bench and the bias bench at b = 0, 0.05, 0.10, 0.15, 0.20 and 0.25, at typical with the core extracted, and writes doc/bleed_sweep.md, which names every run. The sweep below was run on the circuit before the LO follower pull-downs, the quad base mirror, the redrawn core and the present model fit, and has not been run again.
+The bleed fraction b is a parameter of the top level. `make bleed-sweep` runs conv, compress, noise, the model bench and the bias bench at b = 0, 0.05, 0.10, 0.15, 0.20 and 0.25, at typical with the core extracted, and writes doc/bleed_sweep.md, which names every run. The sweep below is of the present circuit, 30 runs with none failed.
 
 | b | Gain (dB) | Gain at -12 dBm (dB) | Compression (dB) | DSB NF, estimate (dB) | Model IIP3 (dBm) |
 |---|---|---|---|---|---|
-| 0 | 10.18 | 9.58 | 0.61 | failed | -0.11 |
-| 0.05 | 10.18 | 9.72 | 0.46 | 14.18 | 1.41 |
-| 0.10 | 10.18 | 9.79 | 0.39 | 14.07 | 2.20 |
-| 0.15 | 10.16 | 9.81 | 0.35 | 13.96 | 2.71 |
-| 0.20 | 10.13 | 9.80 | 0.33 | 13.85 | 2.61 |
-| 0.25 | 10.09 | 9.76 | 0.33 | 13.74 | 2.55 |
+| 0 | 10.21 | 9.35 | 0.86 | 14.03 | 2.29 |
+| 0.05 | 10.20 | 9.55 | 0.65 | 13.94 | 0.27 |
+| 0.10 | 10.18 | 9.67 | 0.51 | 13.84 | 1.62 |
+| 0.15 | 10.16 | 9.73 | 0.43 | 13.75 | 2.47 |
+| 0.20 | 10.12 | 9.73 | 0.39 | 13.66 | 2.53 |
+| 0.25 | 10.07 | 9.70 | 0.37 | 13.58 | 2.40 |
 
-The small-signal gain hardly moves with b (10.18 to 10.09 dB). What the bleed buys is large-signal behaviour: the compression at -12 dBm falls from 0.61 to 0.33 dB and the model's intercept rises by 2.7 dB up to b = 0.15, while the noise estimate falls by 0.4 dB. The noise run at b = 0 stops at one frozen phase ('timestep too small', with the HBT self-heating near zero current), and the sweep records it as failed.
+The small-signal gain hardly moves with b (10.21 to 10.07 dB). What the bleed buys is large-signal behaviour. The compression at -12 dBm falls from 0.86 to 0.37 dB, and the noise estimate falls by 0.45 dB. The model's intercept does not follow b smoothly. At b = 0 its fit misses the agreement rows against the transistors (doc/bleed_sweep.md), so its 2.29 dBm there is not a figure of the circuit, and from 0.05 to 0.20 it rises from 0.27 to 2.53 dBm. The noise run at b = 0 now completes at every frozen phase.
 
 ![Bleed sweep](curves/bleed_sweep.png)
 

@@ -183,7 +183,7 @@ The bleed sweep's noise run at b = 0 stops at frozen phase 8, where one device o
 
 Cause: the kit's HBT self-heating stalls near zero current. The frozen copy places the core and bias cells itself, so the top-level strap does not reach it, and at b = 0 it runs with 0.1% of the tail bleeding.
 
-Fix: none yet. The sweep records the run as failed with its reason.
+Fix: none in the bench. The sweep recorded the run as failed with its reason. On the present circuit, with its 0.8 ps noise-bench step, the run at b = 0 completes at every frozen phase and gives 14.03 dB (`make bleed-sweep`, doc/bleed_sweep.md), so the stall was not met again, but its cause is unchanged.
 
 ## Mismatch draws moved by the redrawn buffer schematics
 

@@ -66,16 +66,16 @@ The points are read from the table in doc/bleed_sweep.md, whose columns are foun
 
 | b | Gain (dB) | Noise figure (dB) | Model IIP3 (dBm) |
 |---|---|---|---|
-| 0 | 10.18 | failed | -0.11 |
-| 0.05 | 10.18 | 14.18 | 1.41 |
-| 0.1 | 10.18 | 14.07 | 2.20 |
-| 0.15 | 10.16 | 13.96 | 2.71 |
-| 0.2 | 10.13 | 13.85 | 2.61 |
-| 0.25 | 10.09 | 13.74 | 2.55 |
+| 0 | 10.21 | 14.03 | 2.29 |
+| 0.05 | 10.20 | 13.94 | 0.27 |
+| 0.1 | 10.18 | 13.84 | 1.62 |
+| 0.15 | 10.16 | 13.75 | 2.47 |
+| 0.2 | 10.12 | 13.66 | 2.53 |
+| 0.25 | 10.07 | 13.58 | 2.40 |
 
 ## Runs
 
-The decks, circuit and measurement are those of commit c5459b9. `make curves` runs:
+The decks, circuit and measurement are those of commit ca01a80. `make curves` runs:
 
     signoff sim bench/curves.toml frequency power --corner typical -j 2 --out build/signoff/curves-sweeps
     signoff sim bench/curves.toml temperature --corner typical,slow,fast --at temp=-40,27,125 -j 2 --out build/signoff/curves-temperature
