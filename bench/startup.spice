@@ -23,9 +23,9 @@ set wr_vecnames
 .include save_bipolars.spice
 save v(vdd)
 
-* The bias lines take about 50 ns to come up once the reference is there. The largest VCE
-* falls by about 86 ns and every bipolar has settled by about 96 ns, so the record is 100 ns
-* (doc/design_notes.md, Transient steps and start-up records).
+* The reference comes once the bias lines have settled without it, and the record runs 50 ns
+* past it, for the largest VCE and the settling that follow (doc/design_notes.md, Transient
+* steps and start-up records).
 tran $&tstep 100n 0 $&tstep
 
 .include device_columns.spice
