@@ -105,13 +105,14 @@ test:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The sign-off runs in two lanes side by side, 4 runs at once in each, so that no more than 8 run
-# at once: the drawn core's short configuration and then the single mixer's in one lane, and the
-# quadrature pair's in the other. The two lanes hold about the same CPU time (README, CI time).
+# at once: the single mixer's configuration in one lane, and the quadrature pair's and then the
+# drawn core's short one in the other. The single mixer's lane is the longer, since signoff runs
+# its faults one after another once its rows are done (README, CI time).
 # signoff has no limit across configurations and no option to order its runs: it starts them in
 # the order of the rows of the configuration, the locked rows first. Every run keeps one thread.
 # The reports are printed one after the other.
-SIGNOFF_LANE_1 := signoff/amrel_core.toml signoff/amrel.toml
-SIGNOFF_LANE_2 := signoff/amrel_iq.toml
+SIGNOFF_LANE_1 := signoff/amrel.toml
+SIGNOFF_LANE_2 := signoff/amrel_iq.toml signoff/amrel_core.toml
 SIGNOFF_CORES_A_LANE ?= 4
 
 signoff: netlists layout model

@@ -64,6 +64,8 @@ CASES = [
     Case("startup", "fast", (("temp", -40),), steps=("0.7p", "1.4p"), reason="startup"),
     Case("startup_noref", "fast", (("temp", 125), ("vdd", 2.8)), steps=("0.7p", "1.4p"),
          reason="startup_noref"),
+    Case("startup_noref", "typical", (("temp", -40), ("vdd", 2.8)), steps=("0.7p", "1.4p"),
+         reason="startup_noref, the settling check when cold"),
     Case("iq_conv", "fast", (("temp", -40),), reason="iq_phase_if"),
     Case("iq_lo", "fast", samples=2, steps=("0.2p",) + FINE_STEPS[1:] + ("3.2p",), reason="iq_phase, sample 2"),
     Case("iq_compress", "fast", (("temp", -40),), reason="iq_vce"),
@@ -128,7 +130,7 @@ def condition_of(run):
 
 def compare(case):
     """Rows of the table for each pair of neighbouring steps of a case."""
-    rows, notes = [], []
+    rows, notes, failed = [], [], set()
     by_step = {}
     for step in case.steps:
         runs = run_folders(case.folder(step))
@@ -139,6 +141,8 @@ def compare(case):
         for run in runs:
             figures, failures = figures_of(run)
             notes += [f"{case.bench} at {step}, {run.name}: {failure}" for failure in failures]
+            if failures:
+                failed.add(step)
             by_step[step][condition_of(run)] = figures
 
     ordered = sorted(by_step, key=step_value)
@@ -155,7 +159,7 @@ def compare(case):
             missing = set(half) ^ set(whole)
             if missing and half and whole:
                 notes.append(f"{case.bench} {sample}: printed at one step only: {', '.join(sorted(missing))}")
-    return rows, notes
+    return rows, notes, failed
 
 
 def largest_step(case, rows):
@@ -170,9 +174,11 @@ def largest_step(case, rows):
     return held
 
 
-def undecided(case, rows):
-    """Why no step holds: the finest pair moved, or it was not run."""
+def undecided(case, rows, failed=()):
+    """Why no step holds: the finest pair moved, a run failed, or it was not run."""
     finest = sorted(case.steps, key=step_value)
+    if len(finest) > 1 and finest[1] in failed:
+        return f"none: the run at {finest[1]} failed"
     compared = sorted({row[2] for row in rows}, key=step_value)
     if len(finest) < 2 or not compared or compared[0] != finest[1]:
         return f"not decided: {finest[0]} and {finest[1]} not both read" if len(finest) > 1 else "not decided"
@@ -218,10 +224,10 @@ def write_report(path):
     ]
     details, all_notes = [], []
     for case in CASES:
-        rows, notes = compare(case)
+        rows, notes, failed = compare(case)
         all_notes += notes
         held = largest_step(case, rows)
-        unheld = undecided(case, rows)
+        unheld = undecided(case, rows, failed)
         lines.append(f"| {case.bench} | {case.corner} | {case.label} | {case.reason} | "
                      f"{held or unheld} | {step_in_ci(case)} |")
         details += rows

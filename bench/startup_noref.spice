@@ -12,8 +12,9 @@ xrf rf_p rf_n amrel_rf_source power=-1000 freq=60e9
 xlo lo_p lo_n amrel_lo_source power={lo_power} freq=59.9e9
 xload if_p if_n amrel_if_load
 
-* 1.4 ps: VCE moves by less than 5 mV against 0.7 ps at fast, 125 C and 2.8 V (doc/step_study.md)
-.param tstep=1.4p
+* At 1.4 ps the cold LO pair's VCE, averaged over each LO period, still drifts by about 0.6 mV
+* a third of the record and fails the settling check (0.27 mV at 0.7 ps), so it keeps 0.7 ps
+.param tstep=0.7p
 .csparam tstep={tstep}
 
 .control

@@ -335,3 +335,11 @@ In the step study the model bench at fast moved its model gain by 0.094 dB betwe
 Cause: the fitted parameters moved by 0.15% or less, and the model card fitted at 0.4 ps, run by hand in the conversion deck at fast, gave 7.798, 7.879, 7.898 and 7.902 dB at steps of 0.4, 0.2, 0.1 and 0.05 ps. The model's quad is a tanh of the limiter's output with a knee sharper than the transistors', and the trapezoidal steps round its switching edges.
 
 Fix: amrel/model.py runs the model's own conversion at a quarter of the deck's step, 0.1 ps in CI, at about 8 s a run. The bench then moved by 0.019 dB in the model gain and 0.015 dB in the agreement between 0.4 and 0.2 ps, within the 0.02 dB tolerance, and the agreement at fast read 0.60 dB against 0.70 dB before. The model's two-tone run keeps its own 0.5 ps step; its IIP3 has no tolerance in the study and was not judged there.
+
+## The settling check of startup_noref at 1.4 ps
+
+With startup_noref at 1.4 ps, the step that held its VCE within 5 mV at fast, 125 C and 2.8 V in the step study, the fresh-clone `.ci/run` of that commit ended in SIGNOFF FAIL for the single mixer. The bench's post step gave no figure for the three runs at -40 C, since the LO pair's VCE, averaged over each LO period, still moved by 0.63 to 0.69 mV over the last third of the 36 ns record after 0.68 to 0.81 mV over the middle third, and the check asks that a move of over 0.1 mV at least halve from one third to the next.
+
+Cause: the drift comes with the step. At typical, -40 C and 2.8 V the same record settles to 0.27 mV over its last third at 0.7 ps (build/study/startup_noref_typical_temp_-40_vdd_2.8_0.7p and _1.4p). The study had run the bench only where its VCE row is tightest, hot, where 1.4 ps settles within 0.09 mV.
+
+Fix: startup_noref keeps 0.7 ps. The step study now runs it cold as well, and its table shows the 1.4 ps run failing there.

@@ -17,7 +17,8 @@ Each transient bench was run by `signoff sim` at the condition where its tightes
 | model | fast | - | model_agreement | 0.4p | 0.4p |
 | stability | fast | temp=-40 | bias_loop | 20p | 20p |
 | startup | fast | temp=-40 | startup | 1.4p | 1.4p |
-| startup_noref | fast | temp=125,vdd=2.8 | startup_noref | 1.4p | 1.4p |
+| startup_noref | fast | temp=125,vdd=2.8 | startup_noref | 1.4p | 0.7p |
+| startup_noref | typical | temp=-40,vdd=2.8 | startup_noref, the settling check when cold | none: the run at 1.4p failed | 0.7p |
 | iq_conv | fast | temp=-40 | iq_phase_if | 1.6p | 1.6p |
 | iq_lo | fast | samples=2 | iq_phase, sample 2 | 0.4p | 0.4p |
 | iq_compress | fast | temp=-40 | iq_vce | 1.6p | 1.6p |
@@ -461,3 +462,5 @@ Each transient bench was run by `signoff sim` at the condition where its tightes
 
 - model at 0.8p, fast_temp_125_tstep_0.8p: printed no figure; the last line of command.log is: model: a step of 8e-13 s in the window gives 6.96 samples per period of 1.797e+11 Hz, fewer than 8
 - model at 0.8p, fast_tstep_0.8p: printed no figure; the last line of command.log is: model: a step of 8e-13 s in the window gives 6.96 samples per period of 1.797e+11 Hz, fewer than 8
+- startup_noref at 1.4p, typical_temp_-40.0_tstep_1.4p_vdd_2.8: the post step failed: /work/main/build/study/startup_noref_typical_temp_-40_vdd_2.8_1.4p/spec/startup_noref/typical_temp_-40.0_tstep_1.4p_vdd_2.8/startup_noref.dat: 4 devices have not settled; vce_lo_qp2 moves by 0.642 mV over the last third of the record after 0.748 mV over the middle third
+- startup_noref at 1.4p, typical_temp_-40.0_tstep_1.4p_vdd_2.8: printed no figure; the last line of run.log is: Note: Simulation executed from .control section
