@@ -13,9 +13,9 @@ xlo lo_p lo_n amrel_lo_source_iq power=7 freq={flo}
 xloadi ifi_p ifi_n amrel_if_load
 xloadq ifq_p ifq_n amrel_if_load
 
-* 1.6 ps: gain changes and VCE hold (0.02 dB, 5 mV) against 0.8 ps, and 0.8 ps against
-* 0.4 ps, at fast, -40 C (doc/step_study.md)
-.param tstep=1.6p
+* ngspice's own error control sets most steps here, so 1.6 ps saves no time, and it moved the
+* gain change at slow, -40 C by 0.03 dB (doc/design_notes.md)
+.param tstep=0.4p
 .csparam tstep={tstep}
 
 .control

@@ -16,9 +16,9 @@ xloadi ifi_p ifi_n amrel_if_load
 xloadq ifq_p ifq_n amrel_if_load
 vfrequency frequency 0 dc {flo}
 
-* 1.6 ps: gains, amplitude and phase hold (0.02 dB, 0.1 degree) against 0.8 ps, and 0.8 ps
-* against 0.4 ps, at fast, -40 C (doc/step_study.md)
-.param tstep=1.6p
+* ngspice's own error control sets most steps here, so 1.6 ps saves no time, and it moved the
+* IF figures at slow and typical when hot beyond their tolerance (doc/design_notes.md)
+.param tstep=0.4p
 .csparam tstep={tstep}
 
 .control

@@ -39,8 +39,8 @@ Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff 
 | gain | at least 3 dB | 5.25 dB | slow, 125 C | extracted core | conv |
 | core_gain | at least 3 dB | 5.25 dB | slow, 125 C | extracted core | conv |
 | gain_spread | at most 3 dB | 0.39 dB | typical | extracted core | spread |
-| compression | at most 1 dB | 0.52 dB | slow, -40 C | extracted core | compress |
-| compression_mismatch (project row) | at most 1 dB | 0.54 dB | fast, -40 C, 8 samples | extracted core with mismatch | compress |
+| compression | at most 1 dB | 0.55 dB | slow, -40 C | extracted core | compress |
+| compression_mismatch (project row) | at most 1 dB | 0.55 dB | fast, -40 C, 8 samples | extracted core with mismatch | compress |
 | isolation | at least 30 dB | 99.8 dB | fast, sample 4 of 8 | extracted core with mismatch | iso |
 | power | at most 32 mW | 31.37 mW | typical | extracted core | conv |
 | vce | at most 1.6 V | 1.56 V | fast, -40 C | extracted core | compress |
@@ -52,9 +52,9 @@ Sign-off is `signoff run signoff/amrel.toml` for the whole circuit and `signoff 
 | startup_noref (project row) | at most 1.6 V | 1.47 V | fast, 125 C, 2.8 V | extracted core | startup_noref |
 | startup_noref_ramp (project row) | at most 1.6 V | 1.59 V | fast, 125 C, 2.8 V | extracted core | startup_noref_ramp |
 | iip3 | at least -3 dBm | 2.40 dBm | typical | model fitted on the extracted core | model |
-| model_agreement | at most 1 dB | 0.70 dB | fast | model against extracted core | model |
-| model_agreement_hot (project row) | at most 1 dB | 0.48 dB | slow, 125 C | model against extracted core | model |
-| noise_figure (stretch) | at most 13 dB | 13.57 dB, missed | typical | extracted core, estimate | noise |
+| model_agreement | at most 1 dB | 0.60 dB | fast | model against extracted core | model |
+| model_agreement_hot (project row) | at most 1 dB | 0.39 dB | slow, 125 C | model against extracted core | model |
+| noise_figure (stretch) | at most 13 dB | 13.58 dB, missed | typical | extracted core, estimate | noise |
 | iip3_stretch (stretch) | at least 0 dBm | 2.40 dBm | typical | model fitted on the extracted core | model |
 
 The noise figure is an estimate from .noise at 16 frozen LO phases. The frozen copy's RF port presents the source impedance that the match gives at 60 GHz, and the source's own noise is counted there. It is optimistic by about 0.6 dB for the noise added after the Gm, by hand estimate (doc/design_notes.md).
@@ -91,7 +91,7 @@ The pair's sign-off is `signoff run signoff/amrel_iq.toml` (kind models, both co
 | iq_gain | at least 3 dB | 7.84 dB | slow, 125 C | iq_conv |
 | iq_vce | at most 1.6 V | 1.654 V, missed | fast, -40 C | iq_compress |
 | iq_bias_loop | at most 20% | 1.34% | fast, 125 C | iq_stability |
-| iq_startup | at most 1.6 V | 1.553 V | slow, -40 C | iq_startup |
+| iq_startup | at most 1.6 V | 1.555 V | slow, -40 C | iq_startup |
 | iq_power | at most 64 mW | 61.57 mW | typical | iq_conv |
 | iq_compression | at most 1 dB | 0.30 dB | slow, -40 C | iq_compress |
 | iq_phase | at most 3 degrees | 4.44 degrees, missed | fast, sample 2 | iq_lo |

@@ -67,21 +67,21 @@ Every figure is the worst over the temperatures and samples that its row names a
 | Conversion gain, 60 GHz, 27 C | at least 6 dB | 10.07 dB | - | - | extracted core | conv |
 | Conversion gain, -40 and 125 C | at least 3 dB | 7.42 dB | 5.25 dB | 8.50 dB | extracted core | conv |
 | Gain spread, 57 to 64 GHz | at most 3 dB | 0.39 dB | - | - | extracted core | spread |
-| Gain change at -12 dBm | at most 1 dB | 0.48 dB | 0.52 dB | 0.52 dB | extracted core | compress |
-| Gain change at -12 dBm, 8 samples, -40 C | at most 1 dB | - | - | 0.54 dB | extracted core with mismatch | compress |
-| LO-to-IF isolation, 8 samples | at least 30 dB | 101.4 dB | 103.3 dB | 99.8 dB | extracted core with mismatch | iso |
+| Gain change at -12 dBm | at most 1 dB | 0.50 dB | 0.55 dB | 0.52 dB | extracted core | compress |
+| Gain change at -12 dBm, 8 samples, -40 C | at most 1 dB | - | - | 0.55 dB | extracted core with mismatch | compress |
+| LO-to-IF isolation, 8 samples | at least 30 dB | 101.3 dB | 103.1 dB | 99.8 dB | extracted core with mismatch | iso |
 | Supply power, 2.5 V, 27 C | at most 32 mW | 31.37 mW | - | - | extracted core | conv |
 | Largest VCE at any instant | at most 1.6 V | 1.54 V | 1.50 V | 1.56 V | extracted core | compress |
 | Largest VCE at 2.8 V | at most 1.6 V | 1.58 V | 1.59 V | 1.57 V | extracted core | vce |
 | Bleed against b, -40 to 125 C | at most 10% | 0.56% | 0.70% | 0.39% | extracted core | bias |
 | Bleed against b, 8 samples | at most 10% | 4.69% | 4.24% | 5.49% | extracted core with mismatch | bias |
 | Tail overshoot after a reference step | at most 20% | 0.024% | 0.0029% | 0.041% | extracted core | stability |
-| Largest VCE during start-up | at most 1.6 V | 1.44 V | 1.40 V | 1.48 V | extracted core | startup |
+| Largest VCE during start-up | at most 1.6 V | 1.43 V | 1.40 V | 1.48 V | extracted core | startup |
 | Largest VCE, reference absent, 2.8 V | at most 1.6 V | 1.44 V | 1.40 V | 1.47 V | extracted core | startup_noref |
 | Largest VCE, ramp to 2.8 V without reference or LO | at most 1.6 V | 1.53 V | 1.57 V | 1.59 V | extracted core | startup_noref_ramp |
 | IIP3 | at least -3 dBm | 2.40 dBm | - | - | model | model |
-| Model gain against transistors | at most 1 dB | 0.49 dB | 0.40 dB (0.48 dB at 125 C) | 0.70 dB | model against extracted core | model |
-| DSB noise figure (stretch, estimate) | at most 13 dB | 13.57 dB | - | - | extracted core, estimate | noise |
+| Model gain against transistors | at most 1 dB | 0.38 dB | 0.27 dB (0.39 dB at 125 C) | 0.60 dB | model against extracted core | model |
+| DSB noise figure (stretch, estimate) | at most 13 dB | 13.58 dB | - | - | extracted core, estimate | noise |
 
 The plan puts most of the loss at 125 C on the rsil degeneration, which rises by about 31% from 27 to 125 C. The slow corner at 125 C is the one that sets the gain margin, with 2.25 dB over its row. At -12 dBm the quad keeps its least current over the Gm swing at fast and -40 C, where the quad's mean current is 15% short of the largest Gm swing (compress, sign-off run), so compression there is also held over 8 mismatch samples.
 
@@ -125,10 +125,10 @@ The model bench (`signoff sim signoff/amrel.toml model --corner NAME`) makes the
 
 | Corner | Model gain | Transistor gain | Gain error | RF amplitude error | Model IIP3 |
 |---|---|---|---|---|---|
-| typical | 9.58 dB | 10.07 dB | 0.49 dB | 0.18 dB | 2.40 dBm |
-| slow | 10.05 dB | 10.45 dB | 0.40 dB | 0.22 dB | 2.21 dBm |
-| fast | 7.80 dB | 8.50 dB | 0.70 dB | 0.11 dB | 3.54 dBm |
-| slow, 125 C | 4.77 dB | 5.25 dB | 0.48 dB | 0.09 dB | 4.12 dBm |
+| typical | 9.68 dB | 10.07 dB | 0.38 dB | 0.18 dB | 2.40 dBm |
+| slow | 10.18 dB | 10.45 dB | 0.27 dB | 0.22 dB | 2.20 dBm |
+| fast | 7.90 dB | 8.50 dB | 0.60 dB | 0.11 dB | 3.54 dBm |
+| slow, 125 C | 4.87 dB | 5.25 dB | 0.39 dB | 0.09 dB | 4.12 dBm |
 
 The model reads below the transistors at every corner. A run by hand at typical with the quad bases driven by an ideal 314 mV sine gave 0.32 dB more than the static transfer predicts, so most of the difference is the quad's switching at 60 GHz, which a static curve cannot show. The model_fit fault plants a load 24% low in a copy of the fit, and the gain error then reads 2.74 to 2.82 dB at the three corners.
 
@@ -140,9 +140,9 @@ The short_degeneration fault draws the Gm rsil a tenth as long. The model's IIP3
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate. The noise bench freezes the circuit at 16 phases of the LO, drives the quad bases of a frozen copy with the levels that its own transient shows, and runs .noise at 100 MHz at each phase. The frozen copy's RF port presents the source impedance that the match gives at 60 GHz (21.7 + j7.4 ohm a leg behind the coupling cap), and the source's own noise there is the reference for the noise figure. The bleed sources' flicker noise is left out, since the quad chops it away from the IF, and their white noise is counted as the frozen phases carry it.
 
-At typical the estimate is 13.57 dB DSB (sign-off run, extracted core), against the 13 dB stretch level. The bleed sources make 2.4% of the output noise. The frozen source part is 1.66 dB above what the 60 GHz conversion gain implies, because a 100 MHz frozen run sees none of the loss in the Gm and at the quad emitters at 60 GHz. The estimate is therefore optimistic for the noise added after the Gm, by about 0.6 dB by hand.
+At typical the estimate is 13.58 dB DSB (sign-off run, extracted core), against the 13 dB stretch level. The bleed sources make 2.4% of the output noise. The frozen source part is 1.66 dB above what the 60 GHz conversion gain implies, because a 100 MHz frozen run sees none of the loss in the Gm and at the quad emitters at 60 GHz. The estimate is therefore optimistic for the noise added after the Gm, by about 0.6 dB by hand.
 
-The receiver wants one sideband, so its budget uses the SSB noise figure, 3.01 dB above the DSB one for equal sideband gains. With 13.57 dB DSB (16.58 dB SSB), a 4 dB LNA needs 14.81 dB of gain for the receiver to reach 6 dB (`make friis`, amrel/friis.py, from the sign-off record).
+The receiver wants one sideband, so its budget uses the SSB noise figure, 3.01 dB above the DSB one for equal sideband gains. With 13.58 dB DSB (16.59 dB SSB), a 4 dB LNA needs 14.82 dB of gain for the receiver to reach 6 dB (`make friis`, amrel/friis.py, from the sign-off record).
 
 ## Bleed sweep
 
@@ -194,7 +194,7 @@ The figures below are the worst over the temperatures and samples that each row 
 | Gain of the weaker path, -40 and 125 C | at least 3 dB | 10.18 dB | 7.84 dB | 11.18 dB | iq_conv |
 | Largest VCE at -12 dBm, -40 and 125 C | at most 1.6 V | 1.608 V | 1.533 V | 1.654 V | iq_compress |
 | Tail overshoot after a reference step | at most 20% | 0.14% | 0.02% | 1.34% | iq_stability |
-| Largest VCE during start-up | at most 1.6 V | 1.517 V | 1.553 V | 1.480 V | iq_startup |
+| Largest VCE during start-up | at most 1.6 V | 1.519 V | 1.555 V | 1.481 V | iq_startup |
 | Supply power, 2.5 V, 27 C | at most 64 mW | 61.57 mW | - | - | iq_conv |
 | Gain change at -12 dBm, either path | at most 1 dB | 0.24 dB | 0.30 dB | 0.25 dB | iq_compress |
 | LO phase departure, 59.9 GHz, 8 samples | at most 3 degrees | 3.68 degrees | 2.90 degrees | 4.44 degrees | iq_lo |

@@ -343,3 +343,11 @@ With startup_noref at 1.4 ps, the step that held its VCE within 5 mV at fast, 12
 Cause: the drift comes with the step. At typical, -40 C and 2.8 V the same record settles to 0.27 mV over its last third at 0.7 ps (build/study/startup_noref_typical_temp_-40_vdd_2.8_0.7p and _1.4p). The study had run the bench only where its VCE row is tightest, hot, where 1.4 ps settles within 0.09 mV.
 
 Fix: startup_noref keeps 0.7 ps. The step study now runs it cold as well, and its table shows the 1.4 ps run failing there.
+
+## The pair's conversion and compression at 1.6 ps
+
+The step study held iq_conv and iq_compress at 1.6 ps at fast and -40 C, where the IF phase row and iq_vce are tightest. In the fresh-clone `.ci/run` that ran them at 1.6 ps, other conditions moved by more than their tolerance against the earlier sign-off runs at 0.4 ps. The IF phase departure at typical and 125 C went from 0.43 to 0.66 degrees, the IF amplitude imbalance at slow and 125 C from 0.10 to 0.19 dB, the weaker gain there from 7.84 to 7.80 dB, and the gain change at slow and -40 C from 0.30 to 0.27 dB.
+
+Cause: in the pair's transients ngspice's own error control sets most steps, near 0.56 ps on average at fast and -40 C, so a longer step limit changes where the steps fall rather than how many there are. It took as long (171 and 179 s for iq_conv at 0.4 and 1.6 ps, 405 and 417 s for iq_compress, in the study), and the condition of the tightest row did not show the conditions where the step mattered most.
+
+Fix: both benches keep 0.4 ps, which costs no time.
