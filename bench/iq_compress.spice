@@ -13,8 +13,8 @@ xlo lo_p lo_n amrel_lo_source_iq power=7 freq={flo}
 xloadi ifi_p ifi_n amrel_if_load
 xloadq ifq_p ifq_n amrel_if_load
 
-* ngspice's own error control sets most steps here, so 1.6 ps saves no time, and it moved the
-* gain change at slow, -40 C by 0.03 dB (doc/design_notes.md)
+* 1.6 ps held at fast, -40 C but moved the gain change at slow, -40 C by 0.03 dB
+* (doc/design_notes.md)
 .param tstep=0.4p
 .csparam tstep={tstep}
 

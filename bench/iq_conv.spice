@@ -16,8 +16,8 @@ xloadi ifi_p ifi_n amrel_if_load
 xloadq ifq_p ifq_n amrel_if_load
 vfrequency frequency 0 dc {flo}
 
-* ngspice's own error control sets most steps here, so 1.6 ps saves no time, and it moved the
-* IF figures at slow and typical when hot beyond their tolerance (doc/design_notes.md)
+* 1.6 ps held at fast, -40 C but moved the IF figures at slow and typical when hot beyond
+* their tolerance (doc/design_notes.md)
 .param tstep=0.4p
 .csparam tstep={tstep}
 

@@ -456,14 +456,15 @@ cores extracted.
      - Each transient bench at the largest step that holds against half of it, the start-up
        records as long as their waveforms need, runs started no more than 8 at once, and VCE
        peaks fitted over each LO period.
-     - The step study set vce, iso and noise to 0.8 ps, iq_conv and iq_compress to 1.6 ps,
-       the three start-up benches to 1.4 ps and both stability benches to 20 ps. conv,
-       compress, spread, iq_lo and the model bench stay at 0.4 ps, where 0.8 ps moved a gain
-       or an amplitude by 0.023 to 0.046 dB. vce_2v8 at slow, -40 C, 2.8 V: 1.5876 V at 0.8 ps
-       against 1.5898 V at 0.4 ps, with the peak fitted over each LO period. The start-up
-       records stay 100 ns (design notes, Transient steps and start-up records). The pair's
-       transients barely shrink, since ngspice's own error control already takes steps near
-       0.56 ps there. @@CI_Y4@@
+     - The step study set vce, iso and noise to 0.8 ps, startup and iq_startup to 1.4 ps and
+       both stability benches to 20 ps. conv, compress, spread, iq_lo and the model bench stay
+       at 0.4 ps, where 0.8 ps moved a gain or an amplitude by 0.023 to 0.046 dB, and
+       startup_noref, iq_conv and iq_compress stay at their earlier steps (design notes).
+       vce_2v8 at slow, -40 C, 2.8 V: 1.5876 V at 0.8 ps against 1.5898 V at 0.4 ps, with the
+       peak fitted over each LO period. The start-up records stay 100 ns, since peaks fall up
+       to 34 ns after the reference (design notes, Transient steps and start-up records). The fresh-clone ``.ci/run`` with these steps and two lanes of at most 4
+       runs took 57.0 minutes and 361.6 CPU minutes against 412 to 441 before, still over 30
+       minutes (ci_time in signoff/pending, doc/attempts/ci_time.md).
    * - Y5
      - A core-alone bench for core_gain with a stiff LO drive would pass a layout that loads
        the quad bases, which V5 showed costs 1.4 dB at slow, 125 C for 10 fF.
@@ -472,4 +473,6 @@ cores extracted.
        around the extracted core.
      - signoff/amrel_core.toml reads core_gain from bench/conv.spice, the whole circuit with
        the extracted core, at 0.4 ps, the step that holds for conv at slow, 125 C (0.005 dB
-       against 0.2 ps). @@CI_Y5@@
+       against 0.2 ps). In the fresh-clone ``.ci/run`` core_gain read
+       5.25 dB at slow, 125 C, the same as the single mixer's gain row, and the drawn core's
+       sign-off was SIGNOFF PASS.

@@ -83,17 +83,17 @@ AMREL_IQ is the second top level: two AMREL cores, I and Q, on one RF port and o
 | ifi_p, ifi_n, ifq_p, ifq_n | output | IF of the I and Q paths, as the single mixer's if_p and if_n. With the RF above the LO, I leads Q by 90 degrees. |
 | iref | input | 100 uA, as the single mixer |
 
-The pair's sign-off is `signoff run signoff/amrel_iq.toml` (kind models, both cores drawn and extracted, the other blocks as schematic netlists), which `make check` runs in CI beside the single mixer's. Its verdict is SIGNOFF OPEN: every other row holds, the trimmed_splitter fault is caught (it moves the LO phase departure at the band edges to 3.0 to 6.2 degrees, against the 3 degree row iq_phase_edges), and signoff/pending lists the five rows that it misses with their attempts. The figures below come from the pair's sign-off in the fresh-clone `.ci/run` of the CI time section, with both cores drawn and extracted and the other blocks as schematic netlists. A run of the configuration by itself gave the same figures to the digits given, and so did its first run, made with Sparse 1.3 before KLU was chosen.
+The pair's sign-off is `signoff run signoff/amrel_iq.toml` (kind models, both cores drawn and extracted, the other blocks as schematic netlists), which `make check` runs in CI beside the single mixer's. Its verdict is SIGNOFF OPEN: every other row holds, the trimmed_splitter fault is caught (it moves the LO phase departure at the band edges to 3.0 to 6.2 degrees, against the 3 degree row iq_phase_edges), and signoff/pending lists the five rows that it misses with their attempts. The figures below come from the pair's sign-off in the fresh-clone `.ci/run` of the CI time section, with both cores drawn and extracted and the other blocks as schematic netlists. The VCE peaks are fitted over each LO period, which reads iq_vce 4 mV above the largest sample.
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|
 | iq_gain_typical | at least 6 dB | 12.87 dB | typical | iq_conv |
 | iq_gain | at least 3 dB | 7.84 dB | slow, 125 C | iq_conv |
-| iq_vce | at most 1.6 V | 1.654 V, missed | fast, -40 C | iq_compress |
+| iq_vce | at most 1.6 V | 1.658 V, missed | fast, -40 C | iq_compress |
 | iq_bias_loop | at most 20% | 1.34% | fast, 125 C | iq_stability |
 | iq_startup | at most 1.6 V | 1.555 V | slow, -40 C | iq_startup |
 | iq_power | at most 64 mW | 61.57 mW | typical | iq_conv |
-| iq_compression | at most 1 dB | 0.30 dB | slow, -40 C | iq_compress |
+| iq_compression | at most 1 dB | 0.28 dB | slow, -40 C | iq_compress |
 | iq_phase | at most 3 degrees | 4.44 degrees, missed | fast, sample 2 | iq_lo |
 | iq_phase_edges | at most 3 degrees | 1.65 degrees | slow, 63.9 GHz LO | iq_lo |
 | iq_amplitude | at most 0.5 dB | 0.39 dB | slow, sample 2 | iq_lo |
@@ -138,29 +138,34 @@ The Friis budget takes AMREL's conversion gain and DSB noise figure from a sign-
 
 ## CI time
 
-`make check` runs the tests beside the three sign-offs (the whole single mixer, its drawn core and the quadrature pair), and the three configurations side by side, each starting at most 8 runs at once. Every ngspice run has one thread. The counts below are those of one fresh-clone `.ci/run` on 8 cores, with the accepted time points of each run and the wall time of one run as that CI run measured it, with its neighbours on the other cores. The pair's configuration solves with KLU, and the single mixer's with ngspice's default, Sparse 1.3.
+`make check` runs the tests beside the three sign-offs (the whole single mixer, its drawn core and the quadrature pair). The sign-offs run in two lanes side by side, each starting at most 4 runs at once, so that no more than 8 ngspice runs share the 8 cores. One lane holds the single mixer's configuration, the other the pair's and then the drawn core's. signoff has no limit on runs across configurations and no option to order its runs or to start the longest first. It starts them in the order of the rows, and it runs the planted faults one after another once every row is done, so the single mixer's lane ends with its faults running one or two at a time. Every ngspice run has one thread, and the pair's configuration solves with KLU.
 
-| Bench | Runs for the rows | Runs for the faults | Time points a run | Wall time a run |
-|---|---|---|---|---|
-| conv | 7 (and 6 in amrel_core) | 0 | 37,511 | 219 to 280 s |
-| spread | 1 | 0 | 3 x 37,511 (57, 60 and 64 GHz in one deck) | 533 s |
-| compress | 14 (8 of them mismatch samples) | 6 (short_degeneration_compression) | 37,511 at -12 dBm and 18,761 at -40 dBm | 253 to 347 s, the fault's 110 to 194 s |
-| vce | 6 | 0 | 37,511 | 162 to 225 s |
-| iso | 24 (mismatch samples) | 0 | 10,261 | 38 to 54 s |
-| bias | 33 (24 of them mismatch samples) | 9 (bleed_mirror) | 211 | 1 to 2 s |
-| stability | 6 | 0 | 8,014 | 23 to 38 s |
-| startup | 6 | 0 | 142,871 | 632 to 796 s |
-| startup_noref | 6 | 0 | 90 for the one-second hold, then 51,440 | 211 to 281 s |
-| startup_noref_ramp | 6 | 0 | 1,050 to 1,056 | 4 to 6 s |
-| model | 4 | 3 (model_fit) and 1 (short_degeneration) | ports AC; Gm 4 x 3,761; LO drive 40,060; conversion of the transistors and of the model 37,511 each; model two-tone 420,024 | 409 to 533 s, the faults' 207 to 261 s |
-| noise | 1 | 0 | 37,511, then .noise at one frequency at 16 frozen LO phases | 360 s |
-| iq_conv | 15 (8 of them mismatch samples) | 0 | 37,511 to 37,513 | 126 to 469 s |
-| iq_lo | 30 (24 of them mismatch samples) | 6 (trimmed_splitter) | 10,261 to 10,269 | 62 to 110 s, the fault's 44 to 63 s |
-| iq_compress | 6 | 0 | 37,511 to 37,513 at -12 dBm and 18,795 to 26,965 at -40 dBm | 417 to 849 s |
-| iq_stability | 6 | 0 | 8,014 | 47 to 52 s |
-| iq_startup | 6 | 0 | 142,872 to 155,641 | 1,076 to 1,616 s |
+Each transient runs at the largest step whose figures hold against half of it, from the step study (doc/step_study.md, and the design notes, Transient steps and start-up records). The counts below are those of the fresh-clone `.ci/run` quoted after the table, with the wall time of one run as that run measured it, with its neighbours on the other cores.
 
-That `.ci/run` took 46.0 minutes (2,761 s) from a clean clone on 8 cores, with 372 tests. A second fresh-clone `.ci/run` of the same configurations, on a later commit that changed only documents and signoff/pending, made the same runs with the same time points but took 59.7 minutes (441 CPU minutes), each run about 30% longer than in the first, and the pair's longest start-up run 2,252 s. A third, of the commit that keeps the records compressed, ran from a clone beside the lock, so that the lock check ran too. It made the same runs with the same time points and gave the same figures and verdicts. It took 55.6 minutes (412 CPU minutes, 376 tests), and its run folders held at most 1.2 GB. A fourth, in a temporary folder, of the commit that takes the start-up deck's columns from the shared includes, took 56.7 minutes (418 CPU minutes) with the same figures and verdicts. At 412 CPU minutes, 8 cores need 51.5 minutes even if no core is ever idle. CI therefore does not stay within its 50 minutes on this machine, and signoff/pending keeps that open. doc/attempts/ci_time.md records where the time goes and the attempts to cut it. The pair's start-up runs are the longest, and its bench may take 60 minutes a run so that a slow neighbour cannot time it out. An earlier fresh-clone run with all three configurations starting 20 runs each, the pair solving with Sparse 1.3 and the LO sweep beside them took 59 minutes and failed, since the single mixer's startup, spread and model runs and the pair's conversion and start-up runs passed signoff's 30-minute limit for a run.
+| Bench | Configuration | Runs for the rows | Runs for the faults | Step | Time points a run | Wall time a run |
+|---|---|---|---|---|---|---|
+| conv | amrel | 7 | 0 | 0.4 ps | 37,511 | 124 to 180 s |
+| conv | amrel_core | 6 | 0 | 0.4 ps | 37,511 | 81 to 99 s |
+| spread | amrel | 1 | 0 | 0.4 ps | 3 x 37,511 (57, 60 and 64 GHz) | 260 s |
+| compress | amrel | 14 (8 of them mismatch samples) | 6 (short_degeneration_compression) | 0.4 ps | 2 x 37,511 (-12 and -40 dBm) | 168 to 240 s, the fault's 351 to 476 s |
+| vce | amrel | 6 | 0 | 0.8 ps | 18,761 | 53 to 74 s |
+| iso | amrel | 24 (mismatch samples) | 0 | 0.8 ps | 5,136 | 12 to 21 s |
+| bias | amrel | 33 (24 of them mismatch samples) | 9 (bleed_mirror) | operating points | 211 | 1 to 3 s |
+| stability | amrel | 6 | 0 | 20 ps | 2,014 | 5 to 7 s |
+| startup | amrel | 6 | 0 | 1.4 ps | 71,541 to 75,252 | 221 to 329 s |
+| startup_noref | amrel | 6 | 0 | 0.7 ps | 90 for the one-second hold, then 51,440 | 119 to 168 s |
+| startup_noref_ramp | amrel | 6 | 0 | the solver's own | 1,050 to 1,056 | 2 to 3 s |
+| model | amrel | 4 | 3 (model_fit) and 1 (short_degeneration) | 0.4 ps, the model's own conversion 0.1 ps | Gm 4 x 3,761; LO drive 40,060; conversion of the transistors 37,511 and of the model 150,011; model two-tone 420,024 at 0.5 ps | 258 to 313 s, the faults' 226 to 520 s |
+| noise | amrel | 1 | 0 | 0.8 ps | 18,761, then .noise at one frequency at 16 frozen LO phases | 140 s |
+| iq_conv | amrel_iq | 15 (8 of them mismatch samples) | 0 | 0.4 ps | 37,511 to 37,513 | 121 to 283 s |
+| iq_lo | amrel_iq | 30 (24 of them mismatch samples) | 6 (trimmed_splitter) | 0.4 ps | 10,261 to 10,269 | 33 to 54 s, the fault's 36 to 53 s |
+| iq_compress | amrel_iq | 6 | 0 | 0.4 ps | 2 x 37,511 to 37,513 | 260 to 433 s |
+| iq_stability | amrel_iq | 6 | 0 | 20 ps | 2,014 | 7 to 13 s |
+| iq_startup | amrel_iq | 6 | 0 | 1.4 ps | 82,618 to 143,466 | 422 to 1,007 s |
+
+Rows that read the same stimulus still run it apart where signoff gives them separate benches or configurations: compress's -40 dBm run repeats conv at each corner and temperature end, iq_compress's repeats iq_conv, the model bench's transistor conversion repeats conv at its four conditions, spread's 60 GHz run and the noise bench's transient repeat conv at typical, and the drawn core's core_gain repeats the single mixer's conv runs, as the design review's Y5 asks. signoff/pending lists this as shared_stimulus, since signoff lets no bench read another's record. The planted faults already sit on the shortest bench that their slip moves without moving their row: bleed_mirror on bias, trimmed_splitter on iq_lo, quad_strap on LVS, model_fit and short_degeneration on the model bench (the IIP3 row reads nothing else), and short_degeneration_compression on compress.
+
+That `.ci/run`, of the commit that set these steps, took 57.0 minutes from a clean clone on 8 cores, with 361.6 CPU minutes (user and system time of all its processes, 634% of one core on average) and 402 tests. The pair's lane ended after 49 minutes and the single mixer's after 57, 20 minutes of it in its faults. The earlier layout, with each configuration starting up to 8 runs (24 at once at first) and every transient at 0.4 or 0.7 ps, took 46.0 to 59.7 minutes and 412 to 441 CPU minutes in four fresh-clone runs. The specification aims at 30 minutes. At 361.6 CPU minutes, 8 cores need 45 minutes even if no core is ever idle, so CI does not reach it on this machine, and signoff/pending keeps ci_time open. doc/attempts/ci_time.md records where the time goes and the attempts to cut it. The pair's start-up bench may take 60 minutes a run so that a slow neighbour cannot time it out.
 
 Each run folder keeps its records: a record of over 1 MB is kept gzip-compressed once its post step has taken its figures, and the start-up benches write VCE alone, the only voltage their row reads. `.ci/run` prints signoff/pending and then the outcome once more: the tests' closing lines, and each configuration's verdict with the checks that did not pass and their failed items.
 

@@ -192,11 +192,11 @@ The figures below are the worst over the temperatures and samples that each row 
 |---|---|---|---|---|---|
 | Gain of the weaker path, 27 C | at least 6 dB | 12.87 dB | - | - | iq_conv |
 | Gain of the weaker path, -40 and 125 C | at least 3 dB | 10.18 dB | 7.84 dB | 11.18 dB | iq_conv |
-| Largest VCE at -12 dBm, -40 and 125 C | at most 1.6 V | 1.608 V | 1.533 V | 1.654 V | iq_compress |
+| Largest VCE at -12 dBm, -40 and 125 C | at most 1.6 V | 1.614 V | 1.535 V | 1.658 V | iq_compress |
 | Tail overshoot after a reference step | at most 20% | 0.14% | 0.02% | 1.34% | iq_stability |
 | Largest VCE during start-up | at most 1.6 V | 1.519 V | 1.555 V | 1.481 V | iq_startup |
 | Supply power, 2.5 V, 27 C | at most 64 mW | 61.57 mW | - | - | iq_conv |
-| Gain change at -12 dBm, either path | at most 1 dB | 0.24 dB | 0.30 dB | 0.25 dB | iq_compress |
+| Gain change at -12 dBm, either path | at most 1 dB | 0.25 dB | 0.28 dB | 0.26 dB | iq_compress |
 | LO phase departure, 59.9 GHz, 8 samples | at most 3 degrees | 3.68 degrees | 2.90 degrees | 4.44 degrees | iq_lo |
 | LO phase departure, 56.9 and 63.9 GHz | at most 3 degrees | 0.55 degrees | 1.65 degrees | 0.80 degrees | iq_lo |
 | LO amplitude imbalance, 59.9 GHz, 8 samples | at most 0.5 dB | 0.26 dB | 0.39 dB | 0.39 dB | iq_lo |

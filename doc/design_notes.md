@@ -348,6 +348,47 @@ Fix: startup_noref keeps 0.7 ps. The step study now runs it cold as well, and it
 
 The step study held iq_conv and iq_compress at 1.6 ps at fast and -40 C, where the IF phase row and iq_vce are tightest. In the fresh-clone `.ci/run` that ran them at 1.6 ps, other conditions moved by more than their tolerance against the earlier sign-off runs at 0.4 ps. The IF phase departure at typical and 125 C went from 0.43 to 0.66 degrees, the IF amplitude imbalance at slow and 125 C from 0.10 to 0.19 dB, the weaker gain there from 7.84 to 7.80 dB, and the gain change at slow and -40 C from 0.30 to 0.27 dB.
 
-Cause: in the pair's transients ngspice's own error control sets most steps, near 0.56 ps on average at fast and -40 C, so a longer step limit changes where the steps fall rather than how many there are. It took as long (171 and 179 s for iq_conv at 0.4 and 1.6 ps, 405 and 417 s for iq_compress, in the study), and the condition of the tightest row did not show the conditions where the step mattered most.
+Cause: at fast and -40 C ngspice's own error control sets most steps of the pair's transients, near 0.56 ps on average, so a longer step limit changed little there (26,983 points at 1.6 ps against 37,513 at 0.4 ps, and about the same run time in the study). At the other corners the limit binds, and 1.6 ps cut the runs to 14,470 to 22,106 points and moved the figures. The condition of the tightest row was not the one where the step mattered most.
 
-Fix: both benches keep 0.4 ps, which costs no time.
+Fix: both benches keep 0.4 ps. In that CI run the pair's conversion runs took 70 to 203 s at 1.6 ps, against 121 to 283 s at 0.4 ps in the next one, so the fix costs CPU time.
+
+## Transient steps and start-up records
+
+Each transient bench runs at the largest step whose figures move by less than their tolerance against half of it, at the condition where its row has least margin. The study, its tolerances and every figure at each step are in doc/step_study.md (`make step-study`, run folders build/study/). The steps in CI are these.
+
+| Bench | Step | Reason |
+|---|---|---|
+| conv, spread, compress, iq_lo, model | 0.4 ps | 0.8 ps moved a gain or an amplitude by 0.023 to 0.046 dB; 0.4 ps held against 0.2 ps |
+| iq_conv, iq_compress | 0.4 ps | 1.6 ps held at fast, -40 C but moved figures at other corners (The pair's conversion and compression at 1.6 ps) |
+| vce, iso, noise | 0.8 ps | held against 0.4 ps; 1.6 ps did not |
+| startup, iq_startup | 1.4 ps | held against 0.7 ps, the longest step tried |
+| startup_noref | 0.7 ps | 1.4 ps fails the settling check when cold (The settling check of startup_noref at 1.4 ps) |
+| stability, iq_stability | 20 ps | held against 10 ps, the longest step tried |
+
+The VCE rows take each device's peak from a fit over every LO period (a constant, a drift and three LO harmonics), never below the samples, so a step of 0.8 ps, 21 points a period, does not read the crest low. vce_2v8, with about 10 mV of margin, moved by 2.2 mV between 0.8 and 0.4 ps and by 8.1 mV between 1.6 and 0.8 ps at slow, -40 C and 2.8 V.
+
+The start-up benches ramp the supply from zero in 30 ns with the LO present, bring the reference at 50 ns over 1 ns, and record to 100 ns. The times below come from the records of the fresh-clone `.ci/run` whose sign-off ran the start-up benches at 1.4 ps (`python3 -m amrel.startup_times --lo 59.9e9`, with `--until 50e-9` for the part before the reference). A device counts as settled once its largest VCE in each LO period stays within 5 mV of that of the window's last period.
+
+| Bench, corner | Largest VCE before the reference | At | Bias settled before the reference | Largest VCE after the reference | At | Settled in the record |
+|---|---|---|---|---|---|---|
+| startup, typical, -40 C | 1.293 V | 30.0 ns | 48.6 ns | 1.432 V | 99.4 ns | 86.4 ns |
+| startup, typical, 125 C | 1.328 V | 30.1 ns | 48.5 ns | 1.305 V | 90.6 ns | 86.2 ns |
+| startup, slow, -40 C | 1.273 V | 30.0 ns | 49.1 ns | 1.404 V | 81.7 ns | 91.1 ns |
+| startup, slow, 125 C | 1.248 V | 30.2 ns | 49.0 ns | 1.266 V | 100.0 ns | 94.2 ns |
+| startup, fast, -40 C | 1.348 V | 30.1 ns | 47.8 ns | 1.475 V | 83.3 ns | 82.5 ns |
+| startup, fast, 125 C | 1.415 V | 30.3 ns | 48.3 ns | 1.420 V | 64.0 ns | 82.2 ns |
+| iq_startup, typical, -40 C | 1.519 V | 30.0 ns | 49.3 ns | 1.419 V | 99.2 ns | 95.7 ns |
+| iq_startup, typical, 125 C | 1.363 V | 30.0 ns | 49.2 ns | 1.294 V | 100.0 ns | 95.6 ns |
+| iq_startup, slow, -40 C | 1.555 V | 30.0 ns | 49.4 ns | 1.465 V | 83.9 ns | 97.7 ns |
+| iq_startup, slow, 125 C | 1.398 V | 30.0 ns | 49.2 ns | 1.283 V | 82.2 ns | 98.1 ns |
+| iq_startup, fast, -40 C | 1.481 V | 30.0 ns | 49.2 ns | 1.480 V | 97.9 ns | 91.9 ns |
+| iq_startup, fast, 125 C | 1.456 V | 33.8 ns | 49.0 ns | 1.415 V | 63.5 ns | 92.8 ns |
+
+So the record length follows from these times:
+- The largest VCE of the ramp falls at its end, 30 to 34 ns, at every corner of both benches.
+- Without the reference the bias lines are still moving by more than 5 mV a period until 48 to 49 ns. A reference earlier than 50 ns would arrive before the state that the row describes ("before the reference arrives") has formed, so the reference stays at 50 ns.
+- After the reference the largest VCE falls 13 to 34 ns later where it is a true peak (63 to 84 ns). Where it falls at 98 to 100 ns it is a follower's VCE still rising towards its settled LO peak, which the compression benches hold at every instant of their runs with the LO on (at most 1.558 V in the single mixer, and 1.48 V for the pair's followers after the LO's first periods). The last devices settle at 82 to 98 ns.
+
+The records stay 100 ns, 50 ns past the reference. A shorter record would cut off the peaks after the reference at 63 to 84 ns at some corners.
+
+startup_noref holds the operating point with no reference for a second of simulated time and then records 36 ns with the LO on. Its settling check asks that a move of over 0.1 mV at least halve from one third of the record to the next. In the sign-off runs at 0.7 ps every record settles within that rule, and the largest VCE is 1.47 V at fast, 125 C and 2.8 V.

@@ -19,9 +19,9 @@ Each transient bench was run by `signoff sim` at the condition where its tightes
 | startup | fast | temp=-40 | startup | 1.4p | 1.4p |
 | startup_noref | fast | temp=125,vdd=2.8 | startup_noref | 1.4p | 0.7p |
 | startup_noref | typical | temp=-40,vdd=2.8 | startup_noref, the settling check when cold | none: the run at 1.4p failed | 0.7p |
-| iq_conv | fast | temp=-40 | iq_phase_if | 1.6p | 1.6p |
+| iq_conv | fast | temp=-40 | iq_phase_if | 1.6p | 0.4p |
 | iq_lo | fast | samples=2 | iq_phase, sample 2 | 0.4p | 0.4p |
-| iq_compress | fast | temp=-40 | iq_vce | 1.6p | 1.6p |
+| iq_compress | fast | temp=-40 | iq_vce | 1.6p | 0.4p |
 | iq_stability | fast | temp=125 | iq_bias_loop | 20p | 20p |
 | iq_startup | slow | temp=-40 | iq_startup | 1.4p | 1.4p |
 
