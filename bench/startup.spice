@@ -23,7 +23,7 @@ set wr_vecnames
 .include save_bipolars.spice
 save v(vdd)
 
-* The reference comes once the bias lines have settled without it, and the record runs 50 ns
+* The reference comes as the bias lines settle without it (48 to 49 ns), and the record runs 50 ns
 * past it, for the largest VCE and the settling that follow (doc/design_notes.md, Transient
 * steps and start-up records).
 tran $&tstep 100n 0 $&tstep
