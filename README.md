@@ -22,12 +22,12 @@ The four leaf cells are xschem schematics in design/, and the top level design/a
 
 | Port | Direction | Use |
 |---|---|---|
-| vdd | supply | 2.3 to 2.8 V, 2.5 V nominal, rising from zero in 30 ns or more |
+| vdd | supply | 2.3 to 2.8 V, 2.5 V nominal, rising from zero in 30 ns or more, and settled before the reference arrives |
 | vss | supply | ground and substrate |
 | rf_p, rf_n | input | RF, 57 to 64 GHz, AC-coupled, terminated near 46 ohm differential |
-| lo_p, lo_n | input | LO, 7 dBm available from 50 ohm through an L match, AC-coupled, terminated near 100 ohm differential |
+| lo_p, lo_n | input | LO, 7 dBm available from 50 ohm through an L match, AC-coupled, terminated near 100 ohm differential. The LO's amplitude must rise over at least 200 ps when it is switched on. An LO at full amplitude from its first cycle takes an LO buffer follower above 1.6 V with fast transistors and wcs passives at 2.8 V and -40 C. |
 | if_p, if_n | output | IF, 100 MHz, emitter followers |
-| iref | input | 100 uA reference current into the pin, which sits at 1.84 V at typical, 1.59 V at fast and 125 C and 2.03 V at slow, -40 C and 2.3 V. The source needs 0.27 V of compliance below vdd. The circuit stays within its ratings while the reference is absent, with or without the LO (rows startup_noref and startup_noref_ramp). |
+| iref | input | 100 uA reference current into the pin, which sits at 1.84 V at typical, 1.59 V at fast and 125 C and 2.03 V at slow, -40 C and 2.3 V. The source needs 0.27 V of compliance below vdd. The reference must arrive after the supply has settled, as in the startup row, whose bench brings it 20 ns after the end of the supply ramp. A reference that rises with the supply while the LO is present takes the LO buffer's followers above 1.6 V when cold. The circuit stays within its ratings while the reference is absent, with or without the LO (rows startup_noref and startup_noref_ramp). |
 
 ## Results
 
@@ -61,7 +61,7 @@ The noise figure is an estimate from .noise at 16 frozen LO phases. The frozen c
 
 The model's rows come from the model bench, which fits every parameter of the Verilog-A model from block runs of the extracted core and the schematic blocks at each corner, none of them a conversion, and then runs it beside the transistors. Its IIP3 at typical is 2.40 dBm. The transistors' own two-tone run at typical (`make twotone`, doc/twotone.md, extracted core) gives 1.46 dBm.
 
-compress also prints the share of the LO cycle in which an LO follower carries under a tenth of its standing current. It is zero or near it at 125 C (2.6% at slow) and 10.7 to 21.5% at -40 C, which signoff/pending keeps open (doc/attempts/lo_follower_cut.md). The IF output's DC offset over the isolation samples is -40.8 to +84.3 mV (differential, iso bench, no row). doc/crossings.md, doc/bleed_sweep.md, doc/curves/ and doc/twotone.md come from runs of the present circuit outside CI (`make crossings`, `make bleed-sweep`, `make curves`, `make twotone`), and each names its runs. At the crossings none of the 35 runs failed and every row that holds at every corner was met; the least gain is 4.76 dB at slow transistors with bcs passives at 125 C. signoff/pending keeps open the pair's runs at the crossings, which are not made, and the noise estimate's miss of its stretch level.
+compress also prints the share of the LO cycle in which an LO follower carries under a tenth of its standing current. It is zero or near it at 125 C (2.6% at slow) and 10.7 to 21.5% at -40 C, which signoff/pending keeps open (doc/attempts/lo_follower_cut.md). The IF output's DC offset over the isolation samples is -40.8 to +84.3 mV (differential, iso bench, no row). doc/crossings.md, doc/bleed_sweep.md, doc/curves/ and doc/twotone.md come from runs of the present circuit outside CI (`make crossings`, `make bleed-sweep`, `make curves`, `make twotone`), and each names its runs. At the crossings none of the 35 runs failed and every row that holds at every corner was met; the least gain is 4.76 dB at slow transistors with bcs passives at 125 C. signoff/pending keeps open the pair's runs at the crossings, which are not made, with the pair's start-up at 2.8 V and -40 C as a failing case there (Quadrature pair), and the noise estimate's miss of its stretch level.
 
 ## Quadrature pair
 
@@ -83,7 +83,7 @@ AMREL_IQ is the second top level: two AMREL cores, I and Q, on one RF port and o
 | ifi_p, ifi_n, ifq_p, ifq_n | output | IF of the I and Q paths, as the single mixer's if_p and if_n. With the RF above the LO, I leads Q by 90 degrees. |
 | iref | input | 100 uA, as the single mixer |
 
-The pair's sign-off is `signoff run signoff/amrel_iq.toml` (kind models, both cores drawn and extracted, the other blocks as schematic netlists), which `make check` runs in CI beside the single mixer's. Its verdict is SIGNOFF OPEN: every other row holds, the trimmed_splitter fault is caught (it moves the LO phase departure at the band edges to 3.0 to 6.2 degrees, against the 3 degree row iq_phase_edges), and signoff/pending lists the five rows that it misses with their attempts. The figures below come from the pair's sign-off in the fresh-clone `.ci/run` of the CI time section, with both cores drawn and extracted and the other blocks as schematic netlists. The VCE peaks are fitted over each LO period, which reads iq_vce 4 mV above the largest sample.
+The pair's sign-off is `signoff run signoff/amrel_iq.toml` (kind models, both cores drawn and extracted, the other blocks as schematic netlists), which `make check` runs in CI beside the single mixer's. Its verdict is SIGNOFF OPEN: every other row holds, the trimmed_splitter fault is caught (it moves the LO phase departure at the band edges to 3.0 to 6.2 degrees, against the 3 degree row iq_phase_edges), and signoff/pending lists the five rows that it misses with their attempts. The pair's start-up also exceeds 1.6 V at 2.8 V and -40 C with typical transistors, at the I limiter's input pair at the top of the supply ramp, before the reference arrives. The iq_startup row runs each corner at its own supply only, so it does not run this case, and signoff/pending lists it as failing under crossings. The figures below come from the pair's sign-off in the fresh-clone `.ci/run` of the CI time section, with both cores drawn and extracted and the other blocks as schematic netlists. The VCE peaks are fitted over each LO period, which reads iq_vce 4 mV above the largest sample.
 
 | Row | Limit | Value | Corner | Bench |
 |---|---|---|---|---|

@@ -29,12 +29,12 @@ The mixer bleeds current. Two sg13_hv_pmos sources feed a quarter of the tail cu
 
 | Port | Direction | Level |
 |---|---|---|
-| vdd | supply | 2.3 to 2.8 V, 2.5 V nominal. The supply may rise from zero in 30 ns or more. |
+| vdd | supply | 2.3 to 2.8 V, 2.5 V nominal. The supply may rise from zero in 30 ns or more, and must have settled before the reference arrives. |
 | vss | supply | ground and substrate |
 | rf_p, rf_n | input | 57 to 64 GHz, AC-coupled, about 33 - j29 ohm differential at 60 GHz |
-| lo_p, lo_n | input | 7 dBm available from 50 ohm through an L match, AC-coupled, about 109 - j24 ohm differential at 59.9 GHz. The LO reaches the pins at about 1.04 V peak differential. |
+| lo_p, lo_n | input | 7 dBm available from 50 ohm through an L match, AC-coupled, about 109 - j24 ohm differential at 59.9 GHz. The LO reaches the pins at about 1.04 V peak differential. Its amplitude must rise over at least 200 ps when it is switched on. An LO at full amplitude from its first cycle takes an LO buffer follower above 1.6 V with fast transistors and wcs passives at 2.8 V and -40 C. |
 | if_p, if_n | output | 100 MHz, emitter followers at 1.2 V common mode (typical), for 2 kohm in parallel with 0.5 pF, differential |
-| iref | input | 100 uA into the pin. The pin sits at 1.84 V at typical, 1.59 V at fast and 125 C, and 2.03 V at slow, -40 C and 2.3 V, so the source needs 0.27 V of compliance below vdd. The circuit stays within its ratings while the reference is absent, with or without the LO. |
+| iref | input | 100 uA into the pin. The pin sits at 1.84 V at typical, 1.59 V at fast and 125 C, and 2.03 V at slow, -40 C and 2.3 V, so the source needs 0.27 V of compliance below vdd. The reference must arrive after the supply has settled, as in the startup row. A reference that rises with the supply while the LO is present takes the LO buffer's followers above 1.6 V when cold. The circuit stays within its ratings while the reference is absent, with or without the LO. |
 
 The port impedances are from the model bench's AC run of the whole circuit at typical (`signoff sim signoff/amrel.toml model --corner typical`, extracted core).
 
@@ -42,7 +42,7 @@ The port impedances are from the model bench's AC run of the whole circuit at ty
 
 The lowest supply is set by the headroom of the stack of tail, transconductor, quad and load at slow and -40 C, where Vbe is near 0.95 V. The budget gives 0.45 V for the tail and its emitter rppd, 0.04 V of rsil, 0.70 V for the Gm pair with the 2 f_LO ripple of the quad emitters, 0.60 V for the quad at the LO peak, 0.11 V of IF swing at -12 dBm and at most 0.40 V across the loads. These add up to 2.30 V. At 2.3 V and slow, -40 C the circuit still gives 10.45 dB of gain and compresses by 0.52 dB at -12 dBm.
 
-The highest supply is set by the 1.6 V collector-emitter rating. An LO buffer follower comes closest at the LO peak in every run of the vce bench, and the project row vce_2v8 holds every bipolar at 2.8 V, both temperature ends and every corner, with 1.59 V at worst (slow, -40 C). During a supply ramp from zero with the reference arriving late, the largest collector-emitter voltage is 1.48 V (row startup, fast, -40 C).
+The highest supply is set by the 1.6 V collector-emitter rating. An LO buffer follower comes closest at the LO peak in every run of the vce bench, and the project row vce_2v8 holds every bipolar at 2.8 V, both temperature ends and every corner, with 1.59 V at worst (slow, -40 C). In the startup row the supply rises from zero in 30 ns and the reference arrives 20 ns after the end of the ramp, and the largest collector-emitter voltage is then 1.48 V (fast, -40 C). The reference must arrive after the supply has settled in this way. One that rises with the supply while the LO is present takes the LO buffer's followers above 1.6 V at the top of the ramp when cold.
 
 The circuit also stays within its ratings while the reference is absent. At 2.8 V with the reference absent the stack settles to a state whose largest collector-emitter voltage is 1.47 V with the LO present (row startup_noref, fast, 125 C), and a 30 ns ramp to 2.8 V with neither the reference nor the LO reaches 1.59 V (row startup_noref_ramp, fast, 125 C). In both the quad line's mirror, behind its hv NMOS cascode, comes closest.
 
@@ -212,6 +212,8 @@ The figures below are the worst over the temperatures and samples that each row 
 | Image rejection at the IF, 8 samples | at least 25 dB | 24.24 dB | - | - | iq_conv |
 
 Without mismatch the pair meets every quadrature row at 57, 60 and 64 GHz at every corner, and with the RF above the LO the I output leads the Q output. Four rows over the mismatch samples miss, all by sample 2: the LO phase at the quad bases at typical and fast, and the phase, amplitude and image rejection at the IF at typical, where the cores' own mismatch adds to the LO's. The largest VCE at -12 dBm misses at fast and typical when cold, by the I limiter's follower in the first LO period after the bench switches the 7 dBm LO on at full amplitude. From 2.5 ns on that follower peaks at 1.48 V, and a copy of the LO bench with the LO rising over 200 ps peaks at 1.51 V, so the LO source must rise over at least 200 ps. signoff/pending lists each of these with its figure, and doc/attempts/ holds the attempts.
+
+The pair's start-up fails at 2.8 V and -40 C with typical transistors. The I limiter's input pair passes 1.6 V at the top of the supply ramp, before the reference arrives, with the LO rising over 200 ps as well as with the LO switched on at once. The iq_startup row runs each corner at its own supply only (2.5 V at typical), so its worst figure above does not cover this case. signoff/pending lists it under crossings, and no repair has been made.
 
 The curves come from `make iq-sweep` (doc/iq_sweep.md names every run), the LO bench at 56.9, 59.9 and 63.9 GHz at each corner over 8 mismatch samples and one run without mismatch.
 
