@@ -68,4 +68,6 @@ The three configurations each started up to 8 runs at once, 24 at first on 8 cor
 
 ## Open
 
+A later fresh-clone run of the same circuit and decks (commit 20ee07f) took 68.0 minutes and 437.9 CPU minutes, with the single mixer's rows for 41.0 minutes and its faults for 26.6, and the pair's rows for 55.0 minutes, so the same work varies by about a fifth from run to run here.
+
 CI stays over 30 minutes on this machine, with 45 minutes as the floor of its present CPU time on 8 busy cores and 46.0 minutes as the best wall time measured (with the earlier layout, which started more than 8 runs at once). Reaching 30 minutes needs about 240 CPU minutes with no idle core. The means left are fewer runs where signoff could share one stimulus between benches (shared_stimulus in signoff/pending), a looser truncation error tolerance for the pair, not tried, and an order of runs that signoff does not offer. Every run and time point belongs to a row of the specification, so ci_time stays open in signoff/pending.
