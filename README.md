@@ -61,7 +61,7 @@ The noise figure is an estimate from .noise at 16 frozen LO phases. The frozen c
 
 The model's rows come from the model bench, which fits every parameter of the Verilog-A model from block runs of the extracted core and the schematic blocks at each corner, none of them a conversion, and then runs it beside the transistors. Its IIP3 at typical is 2.40 dBm. The transistors' own two-tone run at typical (`make twotone`, doc/twotone.md, extracted core) gives 1.46 dBm.
 
-compress also prints the share of the LO cycle in which an LO follower carries under a tenth of its standing current. It is zero or near it at 125 C (2.6% at slow) and 10.7 to 21.5% at -40 C, which signoff/pending keeps open (doc/attempts/lo_follower_cut.md). The IF output's DC offset over the isolation samples is -40.8 to +84.3 mV (differential, iso bench, no row). doc/crossings.md, doc/bleed_sweep.md, doc/curves/ and doc/twotone.md come from runs of the present circuit outside CI (`make crossings`, `make bleed-sweep`, `make curves`, `make twotone`), and each names its runs. At the crossings none of the 35 runs failed and every row that holds at every corner was met; the least gain is 4.76 dB at slow transistors with bcs passives at 125 C. signoff/pending keeps open the pair's runs at the crossings, which are not made, with the pair's start-up at 2.8 V and -40 C as a failing case there (Quadrature pair), and the noise estimate's miss of its stretch level.
+compress also prints the share of the LO cycle in which an LO follower carries under a tenth of its standing current. It is zero or near it at 125 C (2.6% at slow) and 10.7 to 21.5% at -40 C, which signoff/pending keeps open (doc/attempts/lo_follower_cut.md). The IF output's DC offset over the isolation samples is -40.8 to +84.3 mV (differential, iso bench, no row). doc/crossings.md, doc/bleed_sweep.md, doc/curves/ and doc/twotone.md come from runs of the present circuit outside CI (`make crossings`, `make bleed-sweep`, `make curves`, `make twotone`), and each names its runs. At the crossings none of the 35 runs failed and every row that holds at every corner was met; the least gain is 4.76 dB at slow transistors with bcs passives at 125 C. signoff/pending keeps open the pair's runs at the crossings, which are not made, and the noise estimate's miss of its stretch level.
 
 ## Quadrature pair
 
