@@ -24,8 +24,14 @@ build/model/amrel.osdi: model/amrel.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
+# The kit's PCell library writes each preprocessed PCell module to a fixed name in the temporary
+# folder and removes it once loaded, so two layout builds at once (the fault entries that patch the
+# layout run side by side in their own copies) can remove each other's file and load no PCells.
+# Each build therefore has a temporary folder of its own.
 build/gds/amrel_core.gds: layout/amrel_core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+	tmp=$$(mktemp -d) || exit 1; status=0; \
+	TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< || status=$$?; \
+	rm -rf "$$tmp"; exit $$status
 
 # the committed picture of the layout
 picture: build/gds/amrel_core.gds

@@ -322,6 +322,14 @@ The single mixer's start-up record at typical went from 129 MB of text to 22 MB 
 
 KLU in the single mixer's largest decks alone is attempt 3 in doc/attempts/ci_time.md.
 
+## Two layout builds at once
+
+The project's CI on commit f655ba9 exited with status 2 after 2,633 s. The single mixer's faults check ended in ERROR, 2 of its 4 entries passed, after 681 s. The part of the log that was kept did not hold the failed entry's line. A fresh-clone `.ci/run` of the same circuit here had 3 of 4, with short_degeneration as the listed miss, after 1,594 s. A run of that check alone here (`signoff run -j 4 signoff/amrel.toml --only faults`) took 681 s for model_fit and 1,117 s for short_degeneration_compression. So in CI one entry most likely ended early, as a failed build does.
+
+Cause: the kit's PCell library writes each preprocessed PCell module to a fixed name in the temporary folder, such as /tmp/bondpad_code_pre.py. It loads the module and then removes that file. short_degeneration and short_degeneration_compression patch the same layout, and each runs `make layout` in its own copy of the project at the same moment. One build can therefore lose its files to the other, and it then stops with "the kit has no PCell rsil". Four copies patched with short_degeneration rebuilt their layout side by side in 23 rounds, 92 builds in all, and 4 of them failed this way.
+
+Fix: the layout target gives each build a temporary folder of its own. The same four copies then rebuilt side by side in 15 rounds, 60 builds, and none failed. The CI log does not show whether this was the entry that failed there. `.ci/run` now prints a configuration that ended in FAIL or ERROR after the others, so that a log cut short in its middle keeps its lines. The earlier failed CI run in the note above may have had the same cause, but its lines were not kept either.
+
 ## The curves target on a fresh build
 
 `make curves` failed at once in a fresh checkout after `make netlists layout model`: its first sweep writes its log and status into build/signoff/, which nothing had made yet, so the shell redirection failed before signoff started.
