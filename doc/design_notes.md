@@ -328,7 +328,7 @@ The project's CI on commit f655ba9 exited with status 2 after 2,633 s. The singl
 
 Cause: the kit's PCell library writes each preprocessed PCell module to a fixed name in the temporary folder, such as /tmp/bondpad_code_pre.py. It loads the module and then removes that file. short_degeneration and short_degeneration_compression patch the same layout, and each runs `make layout` in its own copy of the project at the same moment. One build can therefore lose its files to the other, and it then stops with "the kit has no PCell rsil". Four copies patched with short_degeneration rebuilt their layout side by side in 23 rounds, 92 builds in all, and 4 of them failed this way.
 
-Fix: the layout target gives each build a temporary folder of its own. The same four copies then rebuilt side by side in 15 rounds, 60 builds, and none failed. The CI log does not show whether this was the entry that failed there. `.ci/run` now prints a configuration that ended in FAIL or ERROR after the others, so that a log cut short in its middle keeps its lines. The earlier failed CI run in the note above may have had the same cause, but its lines were not kept either.
+Fix: the layout target gives each build a temporary folder of its own. The same four copies then rebuilt side by side in 15 rounds, 60 builds, and none failed. In the next fresh-clone `.ci/run` (commit 40a9c2b, exit 0, 64.8 minutes), both entries rebuilt the layout at once, and short_degeneration_compression was caught by the compression row again. The CI log does not show whether this was the entry that failed there. `.ci/run` now prints a configuration that ended in FAIL or ERROR after the others, so that a log cut short in its middle keeps its lines. The earlier failed CI run in the note above may have had the same cause, but its lines were not kept either.
 
 ## The curves target on a fresh build
 
