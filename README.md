@@ -167,6 +167,6 @@ Rows that read the same stimulus still run it apart where signoff gives them sep
 
 That `.ci/run`, of the commit that set these steps, took 57.0 minutes from a clean clone on 8 cores, with 361.6 CPU minutes (user and system time of all its processes, 634% of one core on average) and 402 tests. The pair's lane ended after 49 minutes and the single mixer's after 57, 20 minutes of it in its faults. A later fresh-clone `.ci/run` of the same circuit and decks (commit 20ee07f, whose change was to documents alone) took 68.0 minutes and 437.9 CPU minutes with the same verdicts and the same worst figure in every row, the single mixer's lane 67.6 minutes of it, so the wall time of the same work varies by about a fifth on this machine. The earlier layout, with each configuration starting up to 8 runs (24 at once at first) and every transient at 0.4 or 0.7 ps, took 46.0 to 59.7 minutes and 412 to 441 CPU minutes in four fresh-clone runs. The specification aims at 30 minutes. At 361.6 CPU minutes, 8 cores need 45 minutes even if no core is ever idle, so CI does not reach it on this machine, and signoff/pending keeps ci_time open. doc/attempts/ci_time.md records where the time goes and the attempts to cut it. The pair's start-up bench may take 60 minutes a run so that a slow neighbour cannot time it out.
 
-Each run folder keeps its records: a record of over 1 MB is kept gzip-compressed once its post step has taken its figures, and the start-up benches write VCE alone, the only voltage their row reads. `.ci/run` prints signoff/pending and then the outcome once more: the tests' closing lines, and each configuration's verdict with the checks that did not pass and their failed items.
+Each run folder keeps its records: a record of over 1 MB is kept gzip-compressed once its post step has taken its figures, and the start-up benches write VCE alone, the only voltage their row reads. `.ci/run` prints signoff/pending and then the outcome once more: the tests' closing lines, and each configuration's verdict with the checks that did not pass and their failed items, a configuration that ended in FAIL or ERROR last, so that a log cut short in its middle still shows what failed.
 
 This needs the IHP SG13G2 kit under $PDK_ROOT, ngspice, OpenVAF, xschem, KLayout with its Python module, Magic and netgen, and the Python packages in requirements.txt. It also needs `signoff`, the project's sign-off tool, which judges every row of the specification over the corners and the planted faults. Only SIGNOFF PASS is signed off. .ci/run installs the packages, checks the tools and runs `make check`.
